@@ -1,0 +1,53 @@
+PYTHON ?= python3
+CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
+RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
+
+.PHONY: all tables rtl coefficients sim check test signoff pending time-ss window-shift clean
+
+all: tables rtl
+
+tables: build/gmid/.done
+
+build/gmid/.done: scripts/gmid_tables.py
+	$(PYTHON) scripts/gmid_tables.py --out build/gmid
+	touch $@
+
+rtl: build/rtl/cal_ctrl.vvp
+
+build/rtl/cal_ctrl.vvp: $(RTL)
+	mkdir -p build/rtl
+	iverilog -g2012 -Wall -o $@ -s cal_ctrl_cosim $(RTL)
+
+coefficients:
+	$(PYTHON) scripts/loop_coefficients.py --write doc/loop_coefficients.rst
+
+# typical converter: coarse bits held, three DC inputs
+sim: rtl
+	signoff sim signoff/nipringadc.toml adc_fixed --corner tt | tee build/sim.log
+	@grep -E '^adc_fixed tt:' build/sim.log | tr ' ' '\n' | grep -E '^code_'
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+signoff: rtl
+	@status=0; for config in $(CONFIGS); do \
+	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	done; exit $$status
+
+pending:
+	@echo "signoff/pending:"; cat signoff/pending
+
+check: test signoff pending
+
+# 1 us of converter transient at ss, timed
+time-ss: rtl
+	mkdir -p runs
+	scripts/time_ss.sh > runs/time_ss.txt 2>&1; status=$$?; cat runs/time_ss.txt; exit $$status
+
+# adc_fixed window moved by 0, 8 and 16 clocks
+window-shift: rtl
+	mkdir -p runs
+	scripts/window_shift.sh > runs/window_shift.txt 2>&1; status=$$?; cat runs/window_shift.txt; exit $$status
+
+clean:
+	rm -rf build

@@ -1,0 +1,198 @@
+#!/usr/bin/env python3
+"""Loop coefficients k1, k2 and k0 from a discrete-time equivalent of the loop.
+
+The phase error e (in 22.5 degree steps) and the integrator drive w (steps per
+clock) are integrated exactly between events, because every input is piecewise
+constant: the main and NRZ minor DACs switch 0.55 T after each sample and the RZ
+minor DAC is on from 0.5 T to T.  Time is in clocks.
+
+    dw/dt = k1 (u - m)            m = code - 4, u = 8 Vd
+    de/dt = w - k2 m - 2 k0 r     r = F - 4 during the RZ half clock
+
+The XOR detector folds past 180 degrees, so e is only read through the
+nine-level triangle of the quantizer, and a slip shows as a large |e|.
+"""
+import argparse
+import itertools
+import os
+
+import numpy as np
+from numba import njit
+
+DAC_DELAY = 0.55
+RZ_START = 0.5
+RZ_END = 1.0
+BAND = 500e3
+FS = 50e6
+SUBSTEPS = 8
+TUNE_RANGE = 0.7
+
+
+@njit(cache=True)
+def triangle(k):
+    k = k % 16
+    return k if k <= 8 else 16 - k
+
+
+@njit(cache=True)
+def advance(w, e, u, m, r, k1, k2, k0, h, state):
+    """Integrate over h clocks; the VCO rate saturates at the tune range."""
+    slope = k1 * (u - m)
+    dt = h / SUBSTEPS
+    for _ in range(SUBSTEPS):
+        rate = w + 0.5 * slope * dt - k2 * m - 2.0 * k0 * r
+        if abs(rate) > state[0]:
+            state[0] = abs(rate)
+        rate = min(max(rate, -4.0 * TUNE_RANGE), 4.0 * TUNE_RANGE)
+        e += rate * dt
+        w += slope * dt
+    return w, e
+
+
+@njit(cache=True)
+def simulate(u, k1, k2, k0, settle=0):
+    """Codes, the peak |e| after `settle` clocks and the peak tune demand.
+
+    The tune demand is the largest |VCO rate - 4| asked for, in steps per
+    clock; the VCO itself saturates at 4 x TUNE_RANGE.
+    """
+    n = u.shape[0]
+    state = np.zeros(1)
+    codes = np.empty(n, dtype=np.int64)
+    w = 0.0
+    e = 0.0
+    m_old = 0.0
+    level_old = 0
+    peak = 0.0
+    for i in range(n):
+        level = int(np.floor(e + 0.5))
+        code = triangle(level + 4)
+        codes[i] = code
+        if i >= settle and abs(e) > peak:
+            peak = abs(e)
+        step = level - level_old
+        level_old = level
+        frequency = triangle(4 + step)
+        m_new = code - 4.0
+        r_new = frequency - 4.0
+        # sample to the falling edge: old DAC word, no RZ pulse
+        w, e = advance(w, e, u[i], m_old, 0.0, k1, k2, k0, RZ_START, state)
+        # falling edge to the DAC update: RZ pulse on, old NRZ word
+        w, e = advance(w, e, u[i], m_old, r_new, k1, k2, k0, DAC_DELAY - RZ_START, state)
+        # DAC update to the next sample
+        w, e = advance(w, e, u[i], m_new, r_new, k1, k2, k0, RZ_END - DAC_DELAY, state)
+        m_old = m_new
+    return codes, peak, state[0] / 4.0
+
+
+def sqnr_db(codes, tone_bin, n):
+    window = np.hanning(n)
+    spectrum = np.abs(np.fft.rfft((codes - np.mean(codes)) * window)) ** 2
+    band = int(BAND / FS * n)
+    signal = spectrum[tone_bin - 2:tone_bin + 3].sum()
+    noise = spectrum[3:band + 1].sum() - signal
+    return 10 * np.log10(signal / noise)
+
+
+def tone(n, amplitude_codes, bin_):
+    return amplitude_codes * np.sin(2 * np.pi * bin_ * np.arange(n) / n)
+
+
+def evaluate(k1, k2, k0, n=8192):
+    bin_ = int(round(100e3 / FS * n)) | 1
+    results = {"sqnr": [], "peak_tone": [], "peak_dc": [], "tune": []}
+    for s1, s2, s0 in itertools.product((0.7, 1.0, 1.3), repeat=3):
+        a, b, c = k1 * s1, k2 * s2, k0 * s0
+        codes, peak, demand = simulate(tone(n, 2.0, bin_), a, b, c)
+        results["sqnr"].append(sqnr_db(codes.astype(float), bin_, n))
+        results["peak_tone"].append(peak)
+        results["tune"].append(demand)
+        worst_dc = 0.0
+        for dc in (-2.4, -1.0, 1.0, 2.4):
+            codes, peak, _ = simulate(np.full(1024, dc), a, b, c, 256)
+            if abs(codes[512:].mean() - 4 - dc) > 0.1:
+                peak = 99.0
+            worst_dc = max(worst_dc, peak)
+        results["peak_dc"].append(worst_dc)
+    nominal = 13
+    return {
+        "sqnr_nominal": results["sqnr"][nominal],
+        "sqnr_worst": min(results["sqnr"]),
+        "peak_tone_nominal": results["peak_tone"][nominal],
+        "peak_tone_worst": max(results["peak_tone"]),
+        "peak_dc_worst": max(results["peak_dc"]),
+        "tune_nominal": results["tune"][nominal],
+        "tune_worst": max(results["tune"]),
+    }
+
+
+def main():
+    parser = argparse.ArgumentParser()
+    parser.add_argument("--write", help="reStructuredText file for the chosen set")
+    args = parser.parse_args()
+
+    best = None
+    for k1 in np.arange(0.05, 0.61, 0.05):
+        for k2 in np.arange(0.2, 1.21, 0.1):
+            for k0 in np.arange(0.0, 1.01, 0.1):
+                figures = evaluate(k1, k2, k0)
+                peak = max(figures["peak_tone_worst"], figures["peak_dc_worst"])
+                if peak >= 3.5 or figures["tune_worst"] > TUNE_RANGE:
+                    continue
+                score = figures["sqnr_worst"]
+                if best is None or score > best[0]:
+                    best = (score, (k1, k2, k0), figures)
+    if best is None:
+        raise SystemExit("no coefficient set keeps the phase error inside the detector")
+    score, (k1, k2, k0), figures = best
+    print(f"k1 = {k1:.2f}  k2 = {k2:.2f}  k0 = {k0:.2f}")
+    for key, value in figures.items():
+        print(f"{key} = {value:.2f}")
+    if args.write:
+        with open(args.write, "w") as handle:
+            handle.write(report(k1, k2, k0, figures))
+
+
+def report(k1, k2, k0, figures):
+    return f"""..  generated by scripts/loop_coefficients.py --write doc/loop_coefficients.rst; do not edit
+
+Loop coefficients
+=================
+
+The loop is modelled clock by clock with exact integration between events: the
+main and NRZ minor DACs switch 0.55 T after each sample, the RZ minor DAC acts
+in the low half of the clock, and the nine-level XOR detector folds past 180
+degrees. A grid of k1, k2 and k0 was
+searched, with k1 from 0.05 to 0.60, k2 from 0.2 to 1.2 and k0 from 0 to 1.0.
+The VCO rate saturates at 0.3 and 1.7 of 12.5 MHz, the tune range that the VCO
+must reach. A set is kept only if, with each coefficient at 0.7, 1.0 and 1.3 of
+its value (27 combinations), the peak phase error stays below 3.5 steps (the
+detector folds at 4) for the -6 dBFS 100 kHz tone and, after 256 clocks of
+settling, for DC inputs of +-0.125 and +-0.3 V, and the tone never asks the
+VCO for more than 70% of its centre frequency. Among those, the set with the
+best worst-case SQNR was chosen.
+
+=====================  ==========
+Coefficient            Value
+=====================  ==========
+k1 (main DAC)          {k1:.2f}
+k2 (NRZ minor DAC)     {k2:.2f}
+k0 (RZ minor DAC)      {k0:.2f}
+=====================  ==========
+
+=======================================================  ==========
+Figure (ideal blocks, 8192 clocks, Hann window)          Value
+=======================================================  ==========
+SQNR in 500 kHz, nominal coefficients                    {figures['sqnr_nominal']:.1f} dB
+SQNR in 500 kHz, worst of the 27 combinations            {figures['sqnr_worst']:.1f} dB
+Peak phase error, tone, nominal                          {figures['peak_tone_nominal']:.2f} steps
+Peak phase error, tone, worst combination                {figures['peak_tone_worst']:.2f} steps
+Peak phase error, DC to 0.3 V, worst combination         {figures['peak_dc_worst']:.2f} steps
+Peak tune demand, tone, nominal                          {figures['tune_nominal']:.2f} of f0
+Peak tune demand, tone, worst combination                {figures['tune_worst']:.2f} of f0
+=======================================================  ==========
+"""
+
+
+if __name__ == "__main__":
+    main()
