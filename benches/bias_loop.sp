@@ -28,7 +28,7 @@ iprobe 0 xbias.vfb dc 0 ac 0
 
 .control
 set num_threads=1
-save all
+save v(xbias.vfb) i(v.xbias.vprobe) v(xbias.vres) v(xbias.pbias) i(vsupply)
 op
 echo "note: vres $&v(xbias.vres) pbias $&v(xbias.pbias) supply_ua $&i(vsupply)"
 

@@ -13,10 +13,10 @@ routn vdd ibn 20meg
 ibiasp ibp vss 10u
 routp ibp vss 20meg
 
-* unit 0 steps onto vgp at 100 ns, the rest stay on vgn
-vcode codesource 0 pwl(0 0 100n 0 100.15n {vdd})
+* unit 0 steps onto vgp at the 50 ns falling edge, the rest stay on vgn
+vcode codesource 0 pwl(0 0 40n 0 40.15n {vdd})
 rcode codesource x0 1k
-rlow x1 vss 1k
+rlow1 x1 vss 1k
 rlow2 x2 vss 1k
 rlow3 x3 vss 1k
 rlow4 x4 vss 1k
@@ -43,9 +43,10 @@ cload7 d7 vss 10f
 .control
 set num_threads=1
 save vgp vgn d0 i(vgroundp) i(vgroundn)
-tran 20p 180n
-meas tran before avg i(vgroundp) from=60n to=100n
-meas tran after avg i(vgroundp) from=140n to=180n
+* a 50 ps step limit avoids a timestep collapse at the falling clock edges
+tran 20p 85n 0 50p
+meas tran before avg i(vgroundp) from=25n to=45n
+meas tran after avg i(vgroundp) from=65n to=85n
 let unit = (before - after) * 1e6
 echo "i_unit_ua = $&unit"
 .endc

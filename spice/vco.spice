@@ -6,8 +6,8 @@ xsink bottom nbias vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 ad={0.29*wn} as=
 .ends vco_starved_inverter
 
 .subckt vco_node_load node vdd vss
-xlow vss node vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate oxide, not mim, so f tracks oxide not the cap corner
-xhigh vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlow vss node vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.47 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate oxide, not mim, so f tracks oxide not the cap corner
+xhigh vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.47 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends vco_node_load
 
 .subckt vco vdd vss en cb0 cb1 cb2 cb3 cb4 tune_p tune_n ib ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
@@ -15,8 +15,8 @@ xhigh vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.8 ad=0.58 as=0.58 pd=4.58
 * input diode
 xmdiode ib ib vss vss sky130_fd_pr__nfet_01v8 w=16.8 l=4 ad=4.872 as=4.872 pd=34.18 ps=34.18 ; 40 units, pin near 0.7 v
 
-* fixed part, 44 units
-xmfixed0 fixed0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unit, 0.25 ua at l 4
+* fixed part, 24 units
+xmfixed0 fixed0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; unit, 0.21 ua at l 4 (narrow-width vth)
 xsfixed0 pbias vdd fixed0 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; matches the coarse switches
 xmfixed1 fixed1 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsfixed1 pbias vdd fixed1 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -64,46 +64,6 @@ xmfixed22 fixed22 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1
 xsfixed22 pbias vdd fixed22 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xmfixed23 fixed23 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xsfixed23 pbias vdd fixed23 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed24 fixed24 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed24 pbias vdd fixed24 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed25 fixed25 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed25 pbias vdd fixed25 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed26 fixed26 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed26 pbias vdd fixed26 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed27 fixed27 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed27 pbias vdd fixed27 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed28 fixed28 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed28 pbias vdd fixed28 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed29 fixed29 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed29 pbias vdd fixed29 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed30 fixed30 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed30 pbias vdd fixed30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed31 fixed31 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed31 pbias vdd fixed31 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed32 fixed32 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed32 pbias vdd fixed32 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed33 fixed33 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed33 pbias vdd fixed33 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed34 fixed34 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed34 pbias vdd fixed34 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed35 fixed35 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed35 pbias vdd fixed35 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed36 fixed36 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed36 pbias vdd fixed36 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed37 fixed37 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed37 pbias vdd fixed37 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed38 fixed38 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed38 pbias vdd fixed38 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed39 fixed39 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed39 pbias vdd fixed39 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed40 fixed40 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed40 pbias vdd fixed40 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed41 fixed41 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed41 pbias vdd fixed41 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed42 fixed42 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed42 pbias vdd fixed42 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xmfixed43 fixed43 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xsfixed43 pbias vdd fixed43 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * coarse bit 0
 xmcoarse0 coarse0 ib vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=4 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -179,7 +139,7 @@ xscoarse30 pbias cb4 coarse30 vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.121
 
 
 * master, sums the units and the tune copies
-xmmaster pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 15 ua at code 16
+xmmaster pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.58 ps=12.58 ; 10 ua at code 16
 xmnfeed nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; a third of the master
 xmndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xdecap_p pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
@@ -201,12 +161,12 @@ xmtake_n pbias turn_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xmreplica_sink replica_top ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xmreplica_load replica_top replica_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreplica_feed tune_bias replica_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmreplica_gate tune_bias tune_bias replica_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.8 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreplica_gate tune_bias tune_bias replica_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.47 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreplica_foot replica_foot replica_foot vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xdecap_tune tune_bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * ring, a and b halves, twisted at the end
-xring_a0 b3 a0 pbias nbias vdd vss vco_starved_inverter wp=2 wn=1 ; 5 ua at code 16
+xring_a0 b3 a0 pbias nbias vdd vss vco_starved_inverter wp=2 wn=1 ; 3.3 ua at code 16
 xring_a1 a0 a1 pbias nbias vdd vss vco_starved_inverter wp=2 wn=1
 xring_a2 a1 a2 pbias nbias vdd vss vco_starved_inverter wp=2 wn=1
 xring_a3 a2 a3 pbias nbias vdd vss vco_starved_inverter wp=2 wn=1
@@ -236,7 +196,7 @@ xload_b2 b2 vdd vss vco_node_load
 xload_b3 b3 vdd vss vco_node_load
 
 * outputs, starved so the edges stay near one stage delay
-xout_ph0 b0 ph0 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5 ; 2.5 ua at code 16
+xout_ph0 b0 ph0 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5 ; 1.7 ua at code 16, 10-90% edge near one stage delay
 xout_ph1 a1 ph1 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5
 xout_ph2 b2 ph2 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5
 xout_ph3 a3 ph3 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5

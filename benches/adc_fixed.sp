@@ -1,0 +1,81 @@
+adc_fixed: converter with the coarse bits held, loop opened then closed, three dc inputs
+.include spice/integrator.spice
+.include spice/nipringadc.spice
+
+* schedule, in clocks of 20 ns after the loop closes: 24 to settle, 96 counted, 16 spare.
+* the loop closes 3 us after the supply ramp because the main-dac gate line takes about 2 us to charge
+.param tclk=20n tclose=3u tseg={136*tclk}
+.param cb4v=1 cb3v=0 cb2v=0 cb1v=0 cb0v=0
+
+* supply and reference ramp up from zero in 0.2 us; the run starts with every node at zero
+vsupply vdd_src 0 pwl(0 0 0.2u {vdd})
+rsupply vdd_src vdd 0.2
+vbench vddb 0 pwl(0 0 0.2u {vdd})
+vref_src vref_in 0 pwl(0 0 0.2u 0.9)
+rref vref_in vref 1k
+
+* clock, 100 ps edges through 50 ohm
+vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 9.9n {tclk})
+rclk clk_src clk 50
+
+* input: -0.25, 0 and +0.25 V differential around 0.9 V, 10 ns steps through 50 ohm
+vinp inp_src 0 pwl(0 0.775 {tclose+tseg} 0.775 {tclose+tseg+10n} 0.9 {tclose+2*tseg} 0.9 {tclose+2*tseg+10n} 1.025)
+vinn inn_src 0 pwl(0 1.025 {tclose+tseg} 1.025 {tclose+tseg+10n} 0.9 {tclose+2*tseg} 0.9 {tclose+2*tseg+10n} 0.775)
+rinp inp_src inp 50
+rinn inn_src inn 50
+
+* control pins held through kit buffers: enable after 0.5 us, loop closed at tclose
+vrst rst_src 0 pwl(0 0 0.5u 0 0.5002u {vdd})
+vloop loop_src 0 pwl(0 0 {tclose} 0 {tclose+200p} {vdd})
+vcb4 cb4_src 0 {cb4v*vdd}
+vcb3 cb3_src 0 {cb3v*vdd}
+vcb2 cb2_src 0 {cb2v*vdd}
+vcb1 cb1_src 0 {cb1v*vdd}
+vcb0 cb0_src 0 {cb0v*vdd}
+xbrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
+xbloop loop_src 0 0 vddb vddb loop_en sky130_fd_sc_hd__buf_2
+xbcb4 cb4_src 0 0 vddb vddb cb4 sky130_fd_sc_hd__buf_2
+xbcb3 cb3_src 0 0 vddb vddb cb3 sky130_fd_sc_hd__buf_2
+xbcb2 cb2_src 0 0 vddb vddb cb2 sky130_fd_sc_hd__buf_2
+xbcb1 cb1_src 0 0 vddb vddb cb1 sky130_fd_sc_hd__buf_2
+xbcb0 cb0_src 0 0 vddb vddb cb0 sky130_fd_sc_hd__buf_2
+
+xadc vdd 0 inp inn vref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7
++ loop_en cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 f5 f6 f7 nipringadc
+
+* next-stage load on the output word
+cd0 d0 0 20f
+cd1 d1 0 20f
+cd2 d2 0 20f
+cd3 d3 0 20f
+cd4 d4 0 20f
+cd5 d5 0 20f
+cd6 d6 0 20f
+cd7 d7 0 20f
+cf0 f0 0 10f
+cf1 f1 0 10f
+cf2 f2 0 10f
+cf3 f3 0 10f
+cf4 f4 0 10f
+cf5 f5 0 10f
+cf6 f6 0 10f
+cf7 f7 0 10f
+
+.control
+set num_threads=1
+option klu
+save d0 d1 d2 d3 d4 d5 d6 d7 inp inn vdd vsupply#branch
+* times below follow the schedule parameters: windows start at 3.481, 6.201 and 8.921 us
+tran 1n 11.16u uic
+
+* power over the three counted windows
+meas tran isupply avg vsupply#branch from=3.481u to=10.841u
+meas tran vsupply_avg avg v(vdd) from=3.481u to=10.841u
+let power_mw = -isupply*vsupply_avg*1e3
+echo "power_mw = $&power_mw"
+
+set wr_singlescale
+set wr_vecnames
+wrdata codes.dat v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(inp) v(inn)
+.endc
+.end

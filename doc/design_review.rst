@@ -1,0 +1,92 @@
+Design review
+=============
+
+The plan was reviewed before design work by reading and hand calculation
+against the specification, with a small discrete-time model of the loop. A
+second reading of the plan added the cases S1 to S5. Each row gives the failing
+case, its severity, the fix and the test or run that covers it. A test marked
+pending is not built yet and stands in signoff/pending.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 10 30 25
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Test or run
+   * - R1
+     - Both DACs NRZ and switching 0.55 T after the sample leave three
+       numerator terms for two coefficients. The best pair gives 61 to 69 dB
+       SQNR and slips with 20% more VCO gain.
+     - blocks SNDR
+     - A second minor DAC, return-to-zero in the low half of the clock and
+       driven by f, compensates the loop delay (k0).
+     - scripts/loop_coefficients.py (worst SQNR over 27 coefficient sets);
+       adc_fixed shows the loop settling. model_sndr is pending.
+   * - R2
+     - Comparing each phase only with its complement gives five levels, with
+       the units switching in fixed pairs and HD2 near -70 dBc.
+     - blocks SNDR
+     - Four samplers compare a phase with the next phase's complement:
+       sixteen thresholds and nine levels.
+     - adc_fixed counts each level (rows levels_0 to levels_8). Thresholds
+       in the model are pending with the model.
+   * - R3
+     - The XOR detector folds past 180 degrees. Overshoot at +0.25 V with
+       the loop gains 26 to 42% high at ff folds the detector.
+     - blocks gain, offset, SNDR at ff
+     - Nine levels, and coefficients chosen so that the phase error stays
+       inside the detector with every coefficient moved by 30%.
+     - scripts/loop_coefficients.py (peak phase error, DC to 0.3 V and the
+       tone). adc_cal at ff. The model sweep is pending.
+   * - R4
+     - The tune input swings widely (4 to 20 MHz from clock to clock), and an
+       unstarved keeper can latch a ring at 30% current.
+     - blocks VCO and headroom
+     - The tune inputs must move the VCO monotonically from 0.3 to 1.7 of
+       12.5 MHz, the keepers are starved, and the coefficient search keeps the
+       tune demand within that range.
+     - vco_tune prints the tune-range ends and monotonicity at every corner.
+   * - R5
+     - A ring of four pseudo-differential stages has a static state that a
+       supply ramp can enter, and a stopped ring calibrates to 11111 without
+       a sign.
+     - blocks VCO frequency
+     - A VCO enable holds one stage pair apart until reset is released, and
+       cal_ctrl sets cal_error on a zero count or a count at code 16 outside
+       180 to 340.
+     - startup (rows vco_runs_code0, vco_runs_code16, vco_runs_code31).
+       The frozen and stuck-bit logic tests are pending with logic_bench.
+   * - R6
+     - At a corner 1.20 times fast the step at the calibrated code exceeds 2%.
+     - costs margin
+     - The speed spread at a fixed code is held to 0.80 to 1.18 of typical,
+       and the count resolves 0.4%.
+     - vco_tune (row vco_step) and vco_cal at every corner and temperature.
+   * - R7
+     - The 96-clock mean moves with the loop state over the window, and the
+       source impedance takes another 1% of gain.
+     - costs margin
+     - Gain is taken against the voltage at the input pins, and the window
+       starts a fixed number of clocks after each step.
+     - `make window-shift` (runs/window_shift.txt).
+   * - R8
+     - The model agreement row cannot hold if the model lacks the offset and
+       gain terms of the transistors.
+     - costs margin
+     - The model takes its terms from block simulations at the same corner.
+     - model_match, pending.
+   * - R9
+     - The CI estimate counted too few converter runs.
+     - costs margin
+     - vco_tune searches the code and simulates three codes, and the run
+       table counts every corner.
+     - `make time-ss` (runs/time_ss.txt) and the bench run times in
+       doc/run_times.rst.
+   * - R10
+     - Unshaped main-DAC units at 0.2% sigma take most of the SNDR margin.
+     - costs margin
+     - The unit is designed for a sigma near 0.1%.
+     - dac_mc (row dac_sigma). HD2 and HD3 from the model are pending.

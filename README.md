@@ -1,0 +1,75 @@
+# nipringadc
+
+nipringadc is a second-order continuous-time delta-sigma ADC for the SKY130
+process (sky130A). It digitises the output-voltage error of the control loop of
+a DC-DC converter: a 1 Vpp differential input, 500 kHz band, 50 MS/s, from one
+1.8 V supply (1.71 to 1.89 V, -20 to 100 C). The target is 66 dB SNDR.
+
+The first integrator is an active-RC stage. The second integrator is a
+current-starved ring VCO whose sampled phase, not its frequency, is the
+quantized variable. Eight sense-amp samplers resolve the ring phase in 22.5
+degree steps, and an XOR with a reference at fs/4 turns it into a nine-level
+thermometer word. A main DAC closes the loop around both integrators, and two
+minor DACs (NRZ and return-to-zero) act on the VCO tune nodes to set the noise
+transfer function and compensate the loop delay. A 5-bit coarse current array,
+set by a successive-approximation search at start-up, centres the free-running
+VCO on 12.5 MHz.
+
+```
+ inp/inn -Rin-+- OTA, Cint -- Rsum --+-- tune --> ring VCO --ph[7:0]--> 8 samplers --q--+-- XOR ref (fs/4) --x-- retime (clk fall) --d--> code
+              |                      |                                                 +-- XOR q[n-1] ------f--+----------> cal_ctrl --> cb[4:0], loop_en
+              +------ main DAC <--d--+-- minor DAC, NRZ <--d                                                   |
+                                     +-- minor DAC, RZ  <--f (clock low half) ---------------------------------+
+```
+
+The output code is the number of ones in d[7:0], 0 to 8, with 4 at zero input
+and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd.
+
+## Results
+
+RESULTS_TABLE
+
+## Commands
+
+On a fresh machine with the tools listed below, from the repository root:
+
+| Command | What it does |
+|---|---|
+| `make sim` | builds the logic and runs the typical converter (adc_fixed at tt), printing its mean codes |
+| `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+
+`.ci/run` installs the Python packages of requirements.txt and runs `make all`
+and `make check`.
+
+Other targets: `make tables` (gm/ID tables in build/gmid), `make coefficients`
+(loop coefficient search, rewrites doc/loop_coefficients.rst), `make time-ss`
+(1 us of converter transient at ss, recorded in runs/time_ss.txt) and
+`make window-shift` (adc_fixed windows moved by 0, 8 and 16 clocks, recorded in
+runs/window_shift.txt).
+
+## Sign-off
+
+The project needs the `signoff` command, which judges every bench against the
+specification's limits at every corner. Its last line is the verdict, and only
+SIGNOFF PASS is signed off. SIGNOFF OPEN means that everything that failed is
+on the pending list, signoff/pending, which `make check` prints. The locked
+limits are signoff/nipringadc.limits.toml, included by signoff/nipringadc.toml.
+
+## Tools
+
+ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (the calibration logic
+runs in ngspice through d_cosim), Python 3.11 with numpy, scipy, numba and
+pytest, the sky130A PDK under $PDK_ROOT, and `signoff`.
+
+## Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| spice/ | one block a file: bias, ota, integrator, vco, quantizer, dac_main, dac_minor and the top level nipringadc |
+| rtl/ | cal_ctrl (SystemVerilog) and its d_cosim wrapper |
+| benches/ | ngspice testbenches, one a file |
+| scripts/ | gm/ID tables, loop coefficients, post-processing of the converter runs |
+| signoff/ | sign-off configuration, locked limits and the pending list |
+| doc/ | design review, loop coefficients, design notes and failure notes |
+| runs/ | recorded results of the long make targets |
+| tests/ | pytest tests of the project's own scripts |
