@@ -22,7 +22,7 @@ cw_inn inn 0 20f ; wire estimate
 cw_loop_en loop_en 0 10f ; wire estimate
 cw_ib_ota ib_ota 0 20f ; wire estimate
 
-xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 bias
+xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
 xint vdd_int 0 inp inn vgp vgn outp outn vref ib_ota loop_en integrator
 
 * unused bias outputs into diodes
@@ -85,21 +85,10 @@ cw_ib_dacp ib_dacp 0 20f ; wire estimate
 cdac_p vgp 0 150f ; dac output wiring
 cdac_n vgn 0 150f ; dac output wiring
 
-* rsum into vco tune stand-ins
-xrsum_p1 outp rsum_p1 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p2 rsum_p1 rsum_p2 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p3 rsum_p2 rsum_p3 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p4 rsum_p3 rsum_p4 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p5 rsum_p4 rsum_p5 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p6 rsum_p5 tune_p 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+* summing transconductor into vco tune stand-ins
+xsum vdd 0 outp outn tune_p tune_n ib_sum loop_en summer
 xrtune_p tune_p tune_src 0 sky130_fd_pr__res_high_po w=1.41 l=3.1
 cw_tune_p tune_p 0 50f ; wire estimate
-xrsum_n1 outn rsum_n1 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n2 rsum_n1 rsum_n2 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n3 rsum_n2 rsum_n3 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n4 rsum_n3 rsum_n4 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n5 rsum_n4 rsum_n5 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n6 rsum_n5 tune_n 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrtune_n tune_n tune_src 0 sky130_fd_pr__res_high_po w=1.41 l=3.1
 cw_tune_n tune_n 0 50f ; wire estimate
 

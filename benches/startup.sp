@@ -18,7 +18,10 @@ cw_en en 0 10f ; wire estimate
 * code sources
 vhigh high_src 0 pwl(0 0 10u {vdd})
 
-xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 bias
+xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
+
+* summer tail receiver of the bias stands in as a diode
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
 xd_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_dacn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_dacp ib_dacp ib_dacp vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
@@ -159,39 +162,41 @@ xsampler31_7 ph31_7 0 0 vdd vdd sample31_7 sky130_fd_sc_hd__inv_1 ; sampler gate
 
 .control
 set num_threads=1
-save v(xbias.vres) v(ph0_0) v(ph16_0) v(ph31_0)
+save v(xbias.vres) v(xvco0.a0) v(xvco16.a0) v(xvco31.a0)
 tran 1n 18u 0 1n uic
-linearize v(xbias.vres) v(ph0_0) v(ph16_0) v(ph31_0)
+linearize v(xbias.vres) v(xvco0.a0) v(xvco16.a0) v(xvco31.a0)
 
 * rb voltage at 15 us, on the 1 ns grid
 let vres_ratio = v(xbias.vres)[15000]/0.9
-echo "check: sampled at $&time[15000] s"
 
-* frequency from the rising crossings of ph0 after 16 us
+* frequency from the rising crossings of ring node a0 after 16 us
 let points = length(time)
-let t0 = time[0,points-2]
-let t1 = time[1,points-1]
-let v0 = v(ph0_0)[0,points-2]
-let v1 = v(ph0_0)[1,points-1]
-let up = (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
+let t0 = time[3,points-2]
+let t1 = time[4,points-1]
+let before = v(xvco0.a0)[0,points-5]
+let v0 = v(xvco0.a0)[3,points-2]
+let v1 = v(xvco0.a0)[4,points-1]
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code0_mhz = 0
 if edges > 1.5
   let f_code0_mhz = (edges - 1)/(vecmax(crossing*up) - vecmin(crossing*up + (1 - up)))/1e6
 end
-let v0 = v(ph16_0)[0,points-2]
-let v1 = v(ph16_0)[1,points-1]
-let up = (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
+let before = v(xvco16.a0)[0,points-5]
+let v0 = v(xvco16.a0)[3,points-2]
+let v1 = v(xvco16.a0)[4,points-1]
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code16_mhz = 0
 if edges > 1.5
   let f_code16_mhz = (edges - 1)/(vecmax(crossing*up) - vecmin(crossing*up + (1 - up)))/1e6
 end
-let v0 = v(ph31_0)[0,points-2]
-let v1 = v(ph31_0)[1,points-1]
-let up = (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
+let before = v(xvco31.a0)[0,points-5]
+let v0 = v(xvco31.a0)[3,points-2]
+let v1 = v(xvco31.a0)[4,points-1]
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code31_mhz = 0

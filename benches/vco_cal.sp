@@ -17,28 +17,20 @@ vrst rst_src 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 xbrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
 xenbuf rst_n 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
-xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 bias
+xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
 xvco vdd 0 en cb0 cb1 cb2 cb3 cb4 tune_p tune_n ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
-xquant vdd 0 clkq loop_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
+xquant vdd 0 clkq 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + x0 x1 x2 x3 x4 x5 x6 x7 f0 f1 f2 f3 f4 f5 f6 f7 fr0 fr1 fr2 fr3 fr4 fr5 fr6 fr7 quantizer
+* the quantizer's loop_en is held low, so the dac words stay at 11110000 after the search too
 xrz vdd 0 clkq vdd fr0 fr1 fr2 fr3 fr4 fr5 fr6 fr7 tune_p tune_n ib_m0 dac_minor
 
 * nrz minor dac at the held word 11110000, as the open loop leaves it
 vhold_hi hold_hi 0 {vdd}
 xnrz vdd 0 clkq 0 0 0 0 0 hold_hi hold_hi hold_hi hold_hi tune_p tune_n ib_m2 dac_minor
 
-* integrator outputs in reset stand at the common mode; rsum as in the top level
+* integrator outputs in reset stand at the common mode, into the summing transconductor
 vcm_out cm_out 0 0.9
-xrsp1 cm_out sp1 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsp2 sp1 sp2 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsp3 sp2 sp3 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsp4 sp3 sp4 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsp5 sp4 tune_p 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn1 cm_out sn1 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn2 sn1 sn2 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn3 sn2 sn3 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn4 sn3 sn4 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn5 sn4 tune_n 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+xsum vdd 0 cm_out cm_out tune_p tune_n ib_sum 0 summer
 
 * main dac receivers of the bias stand in as diodes
 xdn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -12,7 +12,10 @@ rreference ref_src vref 1k
 cw_vref vref 0 20f ; wire estimate
 
 * bias, unused outputs into receiving diodes
-xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 bias
+xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
+
+* summer tail receiver of the bias stands in as a diode
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
 xd_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_dacn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_m2 ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
@@ -103,7 +106,7 @@ cw_fr7 fr7 0 5f ; wire estimate
 
 .control
 set num_threads=1
-save v(ph0) v(supply_src) i(vtune_p) i(vtune_n)
+save v(xvco.a0) v(supply_src) i(vtune_p) i(vtune_n)
 op
 let supply_level = v(supply_src)
 setplot const
@@ -116,7 +119,8 @@ let code = 0
 let result = 0
 
 * one transient per pass: code 0, code 31, five search bits, then the
-* neighbours of the nearest code
+* neighbours of the nearest code. edges are taken on ring node a0, because
+* sampler kickback puts extra 0.9 v crossings on the phase outputs.
 let pass = 0
 let search = 0
 let nearest = 0
@@ -169,13 +173,14 @@ while pass < 10
     alter vcode4 dc = $&bit4
     tran 2n $&stop
 
-    linearize v(ph0)
+    linearize v(xvco.a0)
     let points = length(time)
-    let v0 = v(ph0)[0,points-2]
-    let v1 = v(ph0)[1,points-1]
-    let t0 = time[0,points-2]
-    let t1 = time[1,points-1]
-    let up = (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt const.settle)
+    let before = v(xvco.a0)[0,points-5]
+    let v0 = v(xvco.a0)[3,points-2]
+    let v1 = v(xvco.a0)[4,points-1]
+    let t0 = time[3,points-2]
+    let t1 = time[4,points-1]
+    let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt const.settle)
     let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
     let edges = mean(up)*length(up)
     let const.result = 0
@@ -238,16 +243,16 @@ alter vcode4 dc = $&bit4
 alter @vtune_p[pwl] = [ 0 0.3 450n 0.3 455n 0.5 900n 0.5 905n 0.7 1350n 0.7 1355n 0.9 1800n 0.9 1805n 1.1 2250n 1.1 2255n 1.3 2700n 1.3 2705n 1.5 3150n 1.5 ]
 alter @vtune_n[pwl] = [ 0 1.5 450n 1.5 455n 1.3 900n 1.3 905n 1.1 1350n 1.1 1355n 0.9 1800n 0.9 1805n 0.7 2250n 0.7 2255n 0.5 2700n 0.5 2705n 0.3 3150n 0.3 ]
 tran 2n 3150n
-linearize v(ph0) i(vtune_p) i(vtune_n)
+linearize v(xvco.a0) i(vtune_p) i(vtune_n)
 let points = length(time)
-let v0 = v(ph0)[0,points-2]
-let v1 = v(ph0)[1,points-1]
-let t0 = time[0,points-2]
-let t1 = time[1,points-1]
-let rising = (v0 lt 0.9) and (v1 ge 0.9)
+let before = v(xvco.a0)[0,points-5]
+let v0 = v(xvco.a0)[3,points-2]
+let v1 = v(xvco.a0)[4,points-1]
+let t0 = time[3,points-2]
+let t1 = time[4,points-1]
+let rising = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - rising))
-let difference = i(vtune_n)[0,points-2] - i(vtune_p)[0,points-2]
-setplot const
+let difference = i(vtune_n)[3,points-2] - i(vtune_p)[3,points-2]
 let tune_ratio = vector(7)*0
 let tune_current = vector(7)*0
 let level = 0
@@ -272,7 +277,10 @@ end
 if vecmax(steps) < 0
   let tune_monotonic = 1
 end
-let sensitivity = (tune_ratio[4] - tune_ratio[2])/(tune_current[4] - tune_current[2])/1e6
+let sensitivity = 0
+if abs(tune_current[4] - tune_current[2]) > 1e-9
+  let sensitivity = (tune_ratio[4] - tune_ratio[2])/(tune_current[4] - tune_current[2])/1e6
+end
 let tune_current_ua = tune_current*1e6
 
 echo "note: calibrated code $&nearest at $&f_cal_mhz mhz"

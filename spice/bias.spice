@@ -1,4 +1,4 @@
-.subckt bias vdd vss vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0
+.subckt bias vdd vss vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum
 
 * rb, 18 rin units
 xrb1 vres rb1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; same unit as rin, 5 kohm
@@ -105,7 +105,7 @@ xmc_vco2 ib_vco pcas p_vco vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=
 xmc_vco3 ib_vco pcas p_vco vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc_vco4 ib_vco pcas p_vco vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
-* ib_m2, 4 units
+* ib_m2, 5 units, so the nrz minor dac unit is 3.125 ua (k2 0.72)
 xmp_m21 p_m2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_m22 p_m2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmp_m23 p_m2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -114,6 +114,8 @@ xmc_m21 ib_m2 pcas p_m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.1
 xmc_m22 ib_m2 pcas p_m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc_m23 ib_m2 pcas p_m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 xmc_m24 ib_m2 pcas p_m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmp_m25 p_m2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmc_m25 ib_m2 pcas p_m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * ib_m0, 4 units
 xmp_m01 p_m0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -134,6 +136,16 @@ xmnc_dacp1 ib_dacp ncas n_dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=
 xmnc_dacp2 ib_dacp ncas n_dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnc_dacp3 ib_dacp ncas n_dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 xmnc_dacp4 ib_dacp ncas n_dacp vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ib_sum, 4 units
+xmn_sum1 n_sum nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sum2 n_sum nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sum3 n_sum nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmn_sum4 n_sum nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc_sum1 ib_sum ncas n_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc_sum2 ib_sum ncas n_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc_sum3 ib_sum ncas n_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnc_sum4 ib_sum ncas n_sum vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * bias lines
 cw_pbias pbias vss 20f ; wire estimate

@@ -4,7 +4,7 @@
 xrinp inp vgp vss sky130_fd_pr__res_high_po w=1.41 l=20.5 ; 5.00 kohm at tt
 xrinn inn vgn vss sky130_fd_pr__res_high_po w=1.41 l=20.5
 
-* cint, 12 units of 0.5 pf per side
+* cint, 9 units of 0.5 pf per side, k1 of 0.3 with the summer and vco gains
 xcintp1 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintp2 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintp3 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
@@ -14,9 +14,6 @@ xcintp6 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintp7 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintp8 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintp9 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcintp10 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcintp11 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcintp12 vgp outn sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintn1 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintn2 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintn3 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
@@ -26,9 +23,6 @@ xcintn6 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintn7 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintn8 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 xcintn9 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcintn10 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcintn11 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
-xcintn12 vgn outp sky130_fd_pr__cap_mim_m3_1 w=15.65 l=15.65
 
 * reset switches, closed while loop_en is low
 xminvp reset loop_en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58

@@ -8,22 +8,13 @@ xclkbuf clk vss vss vdd vdd clkq sky130_fd_sc_hd__clkbuf_4
 xenbuf rst_n vss vss vdd vdd en sky130_fd_sc_hd__buf_1
 
 * reference currents
-xbias vdd vss vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 bias
+xbias vdd vss vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
 
 * first integrator
 xint vdd vss inp inn vgp vgn outp outn vref ib_ota loop_en integrator
 
-* summing resistors, five rin units a side
-xrsp1 outp sp1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsp2 sp1 sp2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsp3 sp2 sp3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsp4 sp3 sp4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsp5 sp4 tune_p vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn1 outn sn1 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn2 sn1 sn2 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn3 sn2 sn3 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn4 sn3 sn4 vss sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsn5 sn4 tune_n vss sky130_fd_pr__res_high_po w=1.41 l=20.5
+* summing transconductor into the vco tune nodes; its tail current bounds the drive
+xsum vdd vss outp outn tune_p tune_n ib_sum loop_en summer
 
 * ring vco and quantizer
 xvco vdd vss en cb0 cb1 cb2 cb3 cb4 tune_p tune_n ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
@@ -65,5 +56,14 @@ cw_ib_dacp ib_dacp vss 10f
 cw_ib_vco ib_vco vss 10f
 cw_ib_m2 ib_m2 vss 10f
 cw_ib_m0 ib_m0 vss 10f
+cw_ib_sum ib_sum vss 10f
+cw_ph0 ph0 vss 5f
+cw_ph1 ph1 vss 5f
+cw_ph2 ph2 vss 5f
+cw_ph3 ph3 vss 5f
+cw_ph4 ph4 vss 5f
+cw_ph5 ph5 vss 5f
+cw_ph6 ph6 vss 5f
+cw_ph7 ph7 vss 5f
 
 .ends nipringadc
