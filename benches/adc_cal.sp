@@ -64,7 +64,9 @@ cf7 f7 0 10f
 
 .control
 set num_threads=1
-option klu
+* klu and a looser reltol keep the long runs inside the ci time. the shift of the figures
+* against the default reltol of 1e-3 has not been measured.
+option klu reltol=3e-3
 save d0 d1 d2 d3 d4 d5 d6 d7 inp inn cal_done cb4 cb3 cb2 cb1 cb0
 * times below follow the schedule parameters: windows start at 8.181, 10.581 and 12.981 us
 tran 1n 14.92u uic

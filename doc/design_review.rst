@@ -90,3 +90,52 @@ pending is not built yet and stands in signoff/pending.
      - costs margin
      - The unit is designed for a sigma near 0.1%.
      - dac_mc (row dac_sigma). HD2 and HD3 from the model are pending.
+   * - S1
+     - After an overload (or when the loop first closes at a random phase),
+       the clipped integrator drive exceeds the NRZ minor DAC's full output
+       (4 k2), so no code can stop the VCO and the loop slips for ever with a
+       mean code near 4. Seen in the first closed-loop run at tt.
+     - blocks gain and offset
+     - The summing resistors became a degenerated PMOS pair (cell summer)
+       whose tail bounds the drive at 20 uA, 3.2 k2, from the same bias units
+       as the minor DAC.
+     - scripts/loop_coefficients.py (starts that never lock, against the
+       bound); adc_fixed closes the loop at an arbitrary phase. A transistor
+       run that overloads and returns to 0.25 V is pending.
+   * - S2
+     - The DAC pulse asymmetry error scales with 4 - abs(code - 4), not as a
+       fixed offset, and at -6 dBFS puts a 200 kHz harmonic far above the
+       noise budget while the offset row still passes.
+     - blocks SNDR
+     - The asymmetry budget is 0.3 mV at zero input, and the model must apply
+       each unit's measured rise and fall charge errors per transition.
+     - Pending with the model (model_sndr).
+   * - S3
+     - An interpolating sampler that compares ph[k] with the complement of
+       ph[k+1] sees two signals at the same rail, so offset decides and an
+       NMOS latch with both inputs low cannot decide. Seen in the quantizer's
+       first functional run (thresholds wandering from 22.8 to 26.2 degrees).
+     - blocks SNDR
+     - Each interpolating sampler compares the averages of ph[k], ph[k+1] and
+       of ph[k+4], ph[k+5], which cross at 0.9 V midway. The VCO keeps its
+       output edges as slow as the phase step.
+     - adc_fixed (rows levels_0 to levels_8). The sixteen thresholds with
+       mismatch, passed to the model, are pending with the model.
+   * - S4
+     - During the search the input current flows through the closed reset
+       switches, and the integrator's output offset shifts the VCO by several
+       percent, which the search absorbs.
+     - costs vco_frequency margin
+     - The summer shorts its two inputs while loop_en is low, so the
+       integrator's output offset never reaches the tune nodes.
+     - adc_cal searches with -0.25 V at the input. A search with the
+       integrator at -0.5 and +0.5 V that reports the frequency is pending.
+   * - S5
+     - Nothing drove the VCO enable, and a search started before the bias
+       settled could keep wrong early bits.
+     - blocks vco_frequency
+     - The top level drives the VCO enable from rst_n through a kit buffer.
+       rst_n must stay low for 5 us after the supply is in range.
+     - adc_cal and vco_cal ramp the supply from zero and release rst_n only
+       0.3 us after the ramp, which is harder than the rule. startup releases
+       the enable 5 us after the ramp.

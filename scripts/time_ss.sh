@@ -9,22 +9,15 @@ sed -e 's/^tran 1n 11.16u uic$/tran 1n 1u uic\nrusage totiter traniter trantime/
     benches/adc_fixed.sp > "$work/adc_1us.sp"
 grep -q '^tran 1n 1u uic$' "$work/adc_1us.sp" || { echo "time_ss: the adc_fixed transient line has changed"; exit 1; }
 
-sed -e 's|deck = "benches/adc_fixed.sp"|deck = "'"$work"'/adc_1us.sp"|' -e '/^post = "python3 scripts\/adc_codes.py --starts/d' \
-    -e '/^include = /d' signoff/nipringadc.toml > "$work/time.toml"
-sed -n '/^kind/,/^\[\[spec\]\]/p' signoff/nipringadc.limits.toml | sed '$d' >> "$work/time.toml"
-cat >> "$work/time.toml" <<'TOML'
-[[spec]]
-name = "timed"
-figure = "adc_fixed.trantime"
-corners = ["ss"]
-reason = "a timing run"
-TOML
+sed -e 's|deck = "benches/adc_fixed.sp"|deck = "'"$work"'/adc_1us.sp"|' -e '/^post = "python3 scripts\/adc_codes.py --starts 3/d' \
+    -e 's|^include = "signoff/nipringadc.limits.toml"|include = "signoff/nipringadc.limits.toml"\nname = "time_ss"|' \
+    signoff/nipringadc.toml > "$work/time.toml"
 
 echo "1 us of converter transient at ss, $(date -u +%Y-%m-%dT%H:%MZ), commit $(git rev-parse --short HEAD 2>/dev/null || echo none)"
 start=$(date +%s.%N)
 signoff sim "$work/time.toml" adc_fixed --corner ss || status=$?
 stop=$(date +%s.%N)
-log=$(find build/signoff -path '*time.sim.adc_fixed*' -name run.log | head -n 1)
+log=$(find build/signoff/time_ss.sim.adc_fixed -name run.log | head -n 1)
 [ -n "$log" ] && grep -Ei 'trantime|traniter|totiter|error' "$log" || echo "time_ss: no ngspice log found"
 python3 -c "print(f'wall time of the signoff sim call: {$stop - $start:.1f} s')"
 exit "${status:-0}"

@@ -2,8 +2,13 @@
 # adc_fixed at tt, counted windows moved by 0, 8 and 16 clocks
 set -euo pipefail
 echo "adc_fixed window shift at tt, $(date -u +%Y-%m-%dT%H:%MZ), commit $(git rev-parse --short HEAD 2>/dev/null || echo none)"
-signoff sim signoff/nipringadc.toml adc_fixed --corner tt > build/window_shift.log 2>&1 || { cat build/window_shift.log; exit 1; }
 data=build/signoff/nipringadc.sim.adc_fixed/spec/adc_fixed/tt/codes.dat
+# reuse the codes of an adc_fixed run already made at tt, with REUSE=1
+if [ "${REUSE:-0}" != 1 ]; then
+  signoff sim signoff/nipringadc.toml adc_fixed --corner tt > build/window_shift.log 2>&1 || { cat build/window_shift.log; exit 1; }
+fi
+[ -f "$data" ] || { echo "window_shift: $data is missing"; exit 1; }
+echo "data: $data ($(date -u -r "$data" +%Y-%m-%dT%H:%MZ))"
 status=0
 for shift in 0 8 16; do
   starts=$(python3 -c "print(','.join(f'{s + $shift * 20e-9:.4e}' for s in (3.481e-6, 6.201e-6, 8.921e-6)))")

@@ -6,8 +6,8 @@ xsink bottom nbias vss vss sky130_fd_pr__nfet_01v8 w={wn} l=0.5 ad={0.29*wn} as=
 .ends vco_starved_inverter
 
 .subckt vco_node_load node vdd vss
-xlow vss node vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.47 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate oxide, not mim, so f tracks oxide not the cap corner
-xhigh vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.47 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xlow vss node vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; gate oxide, not mim, so f tracks oxide not the cap corner
+xhigh vdd node vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.45 ad=0.58 as=0.58 pd=4.58 ps=4.58
 .ends vco_node_load
 
 .subckt vco vdd vss en cb0 cb1 cb2 cb3 cb4 tune_p tune_n ib ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
@@ -148,12 +148,12 @@ xdecap_n nbias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * tune inputs
 xmsink_p tune_p ib vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 ad=12.18 as=12.18 pd=84.58 ps=84.58 ; 25 ua, covers the largest inflow
 xmsink_n tune_n ib vss vss sky130_fd_pr__nfet_01v8 w=42 l=4 ad=12.18 as=12.18 pd=84.58 ps=84.58
-xmgate_p drain_p tune_bias tune_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; common gate, about 2.5 kohm at 18 ua
+xmgate_p drain_p tune_bias tune_p vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58 ; common gate, about 3 kohm with gmb at 18 ua
 xmgate_n drain_n tune_bias tune_n vss sky130_fd_pr__nfet_01v8_lvt w=16 l=1 ad=4.64 as=4.64 pd=32.58 ps=32.58
 xmload_p drain_p drain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
 xmload_n drain_n drain_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=10 l=0.5 ad=2.9 as=2.9 pd=20.58 ps=20.58
-xmcopy_p pbias drain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58 ; k 0.35, sourced into the master lowers f
-xmcopy_n turn_n drain_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=3.5 l=0.5 ad=1.015 as=1.015 pd=7.58 ps=7.58
+xmcopy_p pbias drain_p vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98 ; k 0.22, sourced into the master lowers f
+xmcopy_n turn_n drain_n vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.5 ad=0.638 as=0.638 pd=4.98 ps=4.98
 xmturn_n turn_n turn_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmtake_n pbias turn_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; sunk from the master, raises f
 
@@ -161,7 +161,7 @@ xmtake_n pbias turn_n vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.5 ad=0.58 as=0.58 
 xmreplica_sink replica_top ib vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xmreplica_load replica_top replica_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreplica_feed tune_bias replica_top vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
-xmreplica_gate tune_bias tune_bias replica_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.47 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmreplica_gate tune_bias tune_bias replica_foot vss sky130_fd_pr__nfet_01v8_lvt w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmreplica_foot replica_foot replica_foot vss vss sky130_fd_pr__nfet_01v8 w=4.2 l=4 ad=1.218 as=1.218 pd=8.98 ps=8.98
 xdecap_tune tune_bias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
