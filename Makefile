@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl coefficients sim check test signoff pending time-ss window-shift clean
+.PHONY: all tables rtl coefficients sim check test signoff pending time-ss window-shift vco-benches clean
 
 all: tables rtl
 
@@ -48,6 +48,11 @@ time-ss: rtl
 window-shift: rtl
 	mkdir -p runs
 	scripts/window_shift.sh > runs/window_shift.txt 2>&1; status=$$?; cat runs/window_shift.txt; exit $$status
+
+# vco_cal, vco_tune and startup at every corner, too long for the ci run
+vco-benches:
+	mkdir -p runs
+	scripts/vco_benches.sh > runs/vco_benches.txt 2>&1; status=$$?; cat runs/vco_benches.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -196,7 +196,7 @@ xload_b2 b2 vdd vss vco_node_load
 xload_b3 b3 vdd vss vco_node_load
 
 * outputs, starved so the edges stay near one stage delay
-xout_ph0 b0 ph0 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5 ; 1.7 ua at code 16, 10-90% edge near one stage delay
+xout_ph0 b0 ph0 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5 ; 1.7 ua at code 16
 xout_ph1 a1 ph1 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5
 xout_ph2 b2 ph2 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5
 xout_ph3 a3 ph3 pbias nbias vdd vss vco_starved_inverter wp=1 wn=0.5

@@ -11,12 +11,15 @@ quantized variable. Eight sense-amp samplers resolve the ring phase in 22.5
 degree steps, and an XOR with a reference at fs/4 turns it into a nine-level
 thermometer word. A main DAC closes the loop around both integrators, and two
 minor DACs (NRZ and return-to-zero) act on the VCO tune nodes to set the noise
-transfer function and compensate the loop delay. A 5-bit coarse current array,
+transfer function and compensate the loop delay. The integrator drives the tune
+nodes through a degenerated PMOS pair (the summer), whose tail current bounds
+the drive below the NRZ minor DAC's full output, so the loop can always stop a
+slip after an overload or when it first closes. A 5-bit coarse current array,
 set by a successive-approximation search at start-up, centres the free-running
 VCO on 12.5 MHz.
 
 ```
- inp/inn -Rin-+- OTA, Cint -- Rsum --+-- tune --> ring VCO --ph[7:0]--> 8 samplers --q--+-- XOR ref (fs/4) --x-- retime (clk fall) --d--> code
+ inp/inn -Rin-+- OTA, Cint -- summer -+-- tune --> ring VCO --ph[7:0]--> 8 samplers --q--+-- XOR ref (fs/4) --x-- retime (clk fall) --d--> code
               |                      |                                                 +-- XOR q[n-1] ------f--+----------> cal_ctrl --> cb[4:0], loop_en
               +------ main DAC <--d--+-- minor DAC, NRZ <--d                                                   |
                                      +-- minor DAC, RZ  <--f (clock low half) ---------------------------------+
@@ -28,6 +31,29 @@ and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd.
 ## Results
 
 RESULTS_TABLE
+
+## Ports
+
+The analog core is the subcircuit nipringadc in spice/nipringadc.spice. The
+calibration logic cal_ctrl (rtl/cal_ctrl.sv) is synthesised logic placed beside
+it, and in simulation runs through d_cosim in the benches.
+
+| Port | Direction | Meaning |
+|---|---|---|
+| vdd, vss | supply | 1.71 to 1.89 V |
+| inp, inn | input | differential input, common mode 0.9 V, full scale 1 Vpp differential, 5 kOhm to each virtual ground |
+| vref | input | 0.9 V reference, high impedance |
+| clk | input | 50 MHz sample clock, rising edge samples |
+| rst_n | input | reset of cal_ctrl and VCO enable, active low |
+| d[7:0] | output | retimed output word, valid from the falling clock edge |
+| loop_en, cb[4:0] | input of the core | from cal_ctrl (or held, in adc_fixed) |
+| f[7:0] | output of the core | frequency word, read by cal_ctrl |
+| cal_done, cal_error | output of cal_ctrl | search finished, search failed |
+
+rst_n must stay low until 5 us after the supply is in range. After its release
+cal_ctrl searches the five coarse bits (362 clocks, 7.24 us), then raises
+loop_en and cal_done. A count of zero, or a count at code 16 outside 180 to 340,
+raises cal_error instead and leaves the loop open.
 
 ## Commands
 
@@ -65,7 +91,7 @@ pytest, the sky130A PDK under $PDK_ROOT, and `signoff`.
 
 | Folder | Contents |
 |---|---|
-| spice/ | one block a file: bias, ota, integrator, vco, quantizer, dac_main, dac_minor and the top level nipringadc |
+| spice/ | one block a file: bias, ota, integrator, summer, vco, quantizer, dac_main, dac_minor and the top level nipringadc |
 | rtl/ | cal_ctrl (SystemVerilog) and its d_cosim wrapper |
 | benches/ | ngspice testbenches, one a file |
 | scripts/ | gm/ID tables, loop coefficients, post-processing of the converter runs |
