@@ -74,7 +74,7 @@ tran 1n 14.92u uic
 meas tran tdone when v(cal_done)=0.9 rise=1
 let cal_time_us = (tdone - 0.5001u)*1e6
 echo "cal_time_us = $&cal_time_us"
-let code = (v(cb4)[length(v(cb4))-1] > 0.9)*16 + (v(cb3)[length(v(cb3))-1] > 0.9)*8 + (v(cb2)[length(v(cb2))-1] > 0.9)*4 + (v(cb1)[length(v(cb1))-1] > 0.9)*2 + (v(cb0)[length(v(cb0))-1] > 0.9)
+let code = (v(cb4)[length(v(cb4))-1] gt 0.9)*16 + (v(cb3)[length(v(cb3))-1] gt 0.9)*8 + (v(cb2)[length(v(cb2))-1] gt 0.9)*4 + (v(cb1)[length(v(cb1))-1] gt 0.9)*2 + (v(cb0)[length(v(cb0))-1] gt 0.9)
 echo "cal_code = $&code"
 
 set wr_singlescale

@@ -70,19 +70,20 @@ set num_threads=1
 * klu and a looser reltol keep the long runs inside the ci time. the shift of the figures
 * against the default reltol of 1e-3 has not been measured.
 option klu reltol=3e-3
-save ph0 cal_done cal_error cb4 cb3 cb2 cb1 cb0
+save xvco.a0 cal_done cal_error cb4 cb3 cb2 cb1 cb0
 tran 1n 9.4u uic
 
-* search time from reset release, then twelve vco periods 0.3 us after it
+* search time from reset release, then twelve vco periods 0.3 us after it, taken on ring node
+* a0 because sampler kickback puts extra crossings on the phase outputs
 meas tran tdone when v(cal_done)=0.9 rise=1
 let cal_time_us = (tdone - 0.5001u)*1e6
 echo "cal_time_us = $&cal_time_us"
 let tstart = tdone + 0.3u
-meas tran tfirst when v(ph0)=0.9 rise=1 td=$&tstart
-meas tran tlast when v(ph0)=0.9 rise=13 td=$&tstart
+meas tran tfirst when v(xvco.a0)=0.9 rise=1 td=$&tstart
+meas tran tlast when v(xvco.a0)=0.9 rise=13 td=$&tstart
 let freq_error_pct = (12/(tlast - tfirst)/12.5e6 - 1)*100
 echo "freq_error_pct = $&freq_error_pct"
-let code = (v(cb4)[length(v(cb4))-1] > 0.9)*16 + (v(cb3)[length(v(cb3))-1] > 0.9)*8 + (v(cb2)[length(v(cb2))-1] > 0.9)*4 + (v(cb1)[length(v(cb1))-1] > 0.9)*2 + (v(cb0)[length(v(cb0))-1] > 0.9)
+let code = (v(cb4)[length(v(cb4))-1] gt 0.9)*16 + (v(cb3)[length(v(cb3))-1] gt 0.9)*8 + (v(cb2)[length(v(cb2))-1] gt 0.9)*4 + (v(cb1)[length(v(cb1))-1] gt 0.9)*2 + (v(cb0)[length(v(cb0))-1] gt 0.9)
 echo "cal_code = $&code"
 meas tran error_flag find v(cal_error) at=9.3u
 .endc

@@ -23,24 +23,34 @@ Component values
 ----------------
 
 Kvi was measured at tt and 27 C on the vco cell at code 16 driven through the
-summer cell from ideal 10 uA references (a design-time deck, not a bench of the
-project): 11.07 MHz at -0.2 V and 14.49 MHz at +0.2 V of differential summer
-input, 12.78 MHz at zero. The summer alone gives 23.75 uA/V. Kvi is therefore
-0.0289 per uA (1/34.6 uA).
+summer cell from ideal 10 uA references, in design-time decks that are not
+benches of the project. On an early version of the VCO (tune-copy ratio 0.35)
+the frequency was 11.07 MHz at -0.2 V and 14.49 MHz at +0.2 V of differential
+summer input, which gives Kvi = 0.0289 per uA, and the components below were
+chosen for it. The VCO as committed has a tune-copy ratio of 0.22: 11.16 MHz at
+-0.2 V, 12.38 MHz at zero and 13.59 MHz at +0.2 V, so Kvi = 0.0205 per uA. The
+summer alone gives 23.75 uA/V.
 
-=========================  ==========  ===============================
-Quantity                   Value       Coefficient
-=========================  ==========  ===============================
+=========================  ==========  ===================  ===================
+Quantity                   Value       With Kvi 0.0289/uA   With Kvi 0.0205/uA
+=========================  ==========  ===================  ===================
 Iu (main DAC)              12.5 uA
-Im2 (NRZ minor DAC)        3.125 uA    k2 = 0.72 (model 0.80)
-Im0 (RZ minor DAC)         2.5 uA      k0 = 0.29 (model 0.30)
+Im2 (NRZ minor DAC)        3.125 uA    k2 = 0.72            k2 = 0.51
+Im0 (RZ minor DAC)         2.5 uA      k0 = 0.29            k0 = 0.21
 Gsum                       23.75 uA/V
-Cint per side              4.5 pF      k1 = 0.31 (model 0.30)
-Summer tail (drive bound)  20 uA       3.2 k2
-=========================  ==========  ===============================
+Cint per side              4.5 pF      k1 = 0.31            k1 = 0.22
+Summer tail (drive bound)  20 uA       3.2 k2               3.2 k2
+=========================  ==========  ===================  ===================
 
-Each coefficient is within 10% of the model's value, inside the 30% over which
-the model keeps the phase error inside the detector. The summer's bound of 20 uA
-is 6.4 NRZ units, between the 2.4 k2 needed at 0.3 V and the 4 k2 at which the
-loop can no longer stop a slip. Both the bound and Im2 are drawn from 2.5 uA
-units of the bias cell, so their ratio holds at every corner.
+With the committed VCO the three coefficients sit 28 to 36% below the model's
+values (0.30, 0.80, 0.30), at or past the edge of the 30% over which the model
+keeps the phase error inside the detector. The loop model at the committed
+values (k1 0.22, k2 0.51, k0 0.21) gives 73.2 dB SQNR nominal and 66.1 dB at the
+worst of its 27 coefficient combinations, a peak phase error of 3.42 steps at
+DC, and no start that fails to lock with the drive bound at 3.2 k2. With all
+three scaled by a further 0.8, one DC case no longer settles within 1024
+clocks. Raising Im2 to 5 uA, Im0 to 3.75 uA
+and the summer tail to 32 uA, and cutting Cint to 3 pF, puts them back. That
+retune is not made yet. The summer's bound stays at 3.2 k2 either way, because
+both the bound and Im2 are drawn from 2.5 uA units of the bias cell and scale
+together.

@@ -15,9 +15,14 @@ sed -e 's|deck = "benches/adc_fixed.sp"|deck = "'"$work"'/adc_1us.sp"|' -e '/^po
 
 echo "1 us of converter transient at ss, $(date -u +%Y-%m-%dT%H:%MZ), commit $(git rev-parse --short HEAD 2>/dev/null || echo none)"
 start=$(date +%s.%N)
-signoff sim "$work/time.toml" adc_fixed --corner ss || status=$?
+signoff sim "$work/time.toml" adc_fixed --corner ss > "$work/sim.log" 2>&1 || true
 stop=$(date +%s.%N)
 log=$(find build/signoff/time_ss.sim.adc_fixed -name run.log | head -n 1)
-[ -n "$log" ] && grep -Ei 'trantime|traniter|totiter|error' "$log" || echo "time_ss: no ngspice log found"
 python3 -c "print(f'wall time of the signoff sim call: {$stop - $start:.1f} s')"
-exit "${status:-0}"
+echo "load average at the end: $(cut -d' ' -f1-3 /proc/loadavg)"
+# the rows of adc_fixed are not measured in 1 us, so only the timing lines count
+if [ -n "$log" ] && grep -E 'Transient analysis time|Total iterations' "$log"; then
+  exit 0
+fi
+echo "time_ss: no timing in the ngspice log"
+exit 1

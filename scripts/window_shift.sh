@@ -2,8 +2,8 @@
 # adc_fixed at tt, counted windows moved by 0, 8 and 16 clocks
 set -euo pipefail
 echo "adc_fixed window shift at tt, $(date -u +%Y-%m-%dT%H:%MZ), commit $(git rev-parse --short HEAD 2>/dev/null || echo none)"
-data=build/signoff/nipringadc.sim.adc_fixed/spec/adc_fixed/tt/codes.dat
-# reuse the codes of an adc_fixed run already made at tt, with REUSE=1
+data=${DATA:-build/signoff/nipringadc.sim.adc_fixed/spec/adc_fixed/tt/codes.dat}
+# reuse the codes of an adc_fixed run already made at tt, with REUSE=1 (and DATA=path)
 if [ "${REUSE:-0}" != 1 ]; then
   signoff sim signoff/nipringadc.toml adc_fixed --corner tt > build/window_shift.log 2>&1 || { cat build/window_shift.log; exit 1; }
 fi

@@ -30,7 +30,28 @@ and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd.
 
 ## Results
 
-RESULTS_TABLE
+Figures from the schematic (spice/*.spice with estimated junction areas and wire
+loads, no layout), simulated in ngspice by `signoff sim` or `signoff run` on this
+machine. The run of each figure is named beside it. The specification's rows that
+are not met, or not run in CI, are listed in signoff/pending with their reasons.
+
+| Row | Limit | Figure | Corners | Run |
+|---|---|---|---|---|
+| typical_gain | within 5% | +0.47% | tt | adc_fixed, whole signoff run of commit 84991f8 |
+| typical_offset | within 2% FS | -0.30% FS | tt | adc_fixed, same run |
+| power | at most 5.4 mW | 1.84 mW | tt | adc_fixed, same run |
+| mean codes at -0.2475, 0, +0.2475 V at the pins | 2, 4, 6 | 1.979, 3.990, 5.958 | tt | adc_fixed, same run |
+| levels 0 to 8 occur | every level | levels 1 to 7 occur, 0 and 8 do not | tt | adc_fixed, same run |
+| gain, offset (after calibration) | within 5%, 2% FS | ADC_CAL_FIGURES | tt, ss, ff | adc_cal, `signoff sim` at tt, ss and ff |
+| ota_gain | at least 55 dB | 67.3 dB worst | tt, ss, ff at -20, 27, 100 C | ota_ac, `signoff sim` |
+| ota_gbw | at least 50 MHz | 71.4 MHz worst (ss, 100 C) | same | ota_ac |
+| ota_pm | at least 50 deg | 93.2 deg worst | same | ota_ac |
+| cmfb_pm | at least 50 deg | 65.7 deg worst | same | ota_ac |
+| bias_pm | at least 50 deg | 69.2 deg worst | same | bias_loop, `signoff sim` |
+| dac_sigma | at most 0.2% | 0.096% | tt, 30 samples | dac_mc, `signoff sim --samples 30` |
+| bias_startup, VCO runs at codes 0, 16, 31 | 0.95 to 1.05; oscillates | 0.99976; 10.19, 12.28, 15.60 MHz | tt, 27 C only | startup, `signoff sim` (outside CI) |
+| vco_frequency, cal_time, vco_step, vco_span | | not run in CI | | see signoff/pending |
+| sndr, model_agreement, logic rows | | not built | | see signoff/pending |
 
 ## Ports
 
