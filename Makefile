@@ -29,9 +29,12 @@ sim: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
+# the verdict is signoff's exit status, so no pipe may hide it
 signoff: rtl
 	@status=0; for config in $(CONFIGS); do \
-	  signoff run $$config | tee build/signoff-$$(basename $$config .toml).log || status=1; \
+	  log=build/signoff-$$(basename $$config .toml).log; \
+	  signoff run $$config > $$log 2>&1; rc=$$?; cat $$log; \
+	  [ $$rc -eq 0 ] || status=1; \
 	done; exit $$status
 
 pending:
