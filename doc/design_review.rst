@@ -48,7 +48,9 @@ pending is not built yet and stands in signoff/pending.
      - The tune inputs must move the VCO monotonically from 0.3 to 1.7 of
        12.5 MHz, the keepers are starved, and the coefficient search keeps the
        tune demand within that range.
-     - vco_tune prints the tune-range ends and monotonicity at every corner.
+     - vco_tune prints the tune-range ends and monotonicity (make vco-benches,
+       outside CI). At tt 27 C the ring stops at the low end (ratio 0) and
+       reaches 1.77 at the high end, monotonic.
    * - R5
      - A ring of four pseudo-differential stages has a static state that a
        supply ramp can enter, and a stopped ring calibrates to 11111 without
@@ -57,14 +59,17 @@ pending is not built yet and stands in signoff/pending.
      - A VCO enable holds one stage pair apart until reset is released, and
        cal_ctrl sets cal_error on a zero count or a count at code 16 outside
        180 to 340.
-     - startup (rows vco_runs_code0, vco_runs_code16, vco_runs_code31).
-       The frozen and stuck-bit logic tests are pending with logic_bench.
+     - startup (rows vco_runs_code0, vco_runs_code16, vco_runs_code31),
+       through make vco-benches, outside CI. The frozen and stuck-bit logic
+       tests are pending with logic_bench.
    * - R6
      - At a corner 1.20 times fast the step at the calibrated code exceeds 2%.
      - costs margin
      - The speed spread at a fixed code is held to 0.80 to 1.18 of typical,
        and the count resolves 0.4%.
-     - vco_tune (row vco_step) and vco_cal at every corner and temperature.
+     - vco_tune (row vco_step) and vco_cal at every corner and temperature,
+       through make vco-benches, outside CI. Scratch runs put the spread at
+       0.54 to 1.30 of typical, so this finding is still open.
    * - R7
      - The 96-clock mean moves with the loop state over the window, and the
        source impedance takes another 1% of gain.
@@ -100,8 +105,8 @@ pending is not built yet and stands in signoff/pending.
        whose tail bounds the drive at 20 uA, 3.2 k2, from the same bias units
        as the minor DAC.
      - scripts/loop_coefficients.py (starts that never lock, against the
-       bound); adc_fixed closes the loop at an arbitrary phase. A transistor
-       run that overloads and returns to 0.25 V is pending.
+       bound); adc_fixed closes the loop at an arbitrary phase and locks. A
+       transistor run that overloads and returns to 0.25 V is pending.
    * - S2
      - The DAC pulse asymmetry error scales with 4 - abs(code - 4), not as a
        fixed offset, and at -6 dBFS puts a 200 kHz harmonic far above the
@@ -138,4 +143,4 @@ pending is not built yet and stands in signoff/pending.
        rst_n must stay low for 5 us after the supply is in range.
      - adc_cal and vco_cal ramp the supply from zero and release rst_n only
        0.3 us after the ramp, which is harder than the rule. startup releases
-       the enable 5 us after the ramp.
+       the enable 5 us after the ramp (outside CI).

@@ -50,7 +50,8 @@ are not met, or not run in CI, are listed in signoff/pending with their reasons.
 | bias_pm | at least 50 deg | 69.2 deg worst | same | bias_loop, `signoff sim` |
 | dac_sigma | at most 0.2% | 0.096% | tt, 30 samples | dac_mc, `signoff sim --samples 30` |
 | bias_startup, VCO runs at codes 0, 16, 31 | 0.95 to 1.05; oscillates | 0.99976; 10.19, 12.28, 15.60 MHz | tt, 27 C only | startup, `signoff sim` (outside CI) |
-| vco_frequency, cal_time, vco_step, vco_span | | not run in CI | | see signoff/pending |
+| vco_span_low, vco_span_high, vco_step | at most 9.375 MHz, at least 15.625 MHz, at most 2% | 8.86 MHz, 15.90 MHz, 2.17% (missed) | tt, 27 C only | vco_tune, `signoff sim` (outside CI) |
+| vco_frequency, cal_time | within 3%, at most 8 us | -1.36%, 4.02 us (cal_done after 201 clocks instead of 360, cause open) | tt, 27 C only | vco_cal, `signoff sim` (outside CI) |
 | sndr, model_agreement, logic rows | | not built | | see signoff/pending |
 
 ## Ports
