@@ -52,7 +52,7 @@ window-shift: rtl
 	mkdir -p runs
 	scripts/window_shift.sh > runs/window_shift.txt 2>&1; status=$$?; cat runs/window_shift.txt; exit $$status
 
-# vco_cal, vco_tune and startup at every corner, too long for the ci run
+# adc_cal, vco_cal, vco_tune and startup at every corner, outside the ci run
 vco-benches:
 	mkdir -p runs
 	scripts/vco_benches.sh > runs/vco_benches.txt 2>&1; status=$$?; cat runs/vco_benches.txt; exit $$status

@@ -39,4 +39,6 @@ The VCO benches take longer than the CI time allows at every corner and
 temperature (9 runs each): vco_cal runs 9.4 us of the VCO, quantizer, minor
 DACs, bias and cal_ctrl, vco_tune up to ten transients of the VCO with its
 quantizer load, and startup 18 us of the bias and three VCOs. They run through
-``make vco-benches`` instead.
+``make vco-benches`` instead. adc_cal (14.9 us of the whole converter) runs there
+too for now: its first runs at tt, ss and ff, three at once on an otherwise
+quiet machine, had not finished after 65 minutes.

@@ -42,7 +42,7 @@ are not met, or not run in CI, are listed in signoff/pending with their reasons.
 | power | at most 5.4 mW | 1.84 mW | tt | adc_fixed, same run |
 | mean codes at -0.2475, 0, +0.2475 V at the pins | 2, 4, 6 | 1.979, 3.990, 5.958 | tt | adc_fixed, same run |
 | levels 0 to 8 occur | every level | levels 1 to 7 occur, 0 and 8 do not | tt | adc_fixed, same run |
-| gain, offset (after calibration) | within 5%, 2% FS | ADC_CAL_FIGURES | tt, ss, ff | adc_cal, `signoff sim` at tt, ss and ff |
+| gain, offset (after calibration) | within 5%, 2% FS | not yet measured: the first runs at tt, ss and ff had not finished after 65 minutes | tt, ss, ff | adc_cal (outside CI for now) |
 | ota_gain | at least 55 dB | 67.3 dB worst | tt, ss, ff at -20, 27, 100 C | ota_ac, `signoff sim` |
 | ota_gbw | at least 50 MHz | 71.4 MHz worst (ss, 100 C) | same | ota_ac |
 | ota_pm | at least 50 deg | 93.2 deg worst | same | ota_ac |
