@@ -9,9 +9,12 @@ if [ "${REUSE:-0}" != 1 ]; then
 fi
 [ -f "$data" ] || { echo "window_shift: $data is missing"; exit 1; }
 echo "data: $data ($(date -u -r "$data" +%Y-%m-%dT%H:%MZ))"
+# the window starts are those of the adc_fixed post line in the configuration
+base=$(sed -n '/^name = "adc_fixed"/,/^$/s/.*--starts \([0-9e.,-]*\).*/\1/p' signoff/nipringadc.toml)
+[ -n "$base" ] || { echo "window_shift: no --starts in the adc_fixed post line"; exit 1; }
 status=0
 for shift in 0 8 16; do
-  starts=$(python3 -c "print(','.join(f'{s + $shift * 20e-9:.4e}' for s in (3.481e-6, 6.201e-6, 8.921e-6)))")
+  starts=$(python3 -c "print(','.join(f'{float(s) + $shift * 20e-9:.4e}' for s in '$base'.split(',')))")
   echo "shift $shift clocks:"
   python3 scripts/adc_codes.py --data "$data" --starts "$starts" --offset 17e-9 --vdd 1.8 | grep -E 'gain|offset|code_' || status=1
 done
