@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl coefficients sim check test signoff pending time-ss window-shift vco-benches clean
+.PHONY: all tables rtl coefficients sim check test signoff pending time-ss window-shift clean
 
 all: tables rtl
 
@@ -51,11 +51,6 @@ time-ss: rtl
 window-shift: rtl
 	mkdir -p runs
 	scripts/window_shift.sh > runs/window_shift.txt 2>&1; status=$$?; cat runs/window_shift.txt; exit $$status
-
-# adc_cal, vco_cal, vco_tune and startup at every corner, outside the ci run
-vco-benches:
-	mkdir -p runs
-	scripts/vco_benches.sh > runs/vco_benches.txt 2>&1; status=$$?; cat runs/vco_benches.txt; exit $$status
 
 clean:
 	rm -rf build

@@ -2,9 +2,9 @@ adc_cal: converter with cal_ctrl, reset release, coarse search, loop closed, thr
 .include spice/integrator.spice
 .include spice/nipringadc.spice
 
-* schedule: reset released at 0.5 us, cal_done 360 clocks later at 7.701 us, then in
+* schedule: reset released at 0.5 us, cal_done 362 clocks later at 7.74 us, then in
 * clocks of 20 ns: 24 to settle, 96 counted
-.param tclk=20n tclose=7.701u tseg={120*tclk}
+.param tclk=20n tclose=7.74u tseg={120*tclk}
 
 * supply and reference ramp up from zero in 0.2 us; the run starts with every node at zero
 vsupply vdd_src 0 pwl(0 0 0.2u {vdd})
@@ -25,21 +25,22 @@ rinn inn_src inn 50
 
 * reset from the bench; calibration logic through d_cosim, kit buffers on its outputs
 vrst rst_src 0 pwl(0 0 0.5u 0 0.5002u {vdd})
-xbrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
+xbrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_1
 aadc [rst_n clk f7 f6 f5 f4 f3 f2 f1 f0] [drst dclk df7 df6 df5 df4 df3 df2 df1 df0] tologic
-.model tologic adc_bridge(in_low=0.6 in_high=1.2 rise_delay=10p fall_delay=10p)
+* one threshold, because a band between two gives unknown, and 0 to x to 1 is two rising edges
+.model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 acal [drst dclk df7 df6 df5 df4 df3 df2 df1 df0] [derr ddone dloop dcb4 dcb3 dcb2 dcb1 dcb0] calctrl
 .model calctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl.vvp"]
 adac [derr ddone dloop dcb4 dcb3 dcb2 dcb1 dcb0] [aerr adone aloop acb4 acb3 acb2 acb1 acb0] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-xberr aerr 0 0 vddb vddb cal_error sky130_fd_sc_hd__buf_2
-xbdone adone 0 0 vddb vddb cal_done sky130_fd_sc_hd__buf_2
-xbloop aloop 0 0 vddb vddb loop_en sky130_fd_sc_hd__buf_2
-xbcb4 acb4 0 0 vddb vddb cb4 sky130_fd_sc_hd__buf_2
-xbcb3 acb3 0 0 vddb vddb cb3 sky130_fd_sc_hd__buf_2
-xbcb2 acb2 0 0 vddb vddb cb2 sky130_fd_sc_hd__buf_2
-xbcb1 acb1 0 0 vddb vddb cb1 sky130_fd_sc_hd__buf_2
-xbcb0 acb0 0 0 vddb vddb cb0 sky130_fd_sc_hd__buf_2
+xberr aerr 0 0 vddb vddb cal_error sky130_fd_sc_hd__buf_1
+xbdone adone 0 0 vddb vddb cal_done sky130_fd_sc_hd__buf_1
+xbloop aloop 0 0 vddb vddb loop_en sky130_fd_sc_hd__buf_1
+xbcb4 acb4 0 0 vddb vddb cb4 sky130_fd_sc_hd__buf_1
+xbcb3 acb3 0 0 vddb vddb cb3 sky130_fd_sc_hd__buf_1
+xbcb2 acb2 0 0 vddb vddb cb2 sky130_fd_sc_hd__buf_1
+xbcb1 acb1 0 0 vddb vddb cb1 sky130_fd_sc_hd__buf_1
+xbcb0 acb0 0 0 vddb vddb cb0 sky130_fd_sc_hd__buf_1
 
 xadc vdd 0 inp inn vref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7
 + loop_en cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 f5 f6 f7 nipringadc
@@ -68,8 +69,8 @@ set num_threads=1
 * against the default reltol of 1e-3 has not been measured.
 option klu reltol=3e-3
 save d0 d1 d2 d3 d4 d5 d6 d7 inp inn cal_done cb4 cb3 cb2 cb1 cb0
-* times below follow the schedule parameters: windows start at 8.181, 10.581 and 12.981 us
-tran 1n 14.92u uic
+* times below follow the schedule parameters: windows start at 8.221, 10.621 and 13.021 us
+tran 1n 14.98u uic
 
 meas tran tdone when v(cal_done)=0.9 rise=1
 let cal_time_us = (tdone - 0.5001u)*1e6

@@ -24,7 +24,8 @@ vinn inn_src 0 pwl(0 1.025 {tclose+tseg} 1.025 {tclose+tseg+10n} 0.9 {tclose+2*t
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* control pins held through kit buffers: enable after 0.5 us, loop closed at tclose
+* enable after 0.5 us and loop closed at tclose, through kit buffers
+* the coarse bits are static, so a source resistance holds them
 vrst rst_src 0 pwl(0 0 0.5u 0 0.5002u {vdd})
 vloop loop_src 0 pwl(0 0 {tclose} 0 {tclose+200p} {vdd})
 vcb4 cb4_src 0 {cb4v*vdd}
@@ -32,13 +33,13 @@ vcb3 cb3_src 0 {cb3v*vdd}
 vcb2 cb2_src 0 {cb2v*vdd}
 vcb1 cb1_src 0 {cb1v*vdd}
 vcb0 cb0_src 0 {cb0v*vdd}
-xbrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
-xbloop loop_src 0 0 vddb vddb loop_en sky130_fd_sc_hd__buf_2
-xbcb4 cb4_src 0 0 vddb vddb cb4 sky130_fd_sc_hd__buf_2
-xbcb3 cb3_src 0 0 vddb vddb cb3 sky130_fd_sc_hd__buf_2
-xbcb2 cb2_src 0 0 vddb vddb cb2 sky130_fd_sc_hd__buf_2
-xbcb1 cb1_src 0 0 vddb vddb cb1 sky130_fd_sc_hd__buf_2
-xbcb0 cb0_src 0 0 vddb vddb cb0 sky130_fd_sc_hd__buf_2
+xbrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_1
+xbloop loop_src 0 0 vddb vddb loop_en sky130_fd_sc_hd__buf_1
+rcb4 cb4_src cb4 1k
+rcb3 cb3_src cb3 1k
+rcb2 cb2_src cb2 1k
+rcb1 cb1_src cb1 1k
+rcb0 cb0_src cb0 1k
 
 xadc vdd 0 inp inn vref clk rst_n d0 d1 d2 d3 d4 d5 d6 d7
 + loop_en cb0 cb1 cb2 cb3 cb4 f0 f1 f2 f3 f4 f5 f6 f7 nipringadc

@@ -2,21 +2,21 @@ startup: bias and three ring vcos from a supply ramp with no operating point
 
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply, reference and tune levels ramp together over 10 us
-vsupply supply_src 0 pwl(0 0 10u {vdd})
+* supply, reference and tune levels ramp together over 2 us
+vsupply supply_src 0 pwl(0 0 2u {vdd})
 rsupply supply_src vdd 10
-vreference ref_src 0 pwl(0 0 10u 0.9)
+vreference ref_src 0 pwl(0 0 2u 0.9)
 rreference ref_src vref 1k
 cw_vref vref 0 20f ; wire estimate
-vlevel level_src 0 pwl(0 0 10u 0.9)
+vlevel level_src 0 pwl(0 0 2u 0.9)
 
 * enable 5 us after the supply is in range
-venable enable_src 0 pwl(0 0 15u 0 15.15u {vdd})
+venable enable_src 0 pwl(0 0 7u 0 7.15u {vdd})
 renable enable_src en 1k
 cw_en en 0 10f ; wire estimate
 
 * code sources
-vhigh high_src 0 pwl(0 0 10u {vdd})
+vhigh high_src 0 pwl(0 0 2u {vdd})
 
 xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
 
@@ -163,20 +163,21 @@ xsampler31_7 ph31_7 0 0 vdd vdd sample31_7 sky130_fd_sc_hd__inv_1 ; sampler gate
 .control
 set num_threads=1
 save v(xbias.vres) v(xvco0.a0) v(xvco16.a0) v(xvco31.a0)
-tran 1n 18u 0 1n uic
+* no step limit: the rings stay held until 7 us, and their edges set the step after it
+tran 1n 8.5u uic
 linearize v(xbias.vres) v(xvco0.a0) v(xvco16.a0) v(xvco31.a0)
 
-* rb voltage at 15 us, on the 1 ns grid
-let vres_ratio = v(xbias.vres)[15000]/0.9
+* rb voltage at 7 us, 5 us after the ramp, on the 1 ns grid
+let vres_ratio = v(xbias.vres)[7000]/0.9
 
-* frequency from the rising crossings of ring node a0 after 16 us
+* frequency from the rising crossings of ring node a0 after 7.5 us
 let points = length(time)
 let t0 = time[3,points-2]
 let t1 = time[4,points-1]
 let before = v(xvco0.a0)[0,points-5]
 let v0 = v(xvco0.a0)[3,points-2]
 let v1 = v(xvco0.a0)[4,points-1]
-let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code0_mhz = 0
@@ -186,7 +187,7 @@ end
 let before = v(xvco16.a0)[0,points-5]
 let v0 = v(xvco16.a0)[3,points-2]
 let v1 = v(xvco16.a0)[4,points-1]
-let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code16_mhz = 0
@@ -196,7 +197,7 @@ end
 let before = v(xvco31.a0)[0,points-5]
 let v0 = v(xvco31.a0)[3,points-2]
 let v1 = v(xvco31.a0)[4,points-1]
-let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 16u)
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code31_mhz = 0

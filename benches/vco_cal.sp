@@ -14,7 +14,7 @@ xclkbuf clk 0 0 vdd vdd clkq sky130_fd_sc_hd__clkbuf_4
 
 * reset released at 0.5 us; the vco enable follows it
 vrst rst_src 0 pwl(0 0 0.5u 0 0.5002u {vdd})
-xbrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_2
+xbrst rst_src 0 0 vddb vddb rst_n sky130_fd_sc_hd__buf_1
 xenbuf rst_n 0 0 vdd vdd en sky130_fd_sc_hd__buf_1
 
 xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
@@ -39,19 +39,20 @@ xdo ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps
 
 * calibration logic through d_cosim, kit buffers on its outputs
 aadc [rst_n clkq f7 f6 f5 f4 f3 f2 f1 f0] [drst dclk df7 df6 df5 df4 df3 df2 df1 df0] tologic
-.model tologic adc_bridge(in_low=0.6 in_high=1.2 rise_delay=10p fall_delay=10p)
+* one threshold, because a band between two gives unknown, and 0 to x to 1 is two rising edges
+.model tologic adc_bridge(in_low={vdd/2} in_high={vdd/2} rise_delay=10p fall_delay=10p)
 acal [drst dclk df7 df6 df5 df4 df3 df2 df1 df0] [derr ddone dloop dcb4 dcb3 dcb2 dcb1 dcb0] calctrl
 .model calctrl d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/cal_ctrl.vvp"]
 adac [derr ddone dloop dcb4 dcb3 dcb2 dcb1 dcb0] [aerr adone aloop acb4 acb3 acb2 acb1 acb0] fromlogic
 .model fromlogic dac_bridge(out_low=0 out_high={vdd} t_rise=100p t_fall=100p)
-xberr aerr 0 0 vddb vddb cal_error sky130_fd_sc_hd__buf_2
-xbdone adone 0 0 vddb vddb cal_done sky130_fd_sc_hd__buf_2
-xbloop aloop 0 0 vddb vddb loop_en sky130_fd_sc_hd__buf_2
-xbcb4 acb4 0 0 vddb vddb cb4 sky130_fd_sc_hd__buf_2
-xbcb3 acb3 0 0 vddb vddb cb3 sky130_fd_sc_hd__buf_2
-xbcb2 acb2 0 0 vddb vddb cb2 sky130_fd_sc_hd__buf_2
-xbcb1 acb1 0 0 vddb vddb cb1 sky130_fd_sc_hd__buf_2
-xbcb0 acb0 0 0 vddb vddb cb0 sky130_fd_sc_hd__buf_2
+xberr aerr 0 0 vddb vddb cal_error sky130_fd_sc_hd__buf_1
+xbdone adone 0 0 vddb vddb cal_done sky130_fd_sc_hd__buf_1
+xbloop aloop 0 0 vddb vddb loop_en sky130_fd_sc_hd__buf_1
+xbcb4 acb4 0 0 vddb vddb cb4 sky130_fd_sc_hd__buf_1
+xbcb3 acb3 0 0 vddb vddb cb3 sky130_fd_sc_hd__buf_1
+xbcb2 acb2 0 0 vddb vddb cb2 sky130_fd_sc_hd__buf_1
+xbcb1 acb1 0 0 vddb vddb cb1 sky130_fd_sc_hd__buf_1
+xbcb0 acb0 0 0 vddb vddb cb0 sky130_fd_sc_hd__buf_1
 
 * wire estimates and unused outputs
 cw_tune_p tune_p 0 25f

@@ -1,15 +1,34 @@
 * main feedback dac
 
-.subckt dac_main_unit vdd vss clkn x d vgp vgn ng ncas
+.subckt dac_main_unit vdd vss clkn clkb x d vgp vgn ng ncas
 
-* retiming on the falling clock
-xflop clkn x vss vss vdd vdd d dn sky130_fd_sc_hd__dfxbp_1
+* master, open while clk is high
+* a and dn are dynamic for one clock half. a sees no leakage path because x
+* holds still while clk is low, and dn was checked for droop at ff 100 c.
+xmtgmn x clkb a vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; minimum, loads x like the cell flop
+xmtgmp x clkn a vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xminvmn b a vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; drives dn only
+xminvmp b a vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26
+
+* slave, open while clk is low
+xmtgsn b clkn dn vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.35 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; long, holds the early dn fall back to centre the overlap
+xmtgsp b clkb dn vdd sky130_fd_pr__pfet_01v8_hvt w=0.55 l=0.15 ad=0.1595 as=0.1595 pd=1.68 ps=1.68 ; sets the dn rise, matched to the cell flop at ss
+
+* output buffer
+xminvdn d dn vss vss sky130_fd_pr__nfet_01v8 w=1.3 l=0.15 ad=0.377 as=0.377 pd=3.18 ps=3.18 ; low threshold, d falls early and rises late like the cell flop
+xminvdp d dn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * overlapping switch drive
 * the cross-coupled nand pair raises one gate before the other falls, which
 * keeps the unit current flowing through every transition
-xnandp dn sn vss vss vdd vdd sp sky130_fd_sc_hd__nand2_1
-xnandn d sp vss vss vdd vdd sn sky130_fd_sc_hd__nand2_1
+xmnandpp1 sp dn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.1218 as=0.1218 pd=1.42 ps=1.42 ; weak, delays the sp rise that dn starts first
+xmnandpp2 sp sn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 ; nand2_1 sizes otherwise
+xmnandpn1 sp dn stackp vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmnandpn2 stackp sn vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmnandnp1 sn d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandnp2 sn sp vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmnandnn1 sn d stackn vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
+xmnandnn2 stackn sp vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * steering pair
 xmswp vgp sp steer vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; keeps the cascode 0.2 v at ss
@@ -23,9 +42,13 @@ xrdeg src vss vss sky130_fd_pr__res_high_po w=5.73 l=351.81 ; 20 kohm, 0.25 v at
 
 .subckt dac_main vdd vss clk x0 x1 x2 x3 x4 x5 x6 x7 d0 d1 d2 d3 d4 d5 d6 d7 vgp vgn ibn ibp
 
-* falling-edge clock
-xclkinv clk vss vss vdd vdd clkn sky130_fd_sc_hd__clkinv_2
+* clock phases
+xmclknn clkn clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; clkinv_2 input load on clk
+xmclknp clkn clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=3 l=0.15 ad=0.87 as=0.87 pd=6.58 ps=6.58
+xmclkbn clkb clkn vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.2436 as=0.2436 pd=2.26 ps=2.26 ; 16 gates and the wire
+xmclkbp clkb clkn vdd vdd sky130_fd_pr__pfet_01v8_hvt w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
 cclkn clkn vss 20f ; wire estimate
+cclkb clkb vss 20f ; wire estimate
 
 * nmos reference, 10 ua in, cascode gate shifted up by rshift
 xrshiftn ibn ng vss sky130_fd_pr__res_high_po w=1.41 l=42.4 ; 10 kohm, 0.1 v shift keeps ibn near 1.2 v
@@ -36,14 +59,14 @@ cng ng vss 20f ; wire estimate
 cncas ibn vss 20f ; wire estimate
 
 * units
-xu0 vdd vss clkn x0 d0 vgp vgn ng ibn dac_main_unit
-xu1 vdd vss clkn x1 d1 vgp vgn ng ibn dac_main_unit
-xu2 vdd vss clkn x2 d2 vgp vgn ng ibn dac_main_unit
-xu3 vdd vss clkn x3 d3 vgp vgn ng ibn dac_main_unit
-xu4 vdd vss clkn x4 d4 vgp vgn ng ibn dac_main_unit
-xu5 vdd vss clkn x5 d5 vgp vgn ng ibn dac_main_unit
-xu6 vdd vss clkn x6 d6 vgp vgn ng ibn dac_main_unit
-xu7 vdd vss clkn x7 d7 vgp vgn ng ibn dac_main_unit
+xu0 vdd vss clkn clkb x0 d0 vgp vgn ng ibn dac_main_unit
+xu1 vdd vss clkn clkb x1 d1 vgp vgn ng ibn dac_main_unit
+xu2 vdd vss clkn clkb x2 d2 vgp vgn ng ibn dac_main_unit
+xu3 vdd vss clkn clkb x3 d3 vgp vgn ng ibn dac_main_unit
+xu4 vdd vss clkn clkb x4 d4 vgp vgn ng ibn dac_main_unit
+xu5 vdd vss clkn clkb x5 d5 vgp vgn ng ibn dac_main_unit
+xu6 vdd vss clkn clkb x6 d6 vgp vgn ng ibn dac_main_unit
+xu7 vdd vss clkn clkb x7 d7 vgp vgn ng ibn dac_main_unit
 
 * pmos reference, 10 ua out of ibp
 xrshiftp pg ibp vss sky130_fd_pr__res_high_po w=1.41 l=85.6 ; 20 kohm, 0.2 v shift
@@ -52,20 +75,12 @@ xmpcd pg ibp ptapd vdd sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=
 cpg pg vss 20f ; wire estimate
 cpcas ibp vss 20f ; wire estimate
 
-* common-mode source into vgp, 5 x 10 ua
-xmpp0 ptapp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 ; copies of the reference device
-xmpp1 ptapp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmpp2 ptapp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmpp3 ptapp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmpp4 ptapp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+* common-mode sources, 5 x 10 ua each
+* only the sum of the five copies matters, so each source is one instance
+* with mult equal to m, which draws a single mismatch term for the sum
+xmpp ptapp pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 m=5 mult=5 ; copies of the reference device
 xmpcp vgp ibp ptapp vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58 ; gm/id 10 at 50 ua
-
-* common-mode source into vgn, 5 x 10 ua
-xmpn0 ptapn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmpn1 ptapn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmpn2 ptapn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmpn3 ptapn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
-xmpn4 ptapn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58
+xmpn ptapn pg vdd vdd sky130_fd_pr__pfet_01v8_lvt w=36 l=4 ad=10.44 as=10.44 pd=72.58 ps=72.58 m=5 mult=5
 xmpcn vgn ibp ptapn vdd sky130_fd_pr__pfet_01v8_lvt w=30 l=0.5 ad=8.7 as=8.7 pd=60.58 ps=60.58
 
 * summing nodes

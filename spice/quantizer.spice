@@ -1,6 +1,6 @@
 * ring phase quantizer
 
-.subckt quantizer_sampler vdd vss clk inp inn q
+.subckt quantizer_sampler vdd vss clk inp inn q qb
 
 * strongarm latch
 xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; resolves in 0.3 ns at ss
@@ -22,14 +22,111 @@ xnandq outm qb vss vss vdd vdd q sky130_fd_sc_hd__nand2_1
 xnandqb outp q vss vss vdd vdd qb sky130_fd_sc_hd__nand2_1
 .ends
 
+.subckt quantizer_flop vdd vss clk clkb d q qb
+
+* clocked-inverter master and slave
+* clk and clkb overlap for an inverter delay at each edge. every stage inverts and only like
+* clock devices conduct together while the two cross, so no data can race through the pair.
+* both storage nodes are dynamic for half a clock (10 ns), so the flop needs a running clock.
+xmmastpd mastpd d vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86 ; stacked pairs, one gate load each
+xmmastpc masterb clk mastpd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xmmastnc masterb clkb mastnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmmastnd mastnd d vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmslavpd slavpd masterb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xmslavpc slave clkb slavpd vdd sky130_fd_pr__pfet_01v8_hvt w=0.64 l=0.15 ad=0.186 as=0.186 pd=1.86 ps=1.86
+xmslavnc slave clk slavnd vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmslavnd slavnd masterb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* outputs
+xmqbn qb slave vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; kit x1 drive, up to four muxes and 15 fF
+xmqbp qb slave vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmqn q qb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmqp q qb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt quantizer_bit_low vdd vss clk clkb q qb ref refb enb x f fr
+
+* phase error, xrb = q xnor ref
+xmxrefn q ref xrb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, two gates to charge
+xmxrefp q refb xrb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmxrefbn qb refb xrb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmxrefbp qb ref xrb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* x held low while the loop is open
+xmxn x xrb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; kit nor2_1, retiming flop and 5 fF
+xmxenn x enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmxenp xtop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxp x xrb xtop vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* previous sample
+xprev vdd vss clk clkb q p pb quantizer_flop
+
+* frequency, fb = q xnor p
+xmfpn q p fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, four gates to charge
+xmfpp q pb fb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfpbn qb pb fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfpbp qb p fb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfn f fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; 10 fF port load
+xmfp f fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fr held low while the loop is open
+xmfrn fr fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; kit nor2_1, minor dac inputs
+xmfrenn fr enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmfrenp frtop enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfrp fr fb frtop vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
+.subckt quantizer_bit_high vdd vss clk clkb q qb ref refb en x f fr
+
+* phase error, xrb = q xnor ref
+xmxrefn q ref xrb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, two gates to charge
+xmxrefp q refb xrb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmxrefbn qb refb xrb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmxrefbp qb ref xrb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+
+* x held high while the loop is open
+xmxn x xrb xbot vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; kit nand2_1, retiming flop and 5 fF
+xmxenn xbot en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmxenp x en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmxp x xrb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* previous sample
+xprev vdd vss clk clkb q p pb quantizer_flop
+
+* frequency, fb = q xnor p
+xmfpn q p fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; minimum, four gates to charge
+xmfpp q pb fb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfpbn qb pb fb vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfpbp qb p fb vdd sky130_fd_pr__pfet_01v8_hvt w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42
+xmfn f fb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; 10 fF port load
+xmfp f fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* fr held high while the loop is open
+xmfrn fr fb frbot vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; kit nand2_1, minor dac inputs
+xmfrenn frbot en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmfrenp fr en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmfrp fr fb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+.ends
+
 .subckt quantizer vdd vss clk loop_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + x0 x1 x2 x3 x4 x5 x6 x7 f0 f1 f2 f3 f4 f5 f6 f7 fr0 fr1 fr2 fr3 fr4 fr5 fr6 fr7
 
-* clocks
-xclksample clk vss vss vdd vdd clks sky130_fd_sc_hd__clkbuf_4
-xclkflop clk vss vss vdd vdd clkf sky130_fd_sc_hd__clkbuf_4
+* sampler clock
+xmclksan clksb clk vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 ; sizes of the kit clkbuf_4, which set the sampling instant
+xmclksap clksb clk vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmclksbn clks clksb vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15 ad=0.122 as=0.122 pd=1.42 ps=1.42 m=4 mult=4 ; four kit fingers, one 1.68 um device is 40 ps slower at ff
+xmclksbp clks clksb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4
 cclks clks vss 30f ; wire estimate
+
+* flop clocks
+* clkf must rise well before the samplers resolve, because the previous-sample masters
+* shut on it and their data are the sampler outputs
+xmclkfan clkfb clk vss vss sky130_fd_pr__nfet_01v8 w=0.84 l=0.15 ad=0.244 as=0.244 pd=2.26 ps=2.26 ; 20 clocked devices, 20 fF and the clkf driver
+xmclkfap clkfb clk vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmclkfbn clkf clkfb vss vss sky130_fd_pr__nfet_01v8 w=1.68 l=0.15 ad=0.487 as=0.487 pd=3.94 ps=3.94 ; clkbuf_4 strength, 20 clocked devices and 20 fF
+xmclkfbp clkf clkfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 pd=8.58 ps=8.58
 cclkf clkf vss 20f ; wire estimate
+cclkfb clkfb vss 20f ; wire estimate
 
 * interpolated phases
 * each interpolating sampler compares the average of two neighbouring phases
@@ -53,14 +150,14 @@ xravg3c ph7 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 xravg3d ph0 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
 
 * samplers, thresholds every 22.5 degrees in bit order
-xsample0 vdd vss clks ph0 ph4 q0 quantizer_sampler
-xsample1 vdd vss clks mid0 mid0b q1 quantizer_sampler
-xsample2 vdd vss clks ph1 ph5 q2 quantizer_sampler
-xsample3 vdd vss clks mid1 mid1b q3 quantizer_sampler
-xsample4 vdd vss clks ph2 ph6 q4 quantizer_sampler
-xsample5 vdd vss clks mid2 mid2b q5 quantizer_sampler
-xsample6 vdd vss clks ph3 ph7 q6 quantizer_sampler
-xsample7 vdd vss clks mid3 mid3b q7 quantizer_sampler
+xsample0 vdd vss clks ph0 ph4 q0 qb0 quantizer_sampler
+xsample1 vdd vss clks mid0 mid0b q1 qb1 quantizer_sampler
+xsample2 vdd vss clks ph1 ph5 q2 qb2 quantizer_sampler
+xsample3 vdd vss clks mid1 mid1b q3 qb3 quantizer_sampler
+xsample4 vdd vss clks ph2 ph6 q4 qb4 quantizer_sampler
+xsample5 vdd vss clks mid2 mid2b q5 qb5 quantizer_sampler
+xsample6 vdd vss clks ph3 ph7 q6 qb6 quantizer_sampler
+xsample7 vdd vss clks mid3 mid3b q7 qb7 quantizer_sampler
 cq0 q0 vss 5f ; wire estimate
 cq1 q1 vss 5f ; wire estimate
 cq2 q2 vss 5f ; wire estimate
@@ -69,67 +166,39 @@ cq4 q4 vss 5f ; wire estimate
 cq5 q5 vss 5f ; wire estimate
 cq6 q6 vss 5f ; wire estimate
 cq7 q7 vss 5f ; wire estimate
+cqb0 qb0 vss 5f ; wire estimate
+cqb1 qb1 vss 5f ; wire estimate
+cqb2 qb2 vss 5f ; wire estimate
+cqb3 qb3 vss 5f ; wire estimate
+cqb4 qb4 vss 5f ; wire estimate
+cqb5 qb5 vss 5f ; wire estimate
+cqb6 qb6 vss 5f ; wire estimate
+cqb7 qb7 vss 5f ; wire estimate
 
 * fs/4 reference, a two-stage johnson counter
 * all four states of the counter lie on its cycle, so it needs no reset
-xrefa clkf bn vss vss vdd vdd a an sky130_fd_sc_hd__dfxbp_1
-xrefb clkf a vss vss vdd vdd b bn sky130_fd_sc_hd__dfxbp_1
-xbufa a vss vss vdd vdd ra sky130_fd_sc_hd__buf_2
-xbufb b vss vss vdd vdd rb sky130_fd_sc_hd__buf_2
-xbufan an vss vss vdd vdd ran sky130_fd_sc_hd__buf_2
-cra ra vss 5f ; wire estimate
+xrefa vdd vss clkf clkfb rbn ra ran quantizer_flop
+xrefb vdd vss clkf clkfb ra rb rbn quantizer_flop
+cra ra vss 15f ; wire estimate, four muxes
+cran ran vss 15f ; wire estimate, four muxes
 crb rb vss 15f ; wire estimate
-cran ran vss 10f ; wire estimate
+crbn rbn vss 15f ; wire estimate
 
-* phase error word
-xxor0 q0 ra vss vss vdd vdd xr0 sky130_fd_sc_hd__xor2_1
-xxor1 q1 rb vss vss vdd vdd xr1 sky130_fd_sc_hd__xor2_1
-xxor2 q2 rb vss vss vdd vdd xr2 sky130_fd_sc_hd__xor2_1
-xxor3 q3 rb vss vss vdd vdd xr3 sky130_fd_sc_hd__xor2_1
-xxor4 q4 rb vss vss vdd vdd xr4 sky130_fd_sc_hd__xor2_1
-xxor5 q5 ran vss vss vdd vdd xr5 sky130_fd_sc_hd__xor2_1
-xxor6 q6 ran vss vss vdd vdd xr6 sky130_fd_sc_hd__xor2_1
-xxor7 q7 ran vss vss vdd vdd xr7 sky130_fd_sc_hd__xor2_1
-
-* previous sample
-xprev0 clkf q0 vss vss vdd vdd p0 sky130_fd_sc_hd__dfxtp_1
-xprev1 clkf q1 vss vss vdd vdd p1 sky130_fd_sc_hd__dfxtp_1
-xprev2 clkf q2 vss vss vdd vdd p2 sky130_fd_sc_hd__dfxtp_1
-xprev3 clkf q3 vss vss vdd vdd p3 sky130_fd_sc_hd__dfxtp_1
-xprev4 clkf q4 vss vss vdd vdd p4 sky130_fd_sc_hd__dfxtp_1
-xprev5 clkf q5 vss vss vdd vdd p5 sky130_fd_sc_hd__dfxtp_1
-xprev6 clkf q6 vss vss vdd vdd p6 sky130_fd_sc_hd__dfxtp_1
-xprev7 clkf q7 vss vss vdd vdd p7 sky130_fd_sc_hd__dfxtp_1
-
-* frequency word
-xfxor0 q0 p0 vss vss vdd vdd f0 sky130_fd_sc_hd__xor2_1
-xfxor1 q1 p1 vss vss vdd vdd f1 sky130_fd_sc_hd__xor2_1
-xfxor2 q2 p2 vss vss vdd vdd f2 sky130_fd_sc_hd__xor2_1
-xfxor3 q3 p3 vss vss vdd vdd f3 sky130_fd_sc_hd__xor2_1
-xfxor4 q4 p4 vss vss vdd vdd f4 sky130_fd_sc_hd__xor2_1
-xfxor5 q5 p5 vss vss vdd vdd f5 sky130_fd_sc_hd__xor2_1
-xfxor6 q6 p6 vss vss vdd vdd f6 sky130_fd_sc_hd__xor2_1
-xfxor7 q7 p7 vss vss vdd vdd f7 sky130_fd_sc_hd__xor2_1
-
-* loop enable, holds x and fr at 11110000 while low
-xbufen loop_en vss vss vdd vdd en sky130_fd_sc_hd__buf_2
-xinven loop_en vss vss vdd vdd enb sky130_fd_sc_hd__inv_2
+* loop enable
+xmenbn enb loop_en vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88 ; eight gates and 10 fF, not timed
+xmenbp enb loop_en vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
+xmenn en enb vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.189 as=0.189 pd=1.88 ps=1.88
+xmenp en enb vdd vdd sky130_fd_pr__pfet_01v8_hvt w=1 l=0.15 ad=0.29 as=0.29 pd=2.58 ps=2.58
 cen en vss 10f ; wire estimate
 cenb enb vss 10f ; wire estimate
-xgatex0 xr0 en vss vss vdd vdd x0 sky130_fd_sc_hd__and2_1
-xgatex1 xr1 en vss vss vdd vdd x1 sky130_fd_sc_hd__and2_1
-xgatex2 xr2 en vss vss vdd vdd x2 sky130_fd_sc_hd__and2_1
-xgatex3 xr3 en vss vss vdd vdd x3 sky130_fd_sc_hd__and2_1
-xgatex4 xr4 enb vss vss vdd vdd x4 sky130_fd_sc_hd__or2_1
-xgatex5 xr5 enb vss vss vdd vdd x5 sky130_fd_sc_hd__or2_1
-xgatex6 xr6 enb vss vss vdd vdd x6 sky130_fd_sc_hd__or2_1
-xgatex7 xr7 enb vss vss vdd vdd x7 sky130_fd_sc_hd__or2_1
-xgatef0 f0 en vss vss vdd vdd fr0 sky130_fd_sc_hd__and2_1
-xgatef1 f1 en vss vss vdd vdd fr1 sky130_fd_sc_hd__and2_1
-xgatef2 f2 en vss vss vdd vdd fr2 sky130_fd_sc_hd__and2_1
-xgatef3 f3 en vss vss vdd vdd fr3 sky130_fd_sc_hd__and2_1
-xgatef4 f4 enb vss vss vdd vdd fr4 sky130_fd_sc_hd__or2_1
-xgatef5 f5 enb vss vss vdd vdd fr5 sky130_fd_sc_hd__or2_1
-xgatef6 f6 enb vss vss vdd vdd fr6 sky130_fd_sc_hd__or2_1
-xgatef7 f7 enb vss vss vdd vdd fr7 sky130_fd_sc_hd__or2_1
+
+* output bits, 11110000 while the loop is open
+xbit0 vdd vss clkf clkfb q0 qb0 ra ran enb x0 f0 fr0 quantizer_bit_low
+xbit1 vdd vss clkf clkfb q1 qb1 rb rbn enb x1 f1 fr1 quantizer_bit_low
+xbit2 vdd vss clkf clkfb q2 qb2 rb rbn enb x2 f2 fr2 quantizer_bit_low
+xbit3 vdd vss clkf clkfb q3 qb3 rb rbn enb x3 f3 fr3 quantizer_bit_low
+xbit4 vdd vss clkf clkfb q4 qb4 rb rbn en x4 f4 fr4 quantizer_bit_high
+xbit5 vdd vss clkf clkfb q5 qb5 ran ra en x5 f5 fr5 quantizer_bit_high
+xbit6 vdd vss clkf clkfb q6 qb6 ran ra en x6 f6 fr6 quantizer_bit_high
+xbit7 vdd vss clkf clkfb q7 qb7 ran ra en x7 f7 fr7 quantizer_bit_high
 .ends
