@@ -48,9 +48,10 @@ pending is not built yet and stands in signoff/pending.
      - The tune inputs must move the VCO monotonically from 0.3 to 1.7 of
        12.5 MHz, the keepers are starved, and the coefficient search keeps the
        tune demand within that range.
-     - vco_tune prints the tune-range ends and monotonicity (make vco-benches,
-       outside CI). At tt 27 C the ring stops at the low end (ratio 0) and
-       reaches 1.77 at the high end, monotonic.
+     - vco_tune prints the tune-range ends and monotonicity at every corner
+       in CI. In the signoff run of commit dc24caf the ring stops at the low
+       end (ratio 0) at all nine points and reaches 1.66 to 1.88 at the high
+       end, monotonic except at tt -20 C. Still open.
    * - R5
      - A ring of four pseudo-differential stages has a static state that a
        supply ramp can enter, and a stopped ring calibrates to 11111 without
@@ -60,16 +61,18 @@ pending is not built yet and stands in signoff/pending.
        cal_ctrl sets cal_error on a zero count or a count at code 16 outside
        180 to 340.
      - startup (rows vco_runs_code0, vco_runs_code16, vco_runs_code31),
-       through make vco-benches, outside CI. The frozen and stuck-bit logic
-       tests are pending with logic_bench.
+       at every corner in CI: the ring runs at all nine points at each code
+       (7.70 MHz or more) in the signoff run of commit dc24caf. The frozen
+       and stuck-bit logic tests are pending with logic_bench.
    * - R6
      - At a corner 1.20 times fast the step at the calibrated code exceeds 2%.
      - costs margin
      - The speed spread at a fixed code is held to 0.80 to 1.18 of typical,
        and the count resolves 0.4%.
      - vco_tune (row vco_step) and vco_cal at every corner and temperature,
-       through make vco-benches, outside CI. Scratch runs put the spread at
-       0.54 to 1.30 of typical, so this finding is still open.
+       in CI. At code 16 the ring runs at 0.76 to 1.31 of
+       typical over the nine points, and vco_step exceeds 2% at five of them
+       (commit dc24caf), so this finding is still open.
    * - R7
      - The 96-clock mean moves with the loop state over the window, and the
        source impedance takes another 1% of gain.
@@ -90,6 +93,18 @@ pending is not built yet and stands in signoff/pending.
        table counts every corner.
      - `make time-ss` (runs/time_ss.txt) and the bench run times in
        doc/run_times.rst.
+   * - R11
+     - The CPU table priced vco_cal at half the converter per microsecond,
+       and the landed run showed the whole signoff run far past the CI time
+       once every bench runs at every corner.
+     - blocks CI
+     - Lean transistor logic in the quantizer and DACs, unit groups as one
+       instance with m and mult, and a shorter start-up bench: 1,711 MOS
+       became 1,052, and the first microsecond at ss 179 s became 103 s.
+       Every bench now runs in CI at every corner of its rows.
+     - `make time-ss` and doc/run_times.rst (whole signoff run of commit
+       dc24caf: 99 minutes of spec check, about 600 CPU-minutes, still past
+       the 360 ceiling, so the finding stays open).
    * - R10
      - Unshaped main-DAC units at 0.2% sigma take most of the SNDR margin.
      - costs margin
@@ -143,4 +158,4 @@ pending is not built yet and stands in signoff/pending.
        rst_n must stay low for 5 us after the supply is in range.
      - adc_cal and vco_cal ramp the supply from zero and release rst_n only
        0.3 us after the ramp, which is harder than the rule. startup releases
-       the enable 5 us after the ramp (outside CI).
+       the enable 5 us after a 2 us ramp, at every corner in CI.

@@ -31,28 +31,33 @@ and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd.
 ## Results
 
 Figures from the schematic (spice/*.spice with estimated junction areas and wire
-loads, no layout), simulated in ngspice by `signoff sim` or `signoff run` on this
-machine. The run of each figure is named beside it. The specification's rows that
-are not met, or not run in CI, are listed in signoff/pending with their reasons.
+loads, no layout), simulated in ngspice by the whole `signoff run` of commit
+dc24caf in a clean clone (.ci/run) on this machine. The VCO is not drawn yet, so
+no figure comes from an extracted layout. The specification's rows that are not
+met are listed in signoff/pending with their reasons.
 
-| Row | Limit | Figure | Corners | Run |
+| Row | Limit | Figure | Corners | Bench |
 |---|---|---|---|---|
-| typical_gain | within 5% | +0.47% | tt | adc_fixed, whole signoff run of commit 84991f8 |
-| typical_offset | within 2% FS | -0.30% FS | tt | adc_fixed, same run |
-| power | at most 5.4 mW | 1.84 mW | tt | adc_fixed, same run |
-| mean codes at -0.2475, 0, +0.2475 V at the pins | 2, 4, 6 | 1.979, 3.990, 5.958 | tt | adc_fixed, same run |
-| levels 0 to 8 occur | every level | levels 1 to 7 occur, 0 and 8 do not | tt | adc_fixed, same run |
-| gain, offset (after calibration) | within 5%, 2% FS | not yet measured: the first runs at tt, ss and ff had not finished after 65 minutes | tt, ss, ff | adc_cal (outside CI for now) |
-| ota_gain | at least 55 dB | 67.3 dB worst | tt, ss, ff at -20, 27, 100 C | ota_ac, `signoff sim` |
+| typical_gain | within 5% | +0.21% | tt | adc_fixed |
+| typical_offset | within 2% FS | +0.09% FS | tt | adc_fixed |
+| power | at most 5.4 mW | 1.84 mW | tt | adc_fixed |
+| mean codes at -0.2475, 0, +0.2475 V at the pins | 2, 4, 6 | 2.021, 4.010, 5.990 | tt | adc_fixed |
+| levels_0 to levels_8 | every level occurs | levels 1 to 7 occur, 0 and 8 do not (pending) | tt | adc_fixed |
+| gain | within 5% | +0.21% (tt), +0.06% (ff), no value at ss (pending) | tt, ss, ff | adc_cal |
+| offset | within 2% FS | +0.04% FS (tt), -0.09% FS (ff), no value at ss (pending) | tt, ss, ff | adc_cal |
+| vco_frequency | within 3% | -1.37% to +0.00% at eight points, no value at ff -20 C (pending) | tt, ss, ff at -20, 27, 100 C | vco_cal |
+| cal_time | at most 8 us | 7.22 us at eight points, no value at ff -20 C (pending) | same | vco_cal |
+| vco_step | at most 2% | 1.19% to 2.82%, five points over 2% (pending) | same | vco_tune |
+| vco_span_low, vco_span_high | at most 9.375 MHz, at least 15.625 MHz | 8.86 MHz, 15.90 MHz | tt | vco_tune |
+| ota_gain | at least 55 dB | 67.3 dB worst (ss, 100 C) | tt, ss, ff at -20, 27, 100 C | ota_ac |
 | ota_gbw | at least 50 MHz | 71.4 MHz worst (ss, 100 C) | same | ota_ac |
-| ota_pm | at least 50 deg | 93.2 deg worst | same | ota_ac |
-| cmfb_pm | at least 50 deg | 65.7 deg worst | same | ota_ac |
-| bias_pm | at least 50 deg | 69.2 deg worst | same | bias_loop, `signoff sim` |
-| dac_sigma | at most 0.2% | 0.096% | tt, 30 samples | dac_mc, `signoff sim --samples 30` |
-| bias_startup, VCO runs at codes 0, 16, 31 | 0.95 to 1.05; oscillates | 0.99976; 10.19, 12.28, 15.60 MHz | tt, 27 C only | startup, `signoff sim` (outside CI) |
-| vco_span_low, vco_span_high, vco_step | at most 9.375 MHz, at least 15.625 MHz, at most 2% | 8.86 MHz, 15.90 MHz, 2.17% (missed) | tt, 27 C only | vco_tune, `signoff sim` (outside CI) |
-| vco_frequency, cal_time | within 3%, at most 8 us | -1.36%, 4.02 us (cal_done after 201 clocks instead of 360, cause open) | tt, 27 C only | vco_cal, `signoff sim` (outside CI) |
-| sndr, model_agreement, logic rows | | not built | | see signoff/pending |
+| ota_pm | at least 50 deg | 93.2 deg worst (ff, 100 C) | same | ota_ac |
+| cmfb_pm | at least 50 deg | 65.7 deg worst (ff, 100 C) | same | ota_ac |
+| bias_pm | at least 50 deg | 69.2 deg worst (ss, -20 C) | same | bias_loop |
+| bias_startup | 0.95 to 1.05 | 0.99969 to 0.99979 | same | startup |
+| vco_runs_code0, 16, 31 | at least 5 MHz | 7.70 to 13.30, 9.35 to 16.04, 11.90 to 20.30 MHz | same | startup |
+| dac_sigma | at most 0.2% | 0.099% | tt, 30 samples | dac_mc |
+| sndr, model_agreement, logic rows | | not built (pending) | | |
 
 ## Ports
 
@@ -83,8 +88,8 @@ On a fresh machine with the tools listed below, from the repository root:
 
 | Command | What it does |
 |---|---|
-| `make sim` | builds the logic and runs the typical converter (adc_fixed at tt), printing its mean codes |
-| `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending |
+| `make sim` | builds the logic and runs the typical converter (adc_fixed at tt), printing its mean codes; about 30 minutes of one core before anything is printed |
+| `make check` | the test command: pytest, then `signoff run` on every configuration in signoff/, then prints signoff/pending; about 100 minutes on an 8-core machine (doc/run_times.rst) |
 
 `.ci/run` installs the Python packages of requirements.txt and runs `make all`
 and `make check`.
