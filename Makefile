@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl coefficients sim check test signoff pending time-ss window-shift clean
+.PHONY: all tables rtl coefficients sim check test signoff pending time-ss window-shift solver-shift clean
 
 all: tables rtl
 
@@ -51,6 +51,11 @@ time-ss: rtl
 window-shift: rtl
 	mkdir -p runs
 	scripts/window_shift.sh > runs/window_shift.txt 2>&1; status=$$?; cat runs/window_shift.txt; exit $$status
+
+# adc_fixed at tt with the project's solver settings and with ngspice's defaults
+solver-shift: rtl
+	mkdir -p runs
+	scripts/solver_shift.sh > runs/solver_shift.txt 2>&1; status=$$?; cat runs/solver_shift.txt; exit $$status
 
 clean:
 	rm -rf build

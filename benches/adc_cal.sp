@@ -65,8 +65,8 @@ cf7 f7 0 10f
 
 .control
 set num_threads=1
-* klu and a looser reltol keep the long runs inside the ci time. the shift of the figures
-* against the default reltol of 1e-3 has not been measured.
+* klu and a looser reltol keep the long runs inside the ci time. make solver-shift records
+* the shift of the adc_fixed figures against ngspice's defaults (runs/solver_shift.txt).
 option klu reltol=3e-3
 save d0 d1 d2 d3 d4 d5 d6 d7 inp inn cal_done cb4 cb3 cb2 cb1 cb0
 * times below follow the schedule parameters: windows start at 8.221, 10.621 and 13.021 us
@@ -81,5 +81,6 @@ echo "cal_code = $&code"
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(inp) v(inn)
+rusage trantime
 .endc
 .end

@@ -1,4 +1,4 @@
-adc_fixed: converter with the coarse bits held, loop opened then closed, three dc inputs
+adc_fixed: converter with the coarse bits held, loop opened then closed, five dc inputs
 .include spice/integrator.spice
 .include spice/nipringadc.spice
 
@@ -18,9 +18,12 @@ rref vref_in vref 1k
 vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 9.9n {tclk})
 rclk clk_src clk 50
 
-* input: -0.25, 0 and +0.25 V differential around 0.9 V, 10 ns steps through 50 ohm
-vinp inp_src 0 pwl(0 0.775 {tclose+tseg} 0.775 {tclose+tseg+10n} 0.9 {tclose+2*tseg} 0.9 {tclose+2*tseg+10n} 1.025)
-vinn inn_src 0 pwl(0 1.025 {tclose+tseg} 1.025 {tclose+tseg+10n} 0.9 {tclose+2*tseg} 0.9 {tclose+2*tseg+10n} 0.775)
+* input: -0.45, -0.25, 0, +0.25 and +0.45 V differential around 0.9 V, 10 ns steps through 50 ohm.
+* the outer two are 90% of full scale and only hold the input range
+vinp inp_src 0 pwl(0 0.675 {tclose+tseg} 0.675 {tclose+tseg+10n} 0.775 {tclose+2*tseg} 0.775 {tclose+2*tseg+10n} 0.9
++ {tclose+3*tseg} 0.9 {tclose+3*tseg+10n} 1.025 {tclose+4*tseg} 1.025 {tclose+4*tseg+10n} 1.125)
+vinn inn_src 0 pwl(0 1.125 {tclose+tseg} 1.125 {tclose+tseg+10n} 1.025 {tclose+2*tseg} 1.025 {tclose+2*tseg+10n} 0.9
++ {tclose+3*tseg} 0.9 {tclose+3*tseg+10n} 0.775 {tclose+4*tseg} 0.775 {tclose+4*tseg+10n} 0.675)
 rinp inp_src inp 50
 rinn inn_src inn 50
 
@@ -64,21 +67,22 @@ cf7 f7 0 10f
 
 .control
 set num_threads=1
-* klu and a looser reltol keep the long runs inside the ci time. the shift of the figures
-* against the default reltol of 1e-3 has not been measured.
+* klu and a looser reltol keep the long runs inside the ci time. make solver-shift records
+* the shift of the adc_fixed figures against ngspice's defaults (runs/solver_shift.txt).
 option klu reltol=3e-3
 save d0 d1 d2 d3 d4 d5 d6 d7 inp inn vdd vsupply#branch
-* times below follow the schedule parameters: windows start at 3.481, 6.201 and 8.921 us
-tran 1n 11.16u uic
+* times below follow the schedule parameters: windows start at 3.481, 6.201, 8.921, 11.641 and 14.361 us
+tran 1n 16.6u uic
 
-* power over the three counted windows
-meas tran isupply avg vsupply#branch from=3.481u to=10.841u
-meas tran vsupply_avg avg v(vdd) from=3.481u to=10.841u
+* power over the -0.25, 0 and +0.25 V windows
+meas tran isupply avg vsupply#branch from=6.201u to=13.561u
+meas tran vsupply_avg avg v(vdd) from=6.201u to=13.561u
 let power_mw = -isupply*vsupply_avg*1e3
 echo "power_mw = $&power_mw"
 
 set wr_singlescale
 set wr_vecnames
 wrdata codes.dat v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(inp) v(inn)
+rusage trantime
 .endc
 .end

@@ -10,8 +10,8 @@ rreference ref_src vref 1k
 cw_vref vref 0 20f ; wire estimate
 vlevel level_src 0 pwl(0 0 2u 0.9)
 
-* enable 5 us after the supply is in range
-venable enable_src 0 pwl(0 0 7u 0 7.15u {vdd})
+* enable 5 us after the supply is in range, then low for 300 ns to stop and restart the rings
+venable enable_src 0 pwl(0 0 7u 0 7.15u {vdd} 8.5u {vdd} 8.515u 0 8.8u 0 8.815u {vdd})
 renable enable_src en 1k
 cw_en en 0 10f ; wire estimate
 
@@ -23,13 +23,14 @@ xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
 * summer tail receiver of the bias stands in as a diode
 xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
 xd_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
-xd_dacn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
+xd_m2 ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_dacp ib_dacp ib_dacp vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
 
-* ib_m2 and ib_m0 are the same 10 ua units as ib_vco, so they feed the code 0 and code 31 rings
+* ib_dacn and ib_m0 are the same four 2.5 ua units as ib_vco, so they feed the code 0 and code 31 rings.
+* ib_m2 has five units and is not used for a ring.
 
 * ring at code 0
-cw_ib0 ib_m2 0 20f ; wire estimate
+cw_ib0 ib_dacn 0 20f ; wire estimate
 rcode0_0 0 code0_0 1k
 xbuf0_0 code0_0 0 0 vdd vdd cb0_0 sky130_fd_sc_hd__buf_1
 rcode0_1 0 code0_1 1k
@@ -54,7 +55,7 @@ xrsum0_n4 rsum0_n3 rsum0_n4 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrsum0_n5 rsum0_n4 rsum0_n5 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 xrsum0_n6 rsum0_n5 tune0_n 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
 cw_tune0_n tune0_n 0 30f ; wire estimate
-xvco0 vdd 0 en cb0_0 cb0_1 cb0_2 cb0_3 cb0_4 tune0_p tune0_n ib_m2 ph0_0 ph0_1 ph0_2 ph0_3 ph0_4 ph0_5 ph0_6 ph0_7 vco
+xvco0 vdd 0 en cb0_0 cb0_1 cb0_2 cb0_3 cb0_4 tune0_p tune0_n ib_dacn ph0_0 ph0_1 ph0_2 ph0_3 ph0_4 ph0_5 ph0_6 ph0_7 vco
 cw_ph0_0 ph0_0 0 8f ; wire estimate
 xsampler0_0 ph0_0 0 0 vdd vdd sample0_0 sky130_fd_sc_hd__inv_1 ; sampler gate stand-in
 cw_ph0_1 ph0_1 0 8f ; wire estimate
@@ -162,22 +163,22 @@ xsampler31_7 ph31_7 0 0 vdd vdd sample31_7 sky130_fd_sc_hd__inv_1 ; sampler gate
 
 .control
 set num_threads=1
-save v(xbias.vres) v(xvco0.a0) v(xvco16.a0) v(xvco31.a0)
+save v(xbias.vres) v(xvco0.a0) v(xvco16.a0) v(xvco31.a0) v(xvco16.b0)
 * no step limit: the rings stay held until 7 us, and their edges set the step after it
-tran 1n 8.5u uic
-linearize v(xbias.vres) v(xvco0.a0) v(xvco16.a0) v(xvco31.a0)
+tran 1n 9.6u uic
+linearize v(xbias.vres) v(xvco0.a0) v(xvco16.a0) v(xvco31.a0) v(xvco16.b0)
 
 * rb voltage at 7 us, 5 us after the ramp, on the 1 ns grid
 let vres_ratio = v(xbias.vres)[7000]/0.9
 
-* frequency from the rising crossings of ring node a0 after 7.5 us
+* frequency from the rising crossings of ring node a0 from 7.5 to 8.5 us
 let points = length(time)
 let t0 = time[3,points-2]
 let t1 = time[4,points-1]
 let before = v(xvco0.a0)[0,points-5]
 let v0 = v(xvco0.a0)[3,points-2]
 let v1 = v(xvco0.a0)[4,points-1]
-let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u)
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u) and (t0 lt 8.5u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code0_mhz = 0
@@ -187,7 +188,7 @@ end
 let before = v(xvco16.a0)[0,points-5]
 let v0 = v(xvco16.a0)[3,points-2]
 let v1 = v(xvco16.a0)[4,points-1]
-let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u)
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u) and (t0 lt 8.5u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code16_mhz = 0
@@ -197,7 +198,7 @@ end
 let before = v(xvco31.a0)[0,points-5]
 let v0 = v(xvco31.a0)[3,points-2]
 let v1 = v(xvco31.a0)[4,points-1]
-let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u)
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 7.5u) and (t0 lt 8.5u)
 let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
 let edges = mean(up)*length(up)
 let f_code31_mhz = 0
@@ -205,9 +206,48 @@ if edges > 1.5
   let f_code31_mhz = (edges - 1)/(vecmax(crossing*up) - vecmin(crossing*up + (1 - up)))/1e6
 end
 
+* enable low from 8.5 to 8.8 us holds a0 high and b0 low, then the rings restart
+let hold_a0_v = v(xvco16.a0)[8750]
+let hold_b0_v = v(xvco16.b0)[8750]
+let before = v(xvco0.a0)[0,points-5]
+let v0 = v(xvco0.a0)[3,points-2]
+let v1 = v(xvco0.a0)[4,points-1]
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 9u)
+let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
+let edges = mean(up)*length(up)
+let f_restart_code0_mhz = 0
+if edges > 1.5
+  let f_restart_code0_mhz = (edges - 1)/(vecmax(crossing*up) - vecmin(crossing*up + (1 - up)))/1e6
+end
+let before = v(xvco16.a0)[0,points-5]
+let v0 = v(xvco16.a0)[3,points-2]
+let v1 = v(xvco16.a0)[4,points-1]
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 9u)
+let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
+let edges = mean(up)*length(up)
+let f_restart_code16_mhz = 0
+if edges > 1.5
+  let f_restart_code16_mhz = (edges - 1)/(vecmax(crossing*up) - vecmin(crossing*up + (1 - up)))/1e6
+end
+let before = v(xvco31.a0)[0,points-5]
+let v0 = v(xvco31.a0)[3,points-2]
+let v1 = v(xvco31.a0)[4,points-1]
+let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 9u)
+let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
+let edges = mean(up)*length(up)
+let f_restart_code31_mhz = 0
+if edges > 1.5
+  let f_restart_code31_mhz = (edges - 1)/(vecmax(crossing*up) - vecmin(crossing*up + (1 - up)))/1e6
+end
+
 echo "vres_ratio = $&vres_ratio"
 echo "f_code0_mhz = $&f_code0_mhz"
 echo "f_code16_mhz = $&f_code16_mhz"
 echo "f_code31_mhz = $&f_code31_mhz"
+echo "hold_a0_v = $&hold_a0_v"
+echo "hold_b0_v = $&hold_b0_v"
+echo "f_restart_code0_mhz = $&f_restart_code0_mhz"
+echo "f_restart_code16_mhz = $&f_restart_code16_mhz"
+echo "f_restart_code31_mhz = $&f_restart_code31_mhz"
 .endc
 .end

@@ -21,16 +21,27 @@ xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
 xvco vdd 0 en cb0 cb1 cb2 cb3 cb4 tune_p tune_n ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
 xquant vdd 0 clkq 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + x0 x1 x2 x3 x4 x5 x6 x7 f0 f1 f2 f3 f4 f5 f6 f7 fr0 fr1 fr2 fr3 fr4 fr5 fr6 fr7 quantizer
-* the quantizer's loop_en is held low, so the dac words stay at 11110000 after the search too
-xrz vdd 0 clkq vdd fr0 fr1 fr2 fr3 fr4 fr5 fr6 fr7 tune_p tune_n ib_m0 dac_minor
+* the quantizer's loop_en is held low, so fr and the minor-dac words stay at 11110000 after the
+* search too. the minor dacs and the summer then draw fixed currents from the tune nodes, so each
+* is replaced by its held current from the same bias output, with the rz half clocked by clkq.
 
-* nrz minor dac at the held word 11110000, as the open loop leaves it
-vhold_hi hold_hi 0 {vdd}
-xnrz vdd 0 clkq 0 0 0 0 0 hold_hi hold_hi hold_hi hold_hi tune_p tune_n ib_m2 dac_minor
+* rz minor dac, four 3.125 ua units a side while clk is low
+xdrz ib_m0 ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+xrzsink_p rz_p ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+xrzsink_n rz_n ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+xrzclock clkq 0 0 vdd vdd rz_on sky130_fd_sc_hd__inv_2
+xrzswitch_p tune_p rz_on rz_p 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
+xrzswitch_n tune_n rz_on rz_n 0 sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 m=4 mult=4
 
-* integrator outputs in reset stand at the common mode, into the summing transconductor
-vcm_out cm_out 0 0.9
-xsum vdd 0 cm_out cm_out tune_p tune_n ib_sum 0 summer
+* nrz minor dac, four 4.375 ua units a side
+xdnrz ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+xnrzsink_p tune_p ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+xnrzsink_n tune_n ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
+
+* summer with its inputs shorted, one tail into each tune node
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
+xsumtail_p tune_p ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 ad=8.93 as=8.93 pd=62.2 ps=62.2
+xsumtail_n tune_n ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 ad=8.93 as=8.93 pd=62.2 ps=62.2
 
 * main dac receivers of the bias stand in as diodes
 xdn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
@@ -68,10 +79,10 @@ cx7 x7 0 10f
 
 .control
 set num_threads=1
-* klu and a looser reltol keep the long runs inside the ci time. the shift of the figures
-* against the default reltol of 1e-3 has not been measured.
+* klu and a looser reltol keep the long runs inside the ci time. make solver-shift records
+* the shift of the adc_fixed figures against ngspice's defaults (runs/solver_shift.txt).
 option klu reltol=3e-3
-save xvco.a0 cal_done cal_error cb4 cb3 cb2 cb1 cb0
+save xvco.a0 cal_done cal_error cb4 cb3 cb2 cb1 cb0 rst_n clkq
 tran 1n 9.4u uic
 
 * search time from reset release, then twelve vco periods 0.3 us after it, taken on ring node
@@ -79,6 +90,12 @@ tran 1n 9.4u uic
 meas tran tdone when v(cal_done)=0.9 rise=1
 let cal_time_us = (tdone - 0.5001u)*1e6
 echo "cal_time_us = $&cal_time_us"
+
+* clock edges from the reset release to cal_done, counting the first and the one that sets it
+meas tran trelease when v(rst_n)=0.9 rise=1
+meas tran tfirst_clock when v(clkq)=0.9 rise=1 td=$&trelease
+let cal_clocks = floor((tdone - tfirst_clock)/20n) + 1
+echo "cal_clocks = $&cal_clocks"
 let tstart = tdone + 0.3u
 meas tran tfirst when v(xvco.a0)=0.9 rise=1 td=$&tstart
 meas tran tlast when v(xvco.a0)=0.9 rise=13 td=$&tstart
@@ -87,5 +104,6 @@ echo "freq_error_pct = $&freq_error_pct"
 let code = (v(cb4)[length(v(cb4))-1] gt 0.9)*16 + (v(cb3)[length(v(cb3))-1] gt 0.9)*8 + (v(cb2)[length(v(cb2))-1] gt 0.9)*4 + (v(cb1)[length(v(cb1))-1] gt 0.9)*2 + (v(cb0)[length(v(cb0))-1] gt 0.9)
 echo "cal_code = $&code"
 meas tran error_flag find v(cal_error) at=9.3u
+rusage trantime
 .endc
 .end

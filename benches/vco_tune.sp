@@ -106,17 +106,21 @@ cw_fr7 fr7 0 5f ; wire estimate
 
 .control
 set num_threads=1
-save v(xvco.a0) v(supply_src) i(vtune_p) i(vtune_n)
+save v(xvco.a0) v(supply_src) i(vtune_p) i(vtune_n) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 op
 let supply_level = v(supply_src)
 setplot const
 let supply = op1.supply_level
 let target = 12.5e6
-let settle = 100n
-let stop = 0.4u
+* each code starts the ring from its operating point; 100 ns of settling left the
+* carry step 14% large at tt, so the count waits 200 ns and spans five periods
+let settle = 200n
+let stop = 0.6u
 let frequency = vector(32)*0 - 1
 let code = 0
 let result = 0
+let ph_high_min_v = 10
+let ph_low_max_v = -10
 
 * one transient per pass: code 0, code 31, five search bits, then the
 * neighbours of the nearest code. edges are taken on ring node a0, because
@@ -173,6 +177,33 @@ while pass < 10
     alter vcode4 dc = $&bit4
     tran 1n $&stop
 
+    * output swing over the last 200 ns, on the raw time points
+    let late = time gt 200n
+    let high = vector(8)
+    let low = vector(8)
+    let high[0] = vecmax(v(ph0)*late)
+    let high[1] = vecmax(v(ph1)*late)
+    let high[2] = vecmax(v(ph2)*late)
+    let high[3] = vecmax(v(ph3)*late)
+    let high[4] = vecmax(v(ph4)*late)
+    let high[5] = vecmax(v(ph5)*late)
+    let high[6] = vecmax(v(ph6)*late)
+    let high[7] = vecmax(v(ph7)*late)
+    let low[0] = vecmin(v(ph0)*late + 10*(1 - late))
+    let low[1] = vecmin(v(ph1)*late + 10*(1 - late))
+    let low[2] = vecmin(v(ph2)*late + 10*(1 - late))
+    let low[3] = vecmin(v(ph3)*late + 10*(1 - late))
+    let low[4] = vecmin(v(ph4)*late + 10*(1 - late))
+    let low[5] = vecmin(v(ph5)*late + 10*(1 - late))
+    let low[6] = vecmin(v(ph6)*late + 10*(1 - late))
+    let low[7] = vecmin(v(ph7)*late + 10*(1 - late))
+    if vecmin(high) < const.ph_high_min_v
+      let const.ph_high_min_v = vecmin(high)
+    end
+    if vecmax(low) > const.ph_low_max_v
+      let const.ph_low_max_v = vecmax(low)
+    end
+
     linearize v(xvco.a0)
     let points = length(time)
     let before = v(xvco.a0)[0,points-5]
@@ -227,6 +258,15 @@ let max_step_pct = step_up
 if step_down > step_up
   let max_step_pct = step_down
 end
+
+let mean_step = (frequency[31] - frequency[0])/31
+let span_factor = (frequency[31] - frequency[0])/6.25e6
+let step_excess = 0
+if mean_step > 0
+  let step_excess = max_step_pct/100*target/mean_step
+end
+let ph_high_min_ratio = ph_high_min_v/supply
+let ph_low_max_ratio = ph_low_max_v/supply
 
 * tune sweep at the nearest code, one transient of seven 450 ns levels,
 * differential drive -1.2 to +1.2 v around 0.9 v
@@ -287,6 +327,13 @@ echo "note: calibrated code $&nearest at $&f_cal_mhz mhz"
 echo "note: tune ratios $&tune_ratio"
 echo "note: tune current difference in ua $&tune_current_ua"
 echo "note: tune sensitivity $&sensitivity per ua"
+echo "tune_kvi_per_ua = $&sensitivity"
+echo "span_factor = $&span_factor"
+echo "step_excess = $&step_excess"
+echo "ph_high_min_v = $&ph_high_min_v"
+echo "ph_low_max_v = $&ph_low_max_v"
+echo "ph_high_min_ratio = $&ph_high_min_ratio"
+echo "ph_low_max_ratio = $&ph_low_max_ratio"
 echo "f_min_mhz = $&f_min_mhz"
 echo "f_max_mhz = $&f_max_mhz"
 echo "max_step_pct = $&max_step_pct"

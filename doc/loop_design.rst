@@ -22,35 +22,37 @@ period:
 Component values
 ----------------
 
-Kvi was measured at tt and 27 C on the vco cell at code 16 driven through the
-summer cell from ideal 10 uA references, in design-time decks that are not
-benches of the project. On an early version of the VCO (tune-copy ratio 0.35)
-the frequency was 11.07 MHz at -0.2 V and 14.49 MHz at +0.2 V of differential
-summer input, which gives Kvi = 0.0289 per uA, and the components below were
-chosen for it. The VCO as committed has a tune-copy ratio of 0.22: 11.16 MHz at
--0.2 V, 12.38 MHz at zero and 13.59 MHz at +0.2 V, so Kvi = 0.0205 per uA. The
-summer alone gives 23.75 uA/V.
+Kvi is measured by vco_tune at the code nearest 12.5 MHz, from the two tune
+levels either side of zero differential current. The first VCO was measured on
+the vco cell driven through the summer in design-time decks that are not
+benches of the project: 0.0289 per uA with a tune-copy ratio of 0.35, for which
+the components were first chosen, and 0.0205 per uA with the ratio of 0.22 that
+was committed, which left k1, k2 and k0 28 to 36% under the model's values.
 
-=========================  ==========  ===================  ===================
-Quantity                   Value       With Kvi 0.0289/uA   With Kvi 0.0205/uA
-=========================  ==========  ===================  ===================
+The VCO was then redesigned (doc/failures/vco_corner_spread.md). Its tune
+currents now reach the master through one 1:1 mirror, with no share taken off,
+and vco_tune reads Kvi = 0.0225 per uA at tt and 27 C, and 0.0206 to 0.0242 per
+uA over the nine points that it ran (on the working tree before the load trim
+of the ring nodes, build/lead/tune_all, not a recorded run). The loop was
+retuned to it: the minor-DAC units come from seven and five 2.5 uA bias units
+instead of five and four, and the summer's tails carry 17.5 uA each. Gsum was
+read from a DC sweep of the summer cell alone with its tune nodes held at 0.55
+V (27.3 uA/V at tt).
+
+=========================  ==========  ===================
+Quantity                   Value       With Kvi 0.0225/uA
+=========================  ==========  ===================
 Iu (main DAC)              12.5 uA
-Im2 (NRZ minor DAC)        3.125 uA    k2 = 0.72            k2 = 0.51
-Im0 (RZ minor DAC)         2.5 uA      k0 = 0.29            k0 = 0.21
-Gsum                       23.75 uA/V
-Cint per side              4.5 pF      k1 = 0.31            k1 = 0.22
-Summer tail (drive bound)  20 uA       3.2 k2               3.2 k2
-=========================  ==========  ===================  ===================
+Im2 (NRZ minor DAC)        4.375 uA    k2 = 0.79
+Im0 (RZ minor DAC)         3.125 uA    k0 = 0.28
+Gsum                       27.3 uA/V
+Cint per side              4.5 pF      k1 = 0.27
+Summer tail (drive bound)  35 uA       4.0 k2
+=========================  ==========  ===================
 
-With the committed VCO the three coefficients sit 28 to 36% below the model's
-values (0.30, 0.80, 0.30), at or past the edge of the 30% over which the model
-keeps the phase error inside the detector. The loop model at the committed
-values (k1 0.22, k2 0.51, k0 0.21) gives 73.2 dB SQNR nominal and 66.1 dB at the
-worst of its 27 coefficient combinations, a peak phase error of 3.42 steps at
-DC, and no start that fails to lock with the drive bound at 3.2 k2. With all
-three scaled by a further 0.8, one DC case no longer settles within 1024
-clocks. Raising Im2 to 5 uA, Im0 to 3.75 uA
-and the summer tail to 32 uA, and cutting Cint to 3 pF, puts them back. That
-retune is not made yet. The summer's bound stays at 3.2 k2 either way, because
-both the bound and Im2 are drawn from 2.5 uA units of the bias cell and scale
-together.
+The model's values are 0.30, 0.80 and 0.30. The drive bound is 4.0 k2 because
+the input range ends where the bound does (doc/failures/top_dc_range.md), and
+it stays a ratio because both the tails and Im2 come from 2.5 uA units of the
+bias cell. Over the corners the coefficients move with the VCO speed and with
+the resistor and MIM corners; doc/loop_coefficients.rst gives the model's
+worst SQNR and phase error over that box.

@@ -80,6 +80,20 @@ def figures(columns, starts, clocks, period, offset, vdd):
     return result
 
 
+def range_figures(columns, starts, clocks, period, offset, vdd):
+    """Worst distance of the mean code from 4 + 8 Vd over the range windows."""
+    result, worst = {}, 0.0
+    for index, start in enumerate(starts):
+        window = sample_codes(columns, start, clocks, period, offset, vdd)
+        volts = mean_input(columns, start, start + clocks * period)
+        error = window.mean() - (LEVELS // 2 + CODES_PER_VOLT * volts)
+        result[f"range{index}_vin_mv"] = volts * 1e3
+        result[f"range{index}_code_error"] = error
+        worst = max(worst, abs(error))
+    result["range_code_error"] = worst
+    return result
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser()
     parser.add_argument("--data", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.dat"))
@@ -88,12 +102,17 @@ def main(argv=None):
     parser.add_argument("--period", type=float, default=20e-9)
     parser.add_argument("--offset", type=float, default=18e-9, help="sampling instant after each window clock")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--range-starts", help="starts of the windows near the ends of the input range")
     args = parser.parse_args(argv)
     starts = [float(value) for value in args.starts.split(",")]
     if len(starts) != 3:
         parser.error("three windows are needed: -0.25, 0 and +0.25 V")
     try:
-        result = figures(load(args.data), starts, args.clocks, args.period, args.offset, args.vdd)
+        columns = load(args.data)
+        result = figures(columns, starts, args.clocks, args.period, args.offset, args.vdd)
+        if args.range_starts:
+            range_starts = [float(value) for value in args.range_starts.split(",")]
+            result.update(range_figures(columns, range_starts, args.clocks, args.period, args.offset, args.vdd))
     except DataError as error:
         print(f"adc_codes: {error}", file=sys.stderr)
         return 1

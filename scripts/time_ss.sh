@@ -4,7 +4,7 @@ set -euo pipefail
 work=build/time_ss
 rm -rf "$work" && mkdir -p "$work"
 
-sed -e 's/^tran 1n 11.16u uic$/tran 1n 1u uic\nrusage totiter traniter trantime/' \
+sed -e 's/^tran 1n 16.6u uic$/tran 1n 1u uic\nrusage totiter traniter trantime/' \
     -e '/^meas tran/d' -e '/^let power_mw/d' -e '/^echo "power_mw/d' -e '/^wrdata/d' \
     benches/adc_fixed.sp > "$work/adc_1us.sp"
 grep -q '^tran 1n 1u uic$' "$work/adc_1us.sp" || { echo "time_ss: the adc_fixed transient line has changed"; exit 1; }

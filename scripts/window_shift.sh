@@ -10,7 +10,7 @@ fi
 [ -f "$data" ] || { echo "window_shift: $data is missing"; exit 1; }
 echo "data: $data ($(date -u -r "$data" +%Y-%m-%dT%H:%MZ))"
 # the window starts are those of the adc_fixed post line in the configuration
-base=$(sed -n '/^name = "adc_fixed"/,/^$/s/.*--starts \([0-9e.,-]*\).*/\1/p' signoff/nipringadc.toml)
+base=$(sed -n '/^name = "adc_fixed"/,/^$/s/.* --starts \([0-9e.,-]*\).*/\1/p' signoff/nipringadc.toml)
 [ -n "$base" ] || { echo "window_shift: no --starts in the adc_fixed post line"; exit 1; }
 status=0
 for shift in 0 8 16; do

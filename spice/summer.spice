@@ -3,9 +3,9 @@
 * local mirror, 8 units of 1.25 ua in the diode
 xmdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8 ; gm/id 10 at l 2, 10 ua from the bias sink
 
-* tails, 8 units each
-xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8 ; 10 ua, so the drive limits at 6.4 nrz minor-dac units (3.2 k2)
-xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
+* tails, 14 units each
+xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 ad=8.93 as=8.93 pd=62.2 ps=62.2 ; 17.5 ua, so the drive limits at 8 nrz minor-dac units (4.0 k2), above the 3.6 k2 of 90% full scale
+xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 ad=8.93 as=8.93 pd=62.2 ps=62.2
 
 * degenerated pair, crossed so that inp above inn pushes current into outp
 xmpairp outn inp sp sp sky130_fd_pr__pfet_01v8_lvt w=6 l=0.5 ad=1.74 as=1.74 pd=12.6 ps=12.6 ; gm/id 10, own well

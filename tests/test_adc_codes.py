@@ -90,3 +90,14 @@ def test_bit_between_levels_fails(tmp_path):
 def test_main_exits_nonzero_without_data(tmp_path, capsys):
     assert adc_codes.main(["--data", str(tmp_path / "none.dat"), "--starts", "1e-6,2e-6,3e-6"]) == 1
     assert "missing" in capsys.readouterr().err
+
+
+def test_range_windows(tmp_path):
+    # codes 7 and 8 alternating at +0.45 V give a mean of 7.5, 0.1 under 4 + 8 Vd
+    path = tmp_path / "codes.dat"
+    write_run(path, [[1], [7, 8], [0, 1, 1, 1]], [-0.375, 0.45, -0.45])
+    columns = adc_codes.load(str(path))
+    result = adc_codes.range_figures(columns, STARTS[1:], 96, PERIOD, 10e-9, VDD)
+    assert result["range0_code_error"] == pytest.approx(-0.1, abs=1e-6)
+    assert result["range1_code_error"] == pytest.approx(0.75 - 0.4, abs=1e-6)
+    assert result["range_code_error"] == pytest.approx(0.35, abs=1e-6)

@@ -22,7 +22,21 @@ def test_longest_and_total(tmp_path):
     assert times["vco_cal"] == {"ss": 1200, "tt": 600}
     text = run_times.table(times, "a test")
     row = [line for line in text.splitlines() if line.startswith("vco_cal")][0].split()
-    assert row[1:] == ["2", "20.0", "30.0"]
+    assert row[1:] == ["2", "20.0", "30.0", "-"]
+
+
+def test_transient_time_from_the_logs(tmp_path):
+    make_run(tmp_path, "adc_cal", "tt", 900)
+    make_run(tmp_path, "adc_cal", "ss", 1500)
+    for run, seconds in (("tt", 600), ("ss", 1200)):
+        log = tmp_path / "adc_cal" / run / "run.log"
+        log.write_text(f"Transient analysis time = {seconds}\n")
+        os.utime(log, (1000 + seconds + 300, 1000 + seconds + 300))
+    analysis = run_times.analysis_times(str(tmp_path))
+    assert analysis["adc_cal"] == {"tt": 600.0, "ss": 1200.0}
+    row = [line for line in run_times.table(run_times.collect(str(tmp_path)), "x", analysis).splitlines()
+           if line.startswith("adc_cal")][0].split()
+    assert row[1:] == ["2", "25.0", "40.0", "30.0"]
 
 
 def test_unfinished_run_is_left_out_and_empty_fails(tmp_path, capsys):

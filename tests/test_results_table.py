@@ -1,0 +1,49 @@
+import os
+import sys
+
+sys.path.insert(0, os.path.join(os.path.dirname(__file__), "..", "scripts"))
+import results_table  # noqa: E402
+
+
+def write(path, text):
+    path.write_text(text)
+    return str(path)
+
+
+def setup(tmp_path, values):
+    limits = write(tmp_path / "demo.limits.toml", '[[spec]]\nname = "gain"\nfigure = "adc.gain_pct"\nmin = -5\nmax = 5\nunit = "%"\n')
+    config = write(tmp_path / "demo.toml", f'include = "{limits}"\n[[spec]]\nname = "step"\nfigure = "tune.step_pct"\nmax = 2\nunit = "%"\n')
+    csv_path = write(tmp_path / "values.csv", "row,where,value,unit,netlist\n" + values)
+    pending = write(tmp_path / "pending", "demo:spec:step   5 of 9 points over 2%\nmodel   not built yet\n")
+    readme = write(tmp_path / "README.md", f"# demo\n\n{results_table.BEGIN}\nold\n{results_table.END}\n\n## Ports\n")
+    return config, csv_path, pending, readme
+
+
+def test_corners_ranges_and_pending(tmp_path):
+    config, csv_path, pending, readme = setup(tmp_path, (
+        "gain,tt,0.21,%,schematic\n"
+        "gain,ss,-0.5,%,schematic\n"
+        "step,tt temp=-20,1.2,%,schematic\n"
+        "step,tt temp=100,2.1,%,schematic\n"))
+    assert results_table.main([csv_path, "--config", config, "--pending", pending, "--readme", readme,
+                               "--source", "a test run"]) == 0
+    text = open(readme).read()
+    assert "| gain | -5 to 5 % | 0.21 | -0.5 | - | adc | schematic |" in text
+    assert "| step (pending) | at most 2 % | 1.2 to 2.1 | - | - | tune | schematic |" in text
+    assert "old" not in text and text.endswith("## Ports\n")
+
+
+def test_garbled_value_fails(tmp_path):
+    config, csv_path, pending, readme = setup(tmp_path, "gain,tt,oops,%,schematic\n")
+    try:
+        results_table.main([csv_path, "--config", config, "--pending", pending, "--readme", readme, "--source", "x"])
+    except SystemExit as stop:
+        assert "not a number" in str(stop)
+    else:
+        raise AssertionError("a garbled value must fail")
+
+
+def test_missing_markers_fail(tmp_path):
+    config, csv_path, pending, readme = setup(tmp_path, "gain,tt,0.2,%,schematic\n")
+    write(tmp_path / "README.md", "# demo\n")
+    assert results_table.main([csv_path, "--config", config, "--pending", pending, "--readme", readme, "--source", "x"]) == 1
