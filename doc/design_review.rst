@@ -3,9 +3,10 @@ Design review
 
 The plan was reviewed before design work by reading and hand calculation
 against the specification, with a small discrete-time model of the loop. A
-second reading of the plan added the cases S1 to S5. Each row gives the failing
-case, its severity, the fix and the test or run that covers it. A test marked
-pending is not built yet and stands in signoff/pending.
+second reading of the plan added the cases S1 to S5, the plan's revision added
+R11 to R15, and a review of the first converter runs added L1 to L9. Each row
+gives the failing case, its severity, the fix and the test or run that covers
+it. A test marked pending is not built yet and stands in signoff/pending.
 
 .. list-table::
    :header-rows: 1
@@ -49,9 +50,10 @@ pending is not built yet and stands in signoff/pending.
        12.5 MHz, the keepers are starved, and the coefficient search keeps the
        tune demand within that range.
      - vco_tune prints the tune-range ends and monotonicity at every corner
-       in CI. In the signoff run of commit dc24caf the ring stops at the low
-       end (ratio 0) at all nine points and reaches 1.66 to 1.88 at the high
-       end, monotonic except at tt -20 C. Still open.
+       in CI. In the whole signoff run of commit a7fd5b6 the ring stops at the
+       low end of the sweep (ratio 0) at all nine points, past 0.3, and
+       reaches 1.75 to 1.93 at the high end, monotonic at eight points. Still
+       open.
    * - R5
      - A ring of four pseudo-differential stages has a static state that a
        supply ramp can enter, and a stopped ring calibrates to 11111 without
@@ -70,9 +72,10 @@ pending is not built yet and stands in signoff/pending.
      - The speed spread at a fixed code is held to 0.80 to 1.18 of typical,
        and the count resolves 0.4%.
      - vco_tune (row vco_step) and vco_cal at every corner and temperature,
-       in CI. At code 16 the ring runs at 0.76 to 1.31 of
-       typical over the nine points, and vco_step exceeds 2% at five of them
-       (commit dc24caf), so this finding is still open.
+       in CI. With the redesigned VCO the ring runs at 0.84 to 1.14 of typical
+       at code 16 over the nine points, and vco_step exceeds 2% at ff -20 C
+       alone (whole signoff run of commit a7fd5b6), so this finding is still
+       open.
    * - R7
      - The 96-clock mean moves with the loop state over the window, and the
        source impedance takes another 1% of gain.
@@ -102,9 +105,10 @@ pending is not built yet and stands in signoff/pending.
        instance with m and mult, and a shorter start-up bench: 1,711 MOS
        became 1,052, and the first microsecond at ss 179 s became 103 s.
        Every bench now runs in CI at every corner of its rows.
-     - `make time-ss` and doc/run_times.rst (whole signoff run of commit
-       dc24caf: 99 minutes of spec check, about 600 CPU-minutes, still past
-       the 360 ceiling, so the finding stays open).
+     - `make time-ss` (95.1 s for the first microsecond at ss on commit
+       a7fd5b6) and doc/run_times.rst (whole signoff run of commit a7fd5b6:
+       98 minutes, 594 CPU-minutes, still past the 360 ceiling, so the
+       finding stays open).
    * - R10
      - Unshaped main-DAC units at 0.2% sigma take most of the SNDR margin.
      - costs margin
@@ -117,8 +121,9 @@ pending is not built yet and stands in signoff/pending.
        mean code near 4. Seen in the first closed-loop run at tt.
      - blocks gain and offset
      - The summing resistors became a degenerated PMOS pair (cell summer)
-       whose tail bounds the drive at 20 uA, 3.2 k2, from the same bias units
-       as the minor DAC.
+       whose tails bound the drive, from the same bias units as the minor DAC:
+       first at 3.2 k2, now at 4.0 k2 (35 uA), which also holds inputs to 90%
+       of full scale (L9).
      - scripts/loop_coefficients.py (starts that never lock, against the
        bound); adc_fixed closes the loop at an arbitrary phase and locks. A
        transistor run that overloads and returns to 0.25 V is pending.
@@ -159,3 +164,102 @@ pending is not built yet and stands in signoff/pending.
      - adc_cal and vco_cal ramp the supply from zero and release rst_n only
        0.3 us after the ramp, which is harder than the rule. startup releases
        the enable 5 us after a 2 us ramp, at every corner in CI.
+   * - R12
+     - The span fixes the mean step at typical, so a point s times fast steps
+       1.61% s F e, and the first VCO had F 1.13 and e 1.19 with the typical
+       code on the 01111 to 10000 carry.
+     - blocks vco_step at fast points
+     - The VCO was redesigned with a local reference that makes the delay go as
+       R times C, units of one 2 by 8 um device, and tune paths whose common
+       mode cancels. vco_tune prints F (span_factor) and e (step_excess).
+     - vco_tune at the nine points in CI. In the whole signoff run of commit a7fd5b6 vco_step reads 1.55% to 1.92% at eight points and 2.04% at ff -20 C (pending), with F from 0.88 to 1.11 and e from 0.97 to 1.19.
+   * - R13
+     - k1 moves with the VCO speed times Gsum Iu / Cint, so it spans about 0.65
+       to 1.5 of typical, and the committed VCO left all three coefficients
+       28 to 36% low.
+     - blocks gain, offset and SNDR at the ends
+     - The loop was retuned to the redesigned VCO's measured Kvi (minor-DAC
+       units from seven and five bias units, summer tails of 17.5 uA). The
+       loop model over k1 from 0.65 to 1.5 and the VCO spread gives a worst
+       SQNR of 70.4 dB and a peak phase error of 2.93 steps (3.19 with the
+       first VCO's spread), so the minor DACs were not moved onto the VCO's
+       master current.
+     - scripts/loop_coefficients.py (doc/loop_coefficients.rst); adc_cal at
+       every corner. In the whole signoff run of commit a7fd5b6 adc_cal reads +0.74% gain at tt and -0.20% at ff, but -5.98% at ss -20 C, where the search ends at code 31 (pending).
+   * - R14
+     - The main DAC's pulse asymmetry scales with the transition density and
+       turns a tone into a term at twice its frequency.
+     - blocks SNDR
+     - Budget 0.3 mV at zero input. dac_asymmetry found 0.49 to 0.78 mV,
+       because the vgp side switched from dn and the vgn side from d, one
+       buffer later. A second slave gives dp on the same edge as dn, and both
+       NAND gates take the slave outputs (doc/failures/dac_pulse_asymmetry.md).
+     - dac_asymmetry (row dac_pulse_asymmetry) at every corner. In the whole signoff run of commit a7fd5b6: 0.063 mV at tt, 0.105 mV at ss and 0.030 mV at ff. The
+       model's use of the per-unit errors is pending (dac_asymmetry).
+   * - R15
+     - The noise budget leaves about 1 dB for phase noise and the worst seed.
+     - costs the SNDR margin
+     - The budget carries these lines; data-weighted averaging of the main DAC
+       is the fallback.
+     - model_sndr, pending with the model.
+   * - L1
+     - vco_cal reported cal_done 201 clocks after the reset release instead of
+       362, because the bridge into cal_ctrl had two thresholds and a clock
+       edge inside the band counted twice.
+     - blocks vco_frequency and cal_time
+     - One bridge threshold at half the supply
+       (doc/failures/cal_clock_bridge.md).
+     - vco_cal, row cal_clocks (exactly 362) at the nine points. 362 at all nine points in the whole signoff run of commit a7fd5b6.
+   * - L2
+     - The ring at code 16 spread from 0.76 to 1.31 of typical over the nine
+       points, so the search could not reach 12.5 MHz at ss -20 C and ff
+       -20 C.
+     - blocks gain, offset, vco_frequency and cal_time
+     - The redesigned VCO (R12).
+     - startup at the nine points. Code 16 at 10.63 to 14.35 MHz, 0.84 to 1.14 of tt 27 C, in the whole signoff run of commit a7fd5b6. At the crossings the spread is wider (pending, vco_crossings).
+   * - L3
+     - The phase outputs swung only 0.6 to 1.57 V under the averaging network
+       and the sampler kickback.
+     - blocks SNDR
+     - Starved output inverters at about 35 uA with 140 fF of gate oxide each,
+       so the edges stay near one phase step.
+     - vco_tune, rows vco_output_high and vco_output_low. Lowest high level 1.008 of vdd and highest low level 0.002 of vdd in the whole signoff run of commit a7fd5b6.
+   * - L4
+     - Loop gains over the corners (R13).
+     - blocks gain, offset and SNDR at the ends
+     - See R13.
+     - See R13.
+   * - L5
+     - Main-DAC pulse asymmetry (R14).
+     - blocks SNDR
+     - See R14.
+     - See R14.
+   * - L6
+     - With inputs of -0.25 to +0.25 V the code never reaches levels 0 and 8.
+     - costs coverage of the quantizer
+     - quant_sweep turns the VCO phase once against the fs/4 reference with
+       the loop open and prints the level counts and the sixteen thresholds.
+     - quant_sweep at every corner (rows quant_levels_0 to quant_levels_8,
+       quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6; the threshold errors at ff and the folded error at tt and ff are over their limits (pending). levels_0 and levels_8
+       of adc_fixed stay pending with their reason, and so do the 30
+       mismatch samples (sampler_thresholds).
+   * - L7
+     - The long benches run with KLU and reltol 3e-3, and the shift against
+       the defaults was not measured.
+     - costs margin
+     - `make solver-shift` runs adc_fixed at tt both ways.
+     - runs/solver_shift.txt (netlists of commit f8ba64f): the mean codes move
+       by one clock in 96 (0.01 code), the gain error from +0.21% to -0.32%
+       and the offset from +0.09% to +0.04% of full scale.
+   * - L8
+     - bsim4v5.out, ngspice output, was committed at the root.
+     - costs nothing
+     - Removed and ignored.
+     - .gitignore.
+   * - L9
+     - The mean code was compressed by about 0.3 code near 80% of full scale,
+       because the summer bounded the drive at 3.2 k2 and 0.45 V needs 3.6 k2.
+     - blocks the input range
+     - The bound was raised to 4.0 k2, where the loop model still shows every
+       start locking (doc/failures/top_dc_range.md).
+     - adc_fixed at -0.45 and +0.45 V (row dc_range). 0.086 code at tt in the whole signoff run of commit a7fd5b6.

@@ -31,22 +31,21 @@ was committed, which left k1, k2 and k0 28 to 36% under the model's values.
 
 The VCO was then redesigned (doc/failures/vco_corner_spread.md). Its tune
 currents now reach the master through one 1:1 mirror, with no share taken off,
-and vco_tune reads Kvi = 0.0225 per uA at tt and 27 C, and 0.0206 to 0.0242 per
-uA over the nine points that it ran (on the working tree before the load trim
-of the ring nodes, build/lead/tune_all, not a recorded run). The loop was
+and in the whole signoff run of commit a7fd5b6 vco_tune reads Kvi = 0.0227 per
+uA at tt and 27 C, and 0.0199 to 0.0244 per uA over the nine points. The loop was
 retuned to it: the minor-DAC units come from seven and five 2.5 uA bias units
 instead of five and four, and the summer's tails carry 17.5 uA each. Gsum was
 read from a DC sweep of the summer cell alone with its tune nodes held at 0.55
 V (27.3 uA/V at tt).
 
 =========================  ==========  ===================
-Quantity                   Value       With Kvi 0.0225/uA
+Quantity                   Value       With Kvi 0.0227/uA
 =========================  ==========  ===================
 Iu (main DAC)              12.5 uA
 Im2 (NRZ minor DAC)        4.375 uA    k2 = 0.79
 Im0 (RZ minor DAC)         3.125 uA    k0 = 0.28
 Gsum                       27.3 uA/V
-Cint per side              4.5 pF      k1 = 0.27
+Cint per side              4.5 pF      k1 = 0.28
 Summer tail (drive bound)  35 uA       4.0 k2
 =========================  ==========  ===================
 

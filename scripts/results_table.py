@@ -53,8 +53,8 @@ def pending_rows(path, name):
 def cell(values):
     if not values:
         return "not run"
-    low, high = min(values), max(values)
-    return f"{low:.4g}" if low == high else f"{low:.4g} to {high:.4g}"
+    low, high = f"{min(values):.4g}", f"{max(values):.4g}"
+    return low if low == high else f"{low} to {high}"
 
 
 def table(config, values_csv, pending, source):
@@ -63,7 +63,7 @@ def table(config, values_csv, pending, source):
     netlists = defaultdict(set)
     with open(values_csv) as handle:
         for record in csv.DictReader(handle):
-            corner = record["where"].split()[0]
+            corner = record["where"].replace(",", " ").split()[0]
             try:
                 values[record["row"]][corner].append(float(record["value"]))
             except ValueError:

@@ -24,12 +24,16 @@ def test_corners_ranges_and_pending(tmp_path):
         "gain,tt,0.21,%,schematic\n"
         "gain,ss,-0.5,%,schematic\n"
         "step,tt temp=-20,1.2,%,schematic\n"
-        "step,tt temp=100,2.1,%,schematic\n"))
+        "step,tt temp=100,2.1,%,schematic\n"
+        "step,ss temp=27,1.50001,%,schematic\n"
+        "step,ss temp=100,1.50002,%,schematic\n"
+        'gain,"ff, 3sigma of 30 samples",-4,%,schematic\n'
+        'gain,"ff, 3sigma of 30 samples",3,%,schematic\n'))
     assert results_table.main([csv_path, "--config", config, "--pending", pending, "--readme", readme,
                                "--source", "a test run"]) == 0
     text = open(readme).read()
-    assert "| gain | -5 to 5 % | 0.21 | -0.5 | - | adc | schematic |" in text
-    assert "| step (pending) | at most 2 % | 1.2 to 2.1 | - | - | tune | schematic |" in text
+    assert "| gain | -5 to 5 % | 0.21 | -0.5 | -4 to 3 | adc | schematic |" in text
+    assert "| step (pending) | at most 2 % | 1.2 to 2.1 | 1.5 | - | tune | schematic |" in text
     assert "old" not in text and text.endswith("## Ports\n")
 
 
