@@ -10,34 +10,21 @@ import os
 import sys
 
 import numpy as np
+from wrdata import DataError, read_table
 
 CODES_PER_VOLT = 8.0
 FULL_SCALE = 1.0
 LEVELS = 9
 
 
-class DataError(Exception):
-    pass
-
-
 def load(path):
-    if not os.path.exists(path):
-        raise DataError(f"{path} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise DataError(f"{path}: unreadable row ({error})") from error
-    names = [name.lower() for name in header]
+    names, data = read_table(path)
     wanted = ["time"] + [f"v(d{k})" for k in range(8)] + ["v(inp)", "v(inn)"]
     columns = {}
     for name in wanted:
         if name not in names:
-            raise DataError(f"{path}: column {name} not in header {header}")
+            raise DataError(f"{path}: column {name} not in header {names}")
         columns[name] = data[:, names.index(name)]
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise DataError(f"{path}: too few rows or values that are not numbers")
     return columns
 
 

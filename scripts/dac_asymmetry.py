@@ -5,16 +5,13 @@ import os
 import sys
 
 import numpy as np
+from wrdata import DataError, read_table
 
 UNITS = 8
 RIN_IU = 62.5e-3
 BASE_WINDOWS = (1, 2)
 TOGGLE_WINDOWS = (29, 30, 31, 32)
 HELD_TOGGLED_WINDOWS = (28, 33)
-
-
-class DataError(Exception):
-    pass
 
 
 def unit_clocks(unit):
@@ -28,19 +25,10 @@ def rests_high(unit):
 
 
 def load(path):
-    if not os.path.exists(path):
-        raise DataError(f"{path} is missing")
-    with open(path) as handle:
-        header = [name.lower() for name in handle.readline().split()]
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise DataError(f"{path}: unreadable row ({error})") from error
+    header, data = read_table(path)
     for name in ("time", "i(vholdp)", "i(vholdn)"):
         if name not in header:
             raise DataError(f"{path}: column {name} not in header")
-    if data.shape[0] < 2 or not np.all(np.isfinite(data)):
-        raise DataError(f"{path}: too few rows or values that are not numbers")
     time = data[:, header.index("time")]
     # the holding sources deliver what the dac pulls out of each virtual ground
     pull = -data[:, header.index("i(vholdp)")] + data[:, header.index("i(vholdn)")]

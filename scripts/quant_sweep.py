@@ -12,6 +12,7 @@ import os
 import sys
 
 import numpy as np
+from wrdata import DataError, read_table
 
 LEVELS = 9
 BITS = 8
@@ -20,26 +21,10 @@ LOCK_RATIO = 132 / 128
 MAX_WANDER_DEG = 10.0
 
 
-class DataError(Exception):
-    pass
-
-
 def load(path):
-    if not os.path.exists(path):
-        raise DataError(f"{path} is missing")
-    with open(path) as handle:
-        header = handle.readline().split()
-        try:
-            data = np.loadtxt(handle, ndmin=2)
-        except ValueError as error:
-            raise DataError(f"{path}: unreadable row ({error})") from error
-    names = [name.lower() for name in header]
-    if not names or names[0] != "time":
-        raise DataError(f"{path}: header {header} does not start with time")
-    if data.shape[0] < 2 or data.shape[1] != len(names):
-        raise DataError(f"{path}: {data.shape[0]} rows of {data.shape[1]} values against {len(names)} names")
-    if not np.all(np.isfinite(data)):
-        raise DataError(f"{path}: values that are not numbers")
+    names, data = read_table(path)
+    if names[0] != "time":
+        raise DataError(f"{path}: header {names} does not start with time")
     if np.any(np.diff(data[:, 0]) <= 0):
         raise DataError(f"{path}: time does not increase")
 
@@ -54,7 +39,7 @@ def load(path):
                 columns[key] = data[:, names.index(name)]
                 break
         else:
-            raise DataError(f"{path}: column {node} not in header {header}")
+            raise DataError(f"{path}: column {node} not in header {names}")
     return columns
 
 

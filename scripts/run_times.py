@@ -10,35 +10,37 @@ import sys
 from collections import defaultdict
 
 
-def collect(spec_folder):
-    times = defaultdict(dict)
+def run_folders(spec_folder):
+    """(bench, run, folder) for every run folder under a signoff spec folder."""
     for bench in sorted(os.listdir(spec_folder)):
         bench_folder = os.path.join(spec_folder, bench)
         if not os.path.isdir(bench_folder):
             continue
         for run in sorted(os.listdir(bench_folder)):
-            deck = os.path.join(bench_folder, run, "run.sp")
-            log = os.path.join(bench_folder, run, "run.log")
-            if os.path.exists(deck) and os.path.exists(log):
-                times[bench][run] = os.path.getmtime(log) - os.path.getmtime(deck)
+            yield bench, run, os.path.join(bench_folder, run)
+
+
+def collect(spec_folder):
+    times = defaultdict(dict)
+    for bench, run, folder in run_folders(spec_folder):
+        deck = os.path.join(folder, "run.sp")
+        log = os.path.join(folder, "run.log")
+        if os.path.exists(deck) and os.path.exists(log):
+            times[bench][run] = os.path.getmtime(log) - os.path.getmtime(deck)
     return times
 
 
 def analysis_times(spec_folder):
     """Seconds that ngspice reports as transient analysis time (rusage trantime), by run."""
     seconds = defaultdict(dict)
-    for bench in sorted(os.listdir(spec_folder)):
-        bench_folder = os.path.join(spec_folder, bench)
-        if not os.path.isdir(bench_folder):
+    for bench, run, folder in run_folders(spec_folder):
+        log = os.path.join(folder, "run.log")
+        if not os.path.exists(log):
             continue
-        for run in sorted(os.listdir(bench_folder)):
-            log = os.path.join(bench_folder, run, "run.log")
-            if not os.path.exists(log):
-                continue
-            with open(log, errors="replace") as handle:
-                for line in handle:
-                    if line.startswith("Transient analysis time ="):
-                        seconds[bench][run] = float(line.split("=")[1])
+        with open(log, errors="replace") as handle:
+            for line in handle:
+                if line.startswith("Transient analysis time ="):
+                    seconds[bench][run] = float(line.split("=")[1])
     return seconds
 
 
