@@ -4,4 +4,6 @@ In the whole signoff run of commit a7fd5b6, adc_cal at ss (1.71 V, -20 C, resist
 
 So in the converter the ring runs much slower during the search than in the VCO benches, most at ss. The benches differ in what feeds the tune nodes: vco_tune drives them through resistors from 0.9 V, vco_cal through held currents that stand in for the minor DACs and the summer, and adc_cal through the real blocks with the integrator in reset. With the retune the summer's tails carry 17.5 uA instead of 10 uA, and their headroom at 1.71 V and -20 C, under a pair whose gates sit at the OTA's output common mode, is the first suspect. A current shortfall on one side of the tune nodes would also show as the offset seen at -0.25 V.
 
-The cause has not been found yet. The next step is an operating point of adc_cal at ss during the search, reading the tail and pair voltages of the summer and the two tune currents.
+An operating point of the summer cell alone (inputs at 0.9 V, tune nodes held at 0.55 V, a 10 uA reference into ib) confirms the headroom problem. The tail device keeps 0.29 V at tt and 0.56 V at ff, but only 0.077 V at ss, where each tail delivers 11.8 uA instead of 17.5 uA (16.9 uA at tt, 17.1 uA at ff). The pair's gates sit at the integrator's 0.9 V output common mode, and the low-threshold pair's source-gate voltage at -20 C leaves the tail in triode at 1.71 V. At ss the drive bound is therefore about 2.7 k2 instead of 4.0 k2, and the common-mode current into the tune nodes is 5.7 uA short on each side.
+
+This confirms the tail in triode but not yet that it causes the search to end at code 31, because a common-mode change should largely cancel in the VCO's tune mirror. The fix for the tails is more headroom: a wider pair, a lower input common mode into the summer, or a tail with a smaller saturation voltage. The search at ss has to be rerun with that fix before the cause is closed.
