@@ -156,8 +156,13 @@ meas ac gain_crossing when gain_db=0 fall=last
 meas ac cm_crossing when cm_db=0 fall=last
 meas ac cm_phase find cm_deg at=cm_crossing
 let gbw = crossing/1e6
-let pm = 180 + phase
-let cm_pm = 180 + cm_phase
+
+* the continuous phase runs above zero when the loop turns positive, as with a miller
+* capacitor on the wrong output, so each phase is taken into (-360, 0] before the margin
+let phase_wrapped = phase - 360*ceil(phase/360)
+let cm_phase_wrapped = cm_phase - 360*ceil(cm_phase/360)
+let pm = 180 + phase_wrapped
+let cm_pm = 180 + cm_phase_wrapped
 let cm_dc = cm_db[0]
 echo "note: ota gain crossing $&gain_crossing hz, cmfb dc loop gain $&cm_dc db, crossing $&cm_crossing hz"
 echo "dc_gain_db = $&dc_gain"
