@@ -26,8 +26,10 @@ xd_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.
 xd_m2 ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_dacp ib_dacp ib_dacp vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
 
-* ib_dacn and ib_m0 are the same four 2.5 ua units as ib_vco, so they feed the code 0 and code 31 rings.
-* ib_m2 has five units and is not used for a ring.
+* ib_dacn is the same four 2.5 ua units as ib_vco and feeds the code 0 ring. ib_m0 has five
+* units, so a quarter-size diode beside the code 31 ring's own takes its fifth unit away.
+* ib_m2 has seven units and is not used for a ring.
+xd_m0 ib_m0 ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=1 l=4 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ring at code 0
 cw_ib0 ib_dacn 0 20f ; wire estimate

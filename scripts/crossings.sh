@@ -2,7 +2,7 @@
 # each block's shortest bench at the crossings of the specification's ranges,
 # outside the locked corners and outside ci
 set -euo pipefail
-work=build/crossings
+work=${WORK:-build/crossings}
 rm -rf "$work" && mkdir -p "$work"
 
 cp signoff/nipringadc.toml "$work/crossings.toml"
@@ -43,7 +43,7 @@ TOML
 
 echo "crossings, $(date -u +%Y-%m-%dT%H:%MZ), commit $(git rev-parse --short HEAD 2>/dev/null || echo none)"
 status=0
-for corner in ss_low_rc:-20 ff_high_rc:100 ss_cold_high_vdd:-20 ff_hot_low_vdd:100; do
+for corner in ${CORNERS:-ss_low_rc:-20 ff_high_rc:100 ss_cold_high_vdd:-20 ff_hot_low_vdd:100}; do
   name=${corner%%:*}
   temp=${corner##*:}
   for bench in ${BENCHES:-ota_ac bias_loop dac_mc startup vco_tune}; do
