@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl coefficients sim check test signoff pending time-ss window-shift solver-shift clean
+.PHONY: all tables rtl layout coefficients sim check test signoff pending time-ss window-shift solver-shift clean
 
-all: tables rtl
+all: tables rtl layout
 
 tables: build/gmid/.done
 
@@ -17,6 +17,11 @@ rtl: build/rtl/cal_ctrl.vvp
 build/rtl/cal_ctrl.vvp: $(RTL)
 	mkdir -p build/rtl
 	iverilog -g2012 -Wall -o $@ -s cal_ctrl_cosim $(RTL)
+
+layout: build/layout/vco.gds
+
+build/layout/vco.gds: layout/vco.py spice/vco.spice
+	$(PYTHON) layout/vco.py $@
 
 coefficients:
 	$(PYTHON) scripts/loop_coefficients.py --write doc/loop_coefficients.rst
