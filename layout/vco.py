@@ -105,8 +105,8 @@ def schematic_devices():
 
 # devices
 
-def mos(canvas, x, y, device, mirror=False):
-    """Draws a MOSFET with its diffusion's lower left near (x, y); returns (terminals, right edge, top)."""
+def mos(canvas, x, y, device, mirror=False, flip=False):
+    """Draws a MOSFET in the box above (x, y), gate bar on top unless flipped; returns (terminals, right edge, top)."""
     drain, gate, source, _ = device["pins"]
     length = device["l"]
     fingers = device.get("nf") or max(1, math.ceil(device["w"] / MAX_FINGER)) * device["m"]
@@ -157,16 +157,17 @@ def mos(canvas, x, y, device, mirror=False):
     if device["kind"].endswith("lvt"):
         add("lvtn", -0.18, -0.18, diff_length + 0.18, width + 0.18)
 
-    span = diff_length + head
+    offset = x if mirror else x + head
+
+    def place(px, py):
+        px = diff_length - px if mirror else px
+        py = bar + 0.37 - py if flip else py + 0.13
+        return offset + px, y + py
+
     for layer, x0, y0, x1, y1 in shapes:
-        if mirror:
-            x0, x1 = diff_length - x1, diff_length - x0
-        canvas.rect(layer, x + head + x0, y + 0.13 + y0, x + head + x1, y + 0.13 + y1)
-    placed = []
-    for cx, cy, net in terminals:
-        cx = diff_length - cx if mirror else cx
-        placed.append(("met1", x + head + cx, y + 0.13 + cy, net))
-    return placed, x + span, y + 0.13 + bar + 0.37
+        canvas.rect(layer, *place(x0, y0), *place(x1, y1))
+    placed = [("met1", *place(cx, cy), net, "down" if flip else "up") for cx, cy, net in terminals]
+    return placed, x + diff_length + head, y + 0.13 + bar + 0.37
 
 
 def resistor(canvas, x, y, device):
@@ -186,7 +187,7 @@ def resistor(canvas, x, y, device):
         for cut in range(6):
             canvas.square("mcon", start + 0.175 + cut * 0.36, cy, 0.17)
         canvas.rect("met1", start + 0.05, cy - 0.145, start + 2.11, cy + 0.145)
-        terminals.append(("met1", start + 1.08, cy - 0.145, net))
+        terminals.append(("met1", start + 1.08, cy - 0.145, net, "up"))
     return terminals, x + total, y + width + 0.46
 
 
@@ -198,7 +199,7 @@ def mim(canvas, x, y, device):
     for row in range(11):
         for column in range(11):
             canvas.rect("via3", x + 0.6 + column * 0.4, y + 0.6 + row * 0.4, x + 0.8 + column * 0.4, y + 0.8 + row * 0.4)
-    return [("met4", x + 2.7, y + 4.6, top), ("met3", x + 0.2, y + 5.0, bottom)], x + 5.4 + 1.2, y + 5.4 + 1.5
+    return [("met4", x + 2.7, y + 4.6, top, "up"), ("met3", x + 0.2, y + 5.0, bottom, "up")], x + 5.4 + 1.2, y + 5.4 + 1.5
 
 
 # coarse array
@@ -232,21 +233,20 @@ def coarse_layout():
 
 # floorplan
 
-def halves(left, right, suffixes):
-    """The a half in order and the b half mirrored, so the two meet at the row's axis."""
-    return ([(f"{name}.{suffix}", False) for name in left for suffix in suffixes]
-            + [(f"{name}.{suffix}", True) for name in reversed(right) for suffix in reversed(suffixes)])
+def halves(left, right, cluster):
+    """Clusters of the a half in order and of the b half mirrored, so that the two meet at the row's axis."""
+    return [cluster(name, False) for name in left] + [cluster(name, True) for name in reversed(right)]
 
 
 def pack(names, limit):
     rows, row, width = [], [], 0.0
     for name, size in names:
         if row and width + size > limit:
-            rows.append(row)
+            rows.append([(row, [])])
             row, width = [], 0.0
         row.append((name, False))
         width += size + DEVICE_GAP
-    return rows + [row] if row else rows
+    return rows + [[(row, [])]] if row else rows
 
 
 def footprint(device):
@@ -260,55 +260,63 @@ class Builder:
         self.devices = schematic_devices()
         self.tracks = []
         self.supplies = []
+        self.heights = {}
         self.right = 0.0
-        self.rows_of = {}
 
-    def row(self, items, x, y):
-        """Places one row of (device or unit, mirror); returns terminals and the row's top."""
-        terminals, top = [], y
-        for item, mirror in items:
-            device = self.devices[item] if isinstance(item, str) else item
-            if device["kind"].startswith("res_"):
-                placed, x, high = resistor(self.canvas, x, y + 1.0, device)
-            elif device["kind"].startswith("cap_mim"):
-                placed, x, high = mim(self.canvas, x, y, device)
-            else:
-                placed, x, high = mos(self.canvas, x, y, device, mirror)
-            terminals += placed
-            top = max(top, high)
-            x += DEVICE_GAP
-        return terminals, x, top
+    def place_row(self, canvas, row, x, y, upper_y):
+        """Places a row's clusters, each (lower items, flipped upper items); returns both terminal lists and the tops."""
+        lower, upper, top, upper_top = [], [], y, upper_y
+        for low_items, high_items in row:
+            ends = [x]
+            for items, flip in ((low_items, False), (high_items, True)):
+                cursor = x
+                for item, mirror in items:
+                    device = self.devices[item] if isinstance(item, str) else item
+                    if device["kind"].startswith("res_"):
+                        placed, cursor, high = resistor(canvas, cursor, y + 1.0, device)
+                    elif device["kind"].startswith("cap_mim"):
+                        placed, cursor, high = mim(canvas, cursor, y, device)
+                    else:
+                        placed, cursor, high = mos(canvas, cursor, upper_y if flip else y, device, mirror, flip)
+                    (upper if flip else lower).extend(placed)
+                    if flip:
+                        upper_top = max(upper_top, high)
+                    else:
+                        top = max(top, high)
+                    cursor += DEVICE_GAP
+                ends.append(cursor)
+            x = max(ends)
+        return lower, upper, top, upper_top, x - DEVICE_GAP
 
-    def channel(self, terminals, top):
-        """Assigns a track to each net of a row above its highest shape; returns the channel's top."""
+    def lanes(self, terminals):
+        """Left-edge track assignment: {net: lane}, the lane count and each net's span."""
         spans = {}
-        for layer, x, y, net in terminals:
+        for _, x, _, net, _ in terminals:
             low, high = spans.get(net, (x, x))
             spans[net] = (min(low, x), max(high, x))
-        lanes, assigned = [], {}
+        for net in spans:
+            if net in self.columns:
+                low, high = spans[net]
+                spans[net] = (min(low, self.columns[net]), max(high, self.columns[net]))
+        ends, assigned = [], {}
         for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
             end = math.inf if net in self.spine_nets else high + 0.2
-            for lane, last in enumerate(lanes):
+            for lane, last in enumerate(ends):
                 if last + 1.0 < low - 0.2:
-                    lanes[lane] = end
+                    ends[lane] = end
                     break
             else:
-                lane = len(lanes)
-                lanes.append(end)
+                lane = len(ends)
+                ends.append(end)
             assigned[net] = lane
-        base = top + 0.6
-        for net, lane in assigned.items():
-            y = base + lane * TRACK_PITCH
-            low, high = spans[net]
-            self.tracks.append((net, low - 0.2, high + 0.2, y))
-        for layer, x, y, net in terminals:
-            track = base + assigned[net] * TRACK_PITCH
-            self.stub(layer, x, y, track)
-        return base + len(lanes) * TRACK_PITCH
+        return assigned, len(ends), spans
 
-    def stub(self, layer, x, y, track):
+    def stub(self, layer, x, y, track, direction):
         c = self.canvas
-        if layer == "met1":
+        if direction == "down":
+            c.rect("met1", x - STUB / 2, track - 0.16, x + STUB / 2, y)
+            c.square("via", x, track, 0.15)
+        elif layer == "met1":
             c.rect("met1", x - STUB / 2, y, x + STUB / 2, track + 0.16)
             c.square("via", x, track, 0.15)
         elif layer == "met3":
@@ -320,42 +328,64 @@ class Builder:
             c.square("via3", x, track + 0.25, 0.2)
             c.square("via2", x, track, 0.2)
 
-    def block(self, rows, y, well=None, supply="vss", ring=True):
-        """Rows with their channels inside one guard ring; returns the block's top."""
-        x0 = 0.0
-        inner = x0 + TAP + 1.2
-        strips = [y]
-        cursor = y + TAP + 0.8 if ring else y
-        right = inner
-        for items in rows:
-            terminals, end, top = self.row(items, inner, cursor)
-            cursor = self.channel(terminals, top)
-            right = max(right, end)
-            if ring:
-                strips.append(cursor + 0.2)
-                cursor += 0.2 + TAP + 0.8
-        self.right = max(self.right, right + 0.6 + TAP)
-        if not ring:
-            return cursor
-        right += 0.6
-        top = strips[-1] + TAP
-        implant = "psdm" if well is None else "nsdm"
+    def strip(self, x0, x1, y, polarity, supply):
+        implant = "psdm" if polarity == "p" else "nsdm"
+        self.canvas.rect("tap", x0, y, x1, y + TAP)
+        self.canvas.rect(implant, x0 - 0.125, y - 0.125, x1 + 0.125, y + TAP + 0.125)
+        self.canvas.rect("li", x0 + 0.12, y + 0.12, x1 - 0.12, y + TAP - 0.12)
+        for step in range(int((x1 - x0 - 0.8) // 0.51)):
+            self.canvas.square("licon", x0 + 0.6 + step * 0.51, y + TAP / 2, 0.17)
+        self.supplies.append((supply, x0, y + TAP / 2, x1))
 
-        # guard ring and a tap under every row
-        for side in (x0, right):
-            self.canvas.rect("tap", side, y, side + TAP, top)
-            self.canvas.rect("li", side + 0.12, y + 0.12, side + TAP - 0.12, top - 0.12)
-            self.canvas.rect(implant, side - 0.125, y - 0.125, side + TAP + 0.125, top + 0.125)
-        for strip in strips:
-            self.canvas.rect("tap", x0, strip, right + TAP, strip + TAP)
-            self.canvas.rect(implant, x0 - 0.125, strip - 0.125, right + TAP + 0.125, strip + TAP + 0.125)
-            self.canvas.rect("li", x0 + 0.12, strip + 0.12, right + TAP - 0.12, strip + TAP - 0.12)
-            for step in range(int((right - x0 - 0.8) // 0.51)):
-                self.canvas.square("licon", x0 + 0.8 + step * 0.51, strip + TAP / 2, 0.17)
-        self.supplies.append((supply, x0, y + TAP / 2, right + TAP))
-        if well:
-            self.canvas.rect("nwell", x0 - 0.3, y - 0.3, right + TAP + 0.3, top + 0.3)
-        return top
+    def row(self, row, y):
+        """Draws a row and its channel from y; returns the top of the flipped part, or of the channel."""
+        lower, upper, top, _, _ = self.measured[id(row)]
+        low_lanes, low_count, low_spans = self.lanes(lower)
+        high_lanes, high_count, high_spans = self.lanes(upper)
+        base = y + top + 0.6
+        upper_base = base + low_count * TRACK_PITCH + (0.6 if high_count else 0)
+        upper_y = upper_base + high_count * TRACK_PITCH
+        lower, upper, _, upper_top, _ = self.place_row(self.canvas, row, TAP + 1.2, y, upper_y)
+        for terminals, assigned, spans, start in ((lower, low_lanes, low_spans, base), (upper, high_lanes, high_spans, upper_base)):
+            for net, lane in assigned.items():
+                low, high = spans[net]
+                self.tracks.append((net, low - 0.2, high + 0.2, start + lane * TRACK_PITCH))
+            for layer, x, ty, net, direction in terminals:
+                self.stub(layer, x, ty, start + assigned[net] * TRACK_PITCH, direction)
+        return (upper_top if upper else upper_y), upper_y
+
+    def block(self, block, y):
+        kind, rows = block
+        right = max(self.measured[id(row)][4] for row in rows) + 1.2
+        cursor = y
+        strips = []
+        for row in rows:
+            if kind == "bare":
+                cursor = self.row(row, cursor)[0] + 0.6
+                continue
+            strips.append((cursor, "n" if kind == "p" else "p"))
+            cursor, upper_y = self.row(row, cursor + TAP + 0.8)
+            if kind == "cmos":
+                top = cursor + 0.8
+                strips.append((top, "n"))
+                self.canvas.rect("nwell", -0.3, upper_y - 0.6, right + TAP + 0.3, top + TAP + 0.3)
+                cursor = top + TAP + 1.0
+            else:
+                cursor += 0.2
+        if kind in ("n", "p"):
+            strips.append((cursor, strips[0][1]))
+            cursor += TAP
+            implant = "psdm" if kind == "n" else "nsdm"
+            for side in (0.0, right):
+                self.canvas.rect("tap", side, y, side + TAP, cursor)
+                self.canvas.rect("li", side + 0.12, y + 0.12, side + TAP - 0.12, cursor - 0.12)
+                self.canvas.rect(implant, side - 0.125, y - 0.125, side + TAP + 0.125, cursor + 0.125)
+            if kind == "p":
+                self.canvas.rect("nwell", -0.3, y - 0.3, right + TAP + 0.3, cursor + 0.3)
+        for strip_y, polarity in strips:
+            self.strip(0.0, right + TAP, strip_y, polarity, "vss" if polarity == "p" else "vdd")
+        self.right = max(self.right, right + TAP)
+        return cursor
 
     def spine(self):
         columns = {}
@@ -364,13 +394,15 @@ class Builder:
             columns[net] = left + index * COLUMN_PITCH
         reach = {}
         for net, low, high, y in self.tracks:
-            if net in columns:
-                high = columns[net] + 0.3
-                self.canvas.square("via2", columns[net], y, 0.2)
+            column = columns.get(net, self.columns.get(net))
+            if column is not None:
+                if net in columns:
+                    high = column + 0.3
+                self.canvas.square("via2", column, y, 0.2)
                 reach.setdefault(net, []).append(y)
             self.canvas.rect("met2", low, y - TRACK / 2, high, y + TRACK / 2)
 
-        # guard rings to their supply
+        # taps to their supply
         for net, x0, y, x1 in self.supplies:
             column = columns[net]
             self.canvas.rect("met1", x0 + 0.5, y - 0.145, column - 0.35, y + 0.145)
@@ -380,69 +412,94 @@ class Builder:
             self.canvas.rect("met2", column - 0.75, y - 0.15, column + 0.25, y + 0.15)
             self.canvas.square("via2", column, y, 0.2)
             reach.setdefault(net, []).append(y)
-        for net, column in columns.items():
-            low, high = min(reach[net]) - 0.3, max(reach[net]) + 0.3
+        for net, ys in reach.items():
+            column = columns.get(net, self.columns.get(net))
+            low, high = min(ys) - 0.3, max(ys) + 0.3
             self.canvas.rect("met3", column - COLUMN / 2, low, column + COLUMN / 2, high)
             if net in PORTS:
                 self.canvas.rect("met3_pin", column - COLUMN / 2, high - 0.4, column + COLUMN / 2, high)
                 self.canvas.cell.add(gdstk.Label(net, (snap(column), snap(high - 0.2)), layer=70, texttype=5))
 
-    def build(self):
+    def plan(self):
         devices = self.devices
-        coarse = coarse_layout()
-        unit_drain = {"unit": "unit", "fixed": "fixed", "dummy": "vss"}
-        array_rows = []
-        for row in coarse:
-            items = []
-            for group in row:
-                drain = unit_drain.get(group, group)
-                gate = "vss" if group == "dummy" else "unit"
-                items.append(({"kind": "nfet_01v8", "pins": [drain, gate, "vss", "vss"], "w": UNIT_W, "l": UNIT_L, "m": 1}, False))
-            array_rows.append(items)
         array_names = {"xmunit", "xmfixed"} | {f"xmcoarse{bit}" for bit in range(len(COARSE))}
         for name in array_names:
-            count = devices[name]["m"]
             expected = {"xmunit": UNIT_DIODE, "xmfixed": FIXED}.get(name) or COARSE[int(name[-1])]
-            assert count == expected, f"{name} has m={count} in the schematic, the layout {expected}"
+            assert devices[name]["m"] == expected, f"{name} has m={devices[name]['m']} in the schematic, the layout {expected}"
+        drains = {"unit": "unit", "fixed": "fixed", "dummy": "vss"}
+        array = [[([({"kind": "nfet_01v8", "pins": [drains.get(group, group), "vss" if group == "dummy" else "unit", "vss", "vss"],
+                      "w": UNIT_W, "l": UNIT_L, "m": 1}, False) for group in line], [])] for line in coarse_layout()]
 
-        stages = {prefix: ([f"{prefix}_a{index}" for index in range(4)], [f"{prefix}_b{index}" for index in range(4)])
-                  for prefix in ("xring", "xkeep", "xload")}
-        outputs = ([f"xout_ph{index}" for index in range(4)], [f"xout_ph{index}" for index in range(4, 8)])
-        output_loads = ([f"xoload_ph{index}" for index in range(4)], [f"xoload_ph{index}" for index in range(4, 8)])
-        n_rows = [halves(*stages["xring"], ["xpush", "xsink"]), halves(*stages["xkeep"], ["xpush", "xsink"]),
-                  halves(*outputs, ["xpush", "xsink"]), halves(*stages["xload"], ["xlow"]) + halves(*output_loads, ["xlow"])]
-        p_rows = [halves(*stages["xring"], ["xpull", "xsource"]), halves(*stages["xkeep"], ["xpull", "xsource"]),
-                  halves(*outputs, ["xpull", "xsource"]), halves(*stages["xload"], ["xhigh"]) + halves(*output_loads, ["xhigh"])]
-        placed = {key for row in n_rows + p_rows for key, _ in row} | array_names
-        rest = [name for name in devices if name not in placed]
+        # ring: a stage's devices in one cluster, n below and p above the shared channel
+        def stage(name, mirror):
+            cluster = ([(f"{name}.{part}", mirror) for part in ("xpush", "xsink")]
+                       + [(f"{name.replace('xring', 'xkeep')}.{part}", mirror) for part in ("xpush", "xsink")]
+                       + [(f"{name.replace('xring', 'xload')}.xlow", mirror)],
+                       [(f"{name}.{part}", mirror) for part in ("xpull", "xsource")]
+                       + [(f"{name.replace('xring', 'xkeep')}.{part}", mirror) for part in ("xpull", "xsource")]
+                       + [(f"{name.replace('xring', 'xload')}.xhigh", mirror)])
+            if name == "xring_a0":
+                cluster[1].append(("xmhold_a", mirror))
+            if name == "xring_b0":
+                cluster[0].extend([("xmhold_b", mirror), ("xmenable_n", mirror)])
+                cluster[1].append(("xmenable_p", mirror))
+            if mirror:
+                cluster = (cluster[0][::-1], cluster[1][::-1])
+            return cluster
+
+        def output(name, mirror):
+            load = name.replace("xout", "xoload")
+            cluster = ([(f"{name}.xpush", mirror), (f"{name}.xsink", mirror), (f"{load}.xlow", mirror)],
+                       [(f"{name}.xpull", mirror), (f"{name}.xsource", mirror), (f"{load}.xhigh", mirror)])
+            return (cluster[0][::-1], cluster[1][::-1]) if mirror else cluster
+
+        ring = halves([f"xring_a{index}" for index in range(4)], [f"xring_b{index}" for index in range(4)], stage)
+        phases = halves(["xout_ph4", "xout_ph1", "xout_ph6", "xout_ph3"], ["xout_ph0", "xout_ph5", "xout_ph2", "xout_ph7"], output)
+        placed = {item for row in [ring, phases] for cluster in row for part in cluster for item, _ in part}
+        rest = [name for name in devices if name not in placed and name not in array_names]
         nfets = [(name, footprint(devices[name])) for name in rest if devices[name]["kind"].startswith("nfet")]
         pfets = [(name, footprint(devices[name])) for name in rest if devices[name]["kind"].startswith("pfet")]
-        resistors = [[(name, False)] for name in rest if devices[name]["kind"].startswith("res_")]
-        caps = [[(name, False) for name in rest if devices[name]["kind"].startswith("cap_mim")]]
-        limit = 100.0
-        blocks = [
-            (array_rows, None, "vss", True),
-            (pack(nfets, limit), None, "vss", True),
-            (n_rows, None, "vss", True),
-            (p_rows, "nwell", "vdd", True),
-            (pack(pfets, limit), "nwell", "vdd", True),
-            (resistors, None, "vss", True),
-            (caps, None, None, False),
-        ]
+        resistors = [[([(name, False)], [])] for name in rest if devices[name]["kind"].startswith("res_")]
+        caps = [[([(name, False) for name in rest if devices[name]["kind"].startswith("cap_mim")], [])]]
+        return [("n", array), ("n", pack(nfets, 100.0)), ("cmos", [ring, phases]),
+                ("p", pack(pfets, 100.0)), ("n", resistors), ("bare", caps)]
 
-        # nets that leave their row
-        seen = {}
-        for rows, *_ in blocks:
-            for row in rows:
-                for item, _ in row:
-                    device = devices[item] if isinstance(item, str) else item
-                    for net in device["pins"]:
-                        seen.setdefault(net, set()).add(id(row))
-        self.spine_nets = {net for net, rows in seen.items() if len(rows) > 1} | set(PORTS)
+    def build(self):
+        blocks = self.plan()
+        drawn = [name for _, rows in blocks for row in rows for cluster in row for part in cluster
+                 for name, _ in part if isinstance(name, str)]
+        missing = set(self.devices) - set(drawn) - {"xmunit", "xmfixed"} - {f"xmcoarse{bit}" for bit in range(len(COARSE))}
+        assert not missing and len(drawn) == len(set(drawn)), (missing, len(drawn))
+
+        # measure every row at y 0, since a terminal's x does not depend on y
+        scratch = Canvas("scratch")
+        where, spots = {}, {}
+        self.measured = {}
+        for number, (_, rows) in enumerate(blocks):
+            for index, row in enumerate(rows):
+                self.measured[id(row)] = self.place_row(scratch, row, TAP + 1.2, 0.0, 0.0)
+                lower, upper = self.measured[id(row)][:2]
+                for part, terminals in enumerate((lower, upper)):
+                    for _, x, _, net, _ in terminals:
+                        where.setdefault(net, set()).add((number, index, part))
+                        spots.setdefault((number, net), []).append(x)
+        self.spine_nets = set(PORTS) | {net for net, places in where.items() if len({place[0] for place in places}) > 1}
+
+        # nets that join channels of one block get a column of their own
+        self.columns = {}
+        for number in range(len(blocks)):
+            taken = []
+            for net in sorted(net for net, places in where.items() if net not in self.spine_nets and len(places) > 1
+                              and next(iter(places))[0] == number):
+                x = snap(sum(spots[(number, net)]) / len(spots[(number, net)]))
+                while any(abs(x - other) < COLUMN_PITCH for other in taken):
+                    x = snap(x + COLUMN_PITCH)
+                taken.append(x)
+                self.columns[net] = x
 
         y = 0.0
-        for rows, well, supply, ring in blocks:
-            y = self.block(rows, y, well, supply, ring) + 2.5
+        for block in blocks:
+            y = self.block(block, y) + 2.5
         self.spine()
         return self.canvas.cell
 
