@@ -1,0 +1,128 @@
+VCO layout
+==========
+
+The cell ``vco`` of ``spice/vco.spice`` is drawn by ``layout/vco.py``, a gdstk
+script that reads the schematic, places every device in rows and writes
+``build/layout/vco.gds`` (``make layout``). Every device of the schematic is
+drawn, and a device with ``m`` or a width above 4 um is drawn as parallel
+fingers, which LVS merges. The kit's KLayout PCells are not installed, so the
+layers and rules are taken from the kit's Magic technology file and its
+KLayout deck.
+
+.. image:: vco_layout.png
+   :width: 60%
+
+Floorplan
+---------
+
+The blocks are stacked from the bottom up, each starting at x = 0. A column
+of metal 3 for every net that leaves its block runs at the right-hand side,
+and the ports are labelled at the top of their columns.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 25 45 15 15
+
+   * - Block
+     - Contents
+     - Place y (um)
+     - Size (um)
+   * - Coarse array
+     - The units of ``xmunit``, ``xmfixed`` and ``xmcoarse0`` to
+       ``xmcoarse4``, with a ring of dummies, in a p-tap guard ring
+     - 0
+     - 107.6 x 81.6
+   * - Bias and tune nfets
+     - Stack and reference nfets, coarse switches, tune sinks and common-gate
+       devices, in a p-tap guard ring
+     - 84.1
+     - 100.0 x 30.4
+   * - Ring
+     - Ring stages with their keepers and node loads, then the output
+       inverters with their loads, nfets under and pfets over a shared
+       channel, with the enable devices beside a0 and b0
+     - 117.1
+     - 121.2 x 52.4
+   * - Bias pfets
+     - Mirrors, master, tune mirror and replica loads, in an n-well with an
+       n-tap guard ring
+     - 171.9
+     - 50.9 x 14.9
+   * - Resistors
+     - ``xrn`` and ``xrp``, straight res_high_po bodies of 0.35 by 108 um, in
+       a p-tap guard ring
+     - 189.4
+     - 115.4 x 10.5
+   * - Decoupling
+     - The four cap_mim_m3_1 of 5 by 5 um
+     - 202.3
+     - 32.6 x 11.7
+   * - Supply and port columns
+     - 38 metal-3 columns at a pitch of 0.8 um
+     - 0
+     - 30.4 x 214
+
+The cell measures 153.4 by 214.1 um, and LVS reports an area of 32,724 um².
+
+Wiring
+------
+
+Each row of devices is followed by a routing channel. Every source, drain and
+gate contact rises in metal 1 to a metal-2 track of its net in the channel,
+and the tracks are packed left to right so that nets that do not overlap share
+a track. A net that reaches another block is carried to its column at the
+right. A net that stays within one block but reaches several channels gets a
+metal-3 column of its own near the mean of its contacts. In the ring block the
+pfets are drawn upside down over the channel, with their contacts falling to
+a second set of tracks above the nfets' tracks.
+
+Supplies reach the guard rings and the tap strips under every row through
+metal 1 along each strip. Every n-well holds its own n-tap strip.
+
+Matching
+--------
+
+* The coarse array is a 9 by 9 grid of 81 units inside a ring of dummies, 121
+  units in all. ``xmcoarse0`` takes the centre, and every other group is
+  placed in pairs that are point-symmetric about the centre, spread over the
+  grid's rings, so each group's centroid lies at the centre. Dummies have
+  gate, drain and source on ``vss``.
+* Every unit is one finger of w 2 and l 8 with its own diffusion, and all
+  units face the same way.
+* The a and b halves of the ring are mirrored about the vertical axis of the
+  ring block: stages a0 to a3 run from the left, and b0 to b3 from the right,
+  drawn mirrored. The output inverters follow their ring nodes in the same
+  order.
+* The two bias resistors are drawn straight, so their length is the
+  schematic's with no bends.
+
+The unit counts (``UNIT_DIODE``, ``FIXED``, ``COARSE``) are constants at the
+top of the script. The grid grows to the next odd square when they change, and
+the script stops if they disagree with the schematic.
+
+Verification
+------------
+
+The drawn checks are run with::
+
+    signoff run signoff/vco.toml -j 1 --only drc,lvs,pex
+
+.. list-table::
+   :header-rows: 1
+
+   * - Check
+     - Result
+   * - DRC, KLayout (sky130A_mr.drc)
+     - 0 errors
+   * - DRC, Magic full rules
+     - 0 errors
+   * - LVS (Magic and netgen)
+     - 180 devices and 19 ports match
+   * - Wiring capacitance
+     - 2,606 fF over the whole cell
+
+``signoff extract signoff/vco.toml vco`` writes the extracted netlist to
+``build/extracted/vco.spice``. The planted fault
+``tests/faults/vco_drain_open.patch`` leaves the drain of the ``xmcoarse0``
+unit off its line, and ``signoff run signoff/vco.toml --only faults`` shows
+that LVS catches it.
