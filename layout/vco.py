@@ -260,14 +260,15 @@ class Builder:
         self.devices = schematic_devices()
         self.tracks = []
         self.supplies = []
-        self.heights = {}
+        self.pitches = {}
         self.right = 0.0
 
     def place_row(self, canvas, row, x, y, upper_y):
         """Places a row's clusters, each (lower items, flipped upper items); returns both terminal lists and the tops."""
         lower, upper, top, upper_top = [], [], y, upper_y
-        for low_items, high_items in row:
-            ends = [x]
+        pitches = self.pitches.get(id(row), [])
+        for index, (low_items, high_items) in enumerate(row):
+            ends = [x + pitches[index]] if pitches else [x]
             for items, flip in ((low_items, False), (high_items, True)):
                 cursor = x
                 for item, mirror in items:
@@ -352,7 +353,7 @@ class Builder:
                 self.tracks.append((net, low - 0.2, high + 0.2, start + lane * TRACK_PITCH))
             for layer, x, ty, net, direction in terminals:
                 self.stub(layer, x, ty, start + assigned[net] * TRACK_PITCH, direction)
-        return (upper_top if upper else upper_y), upper_y
+        return (upper_top if upper else upper_y), upper_y, y + top
 
     def block(self, block, y):
         kind, rows = block
@@ -363,15 +364,21 @@ class Builder:
             if kind == "bare":
                 cursor = self.row(row, cursor)[0] + 0.6
                 continue
-            strips.append((cursor, "n" if kind == "p" else "p"))
-            cursor, upper_y = self.row(row, cursor + TAP + 0.8)
             if kind == "cmos":
-                top = cursor + 0.8
-                strips.append((top, "n"))
-                self.canvas.rect("nwell", -0.3, upper_y - 0.6, right + TAP + 0.3, top + TAP + 0.3)
-                cursor = top + TAP + 1.0
-            else:
-                cursor += 0.2
+                break
+            strips.append((cursor, "n" if kind == "p" else "p"))
+            cursor = self.row(row, cursor + TAP + 0.8)[0] + 0.2
+
+        # two rows mirrored about a shared n-tap, pfets next to it
+        if kind == "cmos":
+            first, second = rows
+            strips.append((y, "p"))
+            top, upper_y, _ = self.row(first, y + TAP + 0.8)
+            strips.append((top + 0.8, "n"))
+            cursor, _, pfet_top = self.row(second, top + 0.8 + TAP + 0.8)
+            self.canvas.rect("nwell", -0.3, upper_y - 0.6, right + TAP + 0.3, pfet_top + 0.6)
+            strips.append((cursor + 0.8, "p"))
+            cursor += 0.8 + TAP
         if kind in ("n", "p"):
             strips.append((cursor, strips[0][1]))
             cursor += TAP
@@ -430,31 +437,31 @@ class Builder:
         array = [[([({"kind": "nfet_01v8", "pins": [drains.get(group, group), "vss" if group == "dummy" else "unit", "vss", "vss"],
                       "w": UNIT_W, "l": UNIT_L, "m": 1}, False) for group in line], [])] for line in coarse_layout()]
 
-        # ring: a stage's devices in one cluster, n below and p above the shared channel
-        def stage(name, mirror):
-            cluster = ([(f"{name}.{part}", mirror) for part in ("xpush", "xsink")]
-                       + [(f"{name.replace('xring', 'xkeep')}.{part}", mirror) for part in ("xpush", "xsink")]
-                       + [(f"{name.replace('xring', 'xload')}.xlow", mirror)],
-                       [(f"{name}.{part}", mirror) for part in ("xpull", "xsource")]
-                       + [(f"{name.replace('xring', 'xkeep')}.{part}", mirror) for part in ("xpull", "xsource")]
-                       + [(f"{name.replace('xring', 'xload')}.xhigh", mirror)])
-            if name == "xring_a0":
-                cluster[1].append(("xmhold_a", mirror))
-            if name == "xring_b0":
-                cluster[0].extend([("xmhold_b", mirror), ("xmenable_n", mirror)])
-                cluster[1].append(("xmenable_p", mirror))
-            if mirror:
-                cluster = (cluster[0][::-1], cluster[1][::-1])
-            return cluster
+        # ring: a stage with its keeper, node load and output in one cluster, the b half mirrored about the n-tap
+        outputs = {"a0": "xout_ph4", "a1": "xout_ph1", "a2": "xout_ph6", "a3": "xout_ph3",
+                   "b0": "xout_ph0", "b1": "xout_ph5", "b2": "xout_ph2", "b3": "xout_ph7"}
 
-        def output(name, mirror):
-            load = name.replace("xout", "xoload")
-            cluster = ([(f"{name}.xpush", mirror), (f"{name}.xsink", mirror), (f"{load}.xlow", mirror)],
-                       [(f"{name}.xpull", mirror), (f"{name}.xsource", mirror), (f"{load}.xhigh", mirror)])
-            return (cluster[0][::-1], cluster[1][::-1]) if mirror else cluster
+        def stage(node):
+            output, load = outputs[node], outputs[node].replace("xout", "xoload")
+            nfets = [f"xring_{node}.xpush", f"xring_{node}.xsink", f"xkeep_{node}.xpush", f"xkeep_{node}.xsink",
+                     f"xload_{node}.xlow", f"{output}.xpush", f"{output}.xsink", f"{load}.xlow"]
+            pfets = [f"xring_{node}.xpull", f"xring_{node}.xsource", f"xkeep_{node}.xpull", f"xkeep_{node}.xsource",
+                     f"xload_{node}.xhigh", f"{output}.xpull", f"{output}.xsource", f"{load}.xhigh"]
+            if node == "a0":
+                pfets.append("xmhold_a")
+            if node == "b0":
+                nfets += ["xmhold_b", "xmenable_n"]
+                pfets.append("xmenable_p")
+            nfets, pfets = [(name, False) for name in nfets], [(name, False) for name in pfets]
+            return (nfets, pfets) if node[0] == "a" else (pfets, nfets)
 
-        ring = halves([f"xring_a{index}" for index in range(4)], [f"xring_b{index}" for index in range(4)], stage)
-        phases = halves(["xout_ph4", "xout_ph1", "xout_ph6", "xout_ph3"], ["xout_ph0", "xout_ph5", "xout_ph2", "xout_ph7"], output)
+        ring = [stage(f"a{index}") for index in range(4)]
+        phases = [stage(f"b{index}") for index in range(4)]
+        scratch = Canvas("scratch")
+        advances = []
+        for clusters in (ring, phases):
+            advances.append([self.place_row(scratch, [cluster], 0.0, 0.0, 0.0)[4] + DEVICE_GAP for cluster in clusters])
+        self.pitches[id(ring)] = self.pitches[id(phases)] = [max(pair) for pair in zip(*advances)]
         placed = {item for row in [ring, phases] for cluster in row for part in cluster for item, _ in part}
         rest = [name for name in devices if name not in placed and name not in array_names]
         nfets = [(name, footprint(devices[name])) for name in rest if devices[name]["kind"].startswith("nfet")]
