@@ -38,31 +38,31 @@ and the ports are labelled at the top of their columns.
      - 84.1
      - 100.0 x 30.4
    * - Ring
-     - Ring stages with their keepers and node loads, then the output
-       inverters with their loads, nfets under and pfets over a shared
-       channel, with the enable devices beside a0 and b0
+     - The a half in the lower row and the b half in the upper row, one
+       cluster for each stage with its keeper, node load, output inverter and
+       output load, and the enable devices beside a0 and b0
      - 117.1
-     - 121.2 x 52.4
+     - 107.1 x 49.0
    * - Bias pfets
      - Mirrors, master, tune mirror and replica loads, in an n-well with an
        n-tap guard ring
-     - 171.9
+     - 168.6
      - 50.9 x 14.9
    * - Resistors
      - ``xrn`` and ``xrp``, straight res_high_po bodies of 0.35 by 108 um, in
        a p-tap guard ring
-     - 189.4
+     - 186.0
      - 115.4 x 10.5
    * - Decoupling
      - The four cap_mim_m3_1 of 5 by 5 um
-     - 202.3
+     - 199.0
      - 32.6 x 11.7
    * - Supply and port columns
      - 38 metal-3 columns at a pitch of 0.8 um
      - 0
-     - 30.4 x 214
+     - 30.0 x 210.0
 
-The cell measures 153.4 by 214.1 um, and LVS reports an area of 32,724 um².
+The cell measures 147.6 by 210.0 um, and LVS reports an area of 30,995 um².
 
 Wiring
 ------
@@ -73,8 +73,9 @@ and the tracks are packed left to right so that nets that do not overlap share
 a track. A net that reaches another block is carried to its column at the
 right. A net that stays within one block but reaches several channels gets a
 metal-3 column of its own near the mean of its contacts. In the ring block the
-pfets are drawn upside down over the channel, with their contacts falling to
-a second set of tracks above the nfets' tracks.
+nfets and pfets of a row face each other across one channel. The devices on
+the far side are drawn upside down, and their contacts fall to a second set
+of tracks above the first.
 
 Supplies reach the guard rings and the tap strips under every row through
 metal 1 along each strip. Every n-well holds its own n-tap strip.
@@ -89,10 +90,10 @@ Matching
   gate, drain and source on ``vss``.
 * Every unit is one finger of w 2 and l 8 with its own diffusion, and all
   units face the same way.
-* The a and b halves of the ring are mirrored about the vertical axis of the
-  ring block: stages a0 to a3 run from the left, and b0 to b3 from the right,
-  drawn mirrored. The output inverters follow their ring nodes in the same
-  order.
+* The a and b halves of the ring are mirrored about the shared n-tap strip in
+  the middle of the ring block. Stage b0 lies over a0, b1 over a1 and so on,
+  and the clusters of both rows have the same pitch, so every keeper pair
+  joins its two nodes through a short column.
 * The two bias resistors are drawn straight, so their length is the
   schematic's with no bends.
 
@@ -119,10 +120,41 @@ The drawn checks are run with::
    * - LVS (Magic and netgen)
      - 180 devices and 19 ports match
    * - Wiring capacitance
-     - 2,606 fF over the whole cell
+     - 2,435 fF over the whole cell
 
 ``signoff extract signoff/vco.toml vco`` writes the extracted netlist to
 ``build/extracted/vco.spice``. The planted fault
 ``tests/faults/vco_drain_open.patch`` leaves the drain of the ``xmcoarse0``
 unit off its line, and ``signoff run signoff/vco.toml --only faults`` shows
 that LVS catches it.
+
+The vco_tune bench on the extracted netlist at tt gives the figures below,
+from ``signoff sim signoff/vco.toml vco_tune --corner tt``. The second column
+is the same run with the extracted wiring capacitors removed. A frequency of
+0 means fewer than two rising edges on a0 in the bench's window.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - Schematic
+     - Extracted
+     - Extracted, no wiring
+   * - f_min_mhz (code 0)
+     - 9.31
+     - 0
+     - 8.27
+   * - f_max_mhz (code 31)
+     - 15.65
+     - 6.64
+     - 14.54
+   * - max_step_pct
+     - about 1.6
+     - 0.76
+     - 1.82
+
+The wiring on the ring nodes, 28 to 50 fF each, slows the ring by more than
+half, so 12.5 MHz is out of reach and the step is taken at code 31. The
+drawn ring needs either a compact stage layout with its own local wiring or a
+schematic that allows for this load.
+
