@@ -1,5 +1,4 @@
 import math
-import re
 import sys
 from pathlib import Path
 
@@ -57,7 +56,7 @@ class Canvas:
 # schematic
 
 def parse_schematic():
-    subckts, current, lines = {}, None, []
+    subckts, current = {}, None
     for raw in SCHEMATIC.read_text().splitlines():
         line = raw.split(";")[0].strip()
         if not line or line.startswith("*"):
@@ -232,11 +231,6 @@ def coarse_layout():
 
 
 # floorplan
-
-def halves(left, right, cluster):
-    """Clusters of the a half in order and of the b half mirrored, so that the two meet at the row's axis."""
-    return [cluster(name, False) for name in left] + [cluster(name, True) for name in reversed(right)]
-
 
 def pack(names, limit):
     rows, row, width = [], [], 0.0
@@ -425,7 +419,8 @@ class Builder:
             self.canvas.rect("met3", column - COLUMN / 2, low, column + COLUMN / 2, high)
             if net in PORTS:
                 self.canvas.rect("met3_pin", column - COLUMN / 2, high - 0.4, column + COLUMN / 2, high)
-                self.canvas.cell.add(gdstk.Label(net, (snap(column), snap(high - 0.2)), layer=70, texttype=5))
+                layer, texttype = LAYERS["met3_label"]
+                self.canvas.cell.add(gdstk.Label(net, (snap(column), snap(high - 0.2)), layer=layer, texttype=texttype))
 
     def plan(self):
         devices = self.devices
@@ -455,20 +450,20 @@ class Builder:
             nfets, pfets = [(name, False) for name in nfets], [(name, False) for name in pfets]
             return (nfets, pfets) if node[0] == "a" else (pfets, nfets)
 
-        ring = [stage(f"a{index}") for index in range(4)]
-        phases = [stage(f"b{index}") for index in range(4)]
+        a_half = [stage(f"a{index}") for index in range(4)]
+        b_half = [stage(f"b{index}") for index in range(4)]
         scratch = Canvas("scratch")
         advances = []
-        for clusters in (ring, phases):
+        for clusters in (a_half, b_half):
             advances.append([self.place_row(scratch, [cluster], 0.0, 0.0, 0.0)[4] + DEVICE_GAP for cluster in clusters])
-        self.pitches[id(ring)] = self.pitches[id(phases)] = [max(pair) for pair in zip(*advances)]
-        placed = {item for row in [ring, phases] for cluster in row for part in cluster for item, _ in part}
+        self.pitches[id(a_half)] = self.pitches[id(b_half)] = [max(pair) for pair in zip(*advances)]
+        placed = {item for row in [a_half, b_half] for cluster in row for part in cluster for item, _ in part}
         rest = [name for name in devices if name not in placed and name not in array_names]
         nfets = [(name, footprint(devices[name])) for name in rest if devices[name]["kind"].startswith("nfet")]
         pfets = [(name, footprint(devices[name])) for name in rest if devices[name]["kind"].startswith("pfet")]
         resistors = [[([(name, False)], [])] for name in rest if devices[name]["kind"].startswith("res_")]
         caps = [[([(name, False) for name in rest if devices[name]["kind"].startswith("cap_mim")], [])]]
-        return [("n", array), ("n", pack(nfets, 100.0)), ("cmos", [ring, phases]),
+        return [("n", array), ("n", pack(nfets, 100.0)), ("cmos", [a_half, b_half]),
                 ("p", pack(pfets, 100.0)), ("n", resistors), ("bare", caps)]
 
     def build(self):
