@@ -34,12 +34,16 @@ sim: rtl
 test:
 	$(PYTHON) -m pytest -q tests
 
-# the verdict is signoff's exit status, so no pipe may hide it
-signoff: rtl
-	@status=0; for config in $(CONFIGS); do \
-	  log=build/signoff-$$(basename $$config .toml).log; \
-	  signoff run $$config > $$log 2>&1; rc=$$?; cat $$log; \
-	  [ $$rc -eq 0 ] || status=1; \
+# the verdict is signoff's exit status, so no pipe may hide it. the configurations run side
+# by side, because the vco's drawn checks and bench would otherwise wait for the converter's
+signoff: rtl layout
+	@mkdir -p build; rm -f build/signoff-*.rc; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); \
+	  ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
+	done; wait; status=0; for config in $(CONFIGS); do \
+	  name=$$(basename $$config .toml); cat build/signoff-$$name.log; \
+	  rc=$$(cat build/signoff-$$name.rc 2>/dev/null || echo 1); \
+	  [ "$$rc" = 0 ] || status=1; \
 	done; exit $$status
 
 pending:
