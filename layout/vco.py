@@ -32,6 +32,7 @@ COLUMN = 0.4
 COLUMN_PITCH = 0.8
 DEVICE_GAP = 1.0
 TAP = 0.41
+RING_NODES = {f"{half}{index}" for half in "ab" for index in range(4)}
 MAX_FINGER = 4.0
 
 
@@ -294,7 +295,8 @@ class Builder:
                 low, high = spans[net]
                 spans[net] = (min(low, self.columns[net]), max(high, self.columns[net]))
         ends, assigned = [], {}
-        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
+        # ring nodes take the lanes next to the devices, to keep their stubs short
+        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in RING_NODES, item[1][0])):
             end = math.inf if net in self.spine_nets else high + 0.2
             for lane, last in enumerate(ends):
                 if last + 1.0 < low - 0.2:
@@ -341,6 +343,7 @@ class Builder:
         upper_base = base + low_count * TRACK_PITCH + (0.6 if high_count else 0)
         upper_y = upper_base + high_count * TRACK_PITCH
         lower, upper, _, upper_top, _ = self.place_row(self.canvas, row, TAP + 1.2, y, upper_y)
+        high_lanes = {net: high_count - 1 - lane for net, lane in high_lanes.items()}
         for terminals, assigned, spans, start in ((lower, low_lanes, low_spans, base), (upper, high_lanes, high_spans, upper_base)):
             for net, lane in assigned.items():
                 low, high = spans[net]
@@ -437,21 +440,36 @@ class Builder:
                    "b0": "xout_ph0", "b1": "xout_ph5", "b2": "xout_ph2", "b3": "xout_ph7"}
 
         def stage(node):
-            output, load = outputs[node], outputs[node].replace("xout", "xoload")
-            nfets = [f"xring_{node}.xpush", f"xring_{node}.xsink", f"xkeep_{node}.xpush", f"xkeep_{node}.xsink",
-                     f"xload_{node}.xlow", f"{output}.xpush", f"{output}.xsink", f"{load}.xlow"]
-            pfets = [f"xring_{node}.xpull", f"xring_{node}.xsource", f"xkeep_{node}.xpull", f"xkeep_{node}.xsource",
-                     f"xload_{node}.xhigh", f"{output}.xpull", f"{output}.xsource", f"{load}.xhigh"]
+            nfets = [f"xring_{node}.xsink", f"xring_{node}.xpush", f"xkeep_{node}.xpush", f"xkeep_{node}.xsink",
+                     f"xload_{node}.xlow", f"{outputs[node]}.xpush"]
+            pfets = [f"xring_{node}.xsource", f"xring_{node}.xpull", f"xkeep_{node}.xpull", f"xkeep_{node}.xsource",
+                     f"xload_{node}.xhigh", f"{outputs[node]}.xpull"]
             if node == "a0":
                 pfets.append("xmhold_a")
             if node == "b0":
-                nfets += ["xmhold_b", "xmenable_n"]
-                pfets.append("xmenable_p")
-            nfets, pfets = [(name, False) for name in nfets], [(name, False) for name in pfets]
-            return (nfets, pfets) if node[0] == "a" else (pfets, nfets)
+                nfets.append("xmhold_b")
+            return nfets, pfets
 
-        a_half = [stage(f"a{index}") for index in range(4)]
-        b_half = [stage(f"b{index}") for index in range(4)]
+        # the output stacks and loads sit past the ring, so each ring node spans one short cluster
+        def drivers(half):
+            nfets, pfets = [], []
+            for index in range(4):
+                output = outputs[f"{half}{index}"]
+                nfets += [f"{output}.xsink", output.replace("xout", "xoload") + ".xlow"]
+                pfets += [f"{output}.xsource", output.replace("xout", "xoload") + ".xhigh"]
+            if half == "b":
+                nfets.append("xmenable_n")
+                pfets.append("xmenable_p")
+            return nfets, pfets
+
+        halves = []
+        for half in "ab":
+            row = []
+            for nfets, pfets in [stage(f"{half}{index}") for index in range(4)] + [drivers(half)]:
+                nfets, pfets = [(name, False) for name in nfets], [(name, False) for name in pfets]
+                row.append((nfets, pfets) if half == "a" else (pfets, nfets))
+            halves.append(row)
+        a_half, b_half = halves
         scratch = Canvas("scratch")
         advances = []
         for clusters in (a_half, b_half):
