@@ -12,6 +12,9 @@ KLayout deck.
 .. image:: vco_layout.png
    :width: 60%
 
+The picture is drawn by ``python3 layout/plot.py build/layout/vco.gds
+doc/vco_layout.png`` from the layout of commit 1d07176.
+
 Floorplan
 ---------
 
@@ -39,10 +42,12 @@ and the ports are labelled at the top of their columns.
      - 100.0 x 30.4
    * - Ring
      - The a half in the lower row and the b half in the upper row, one
-       cluster for each stage with its keeper, node load, output inverter and
-       output load, and the enable devices beside a0 and b0
+       cluster for each stage with its keeper, node load and the pull and push
+       devices of its output inverter, then one cluster with the output
+       inverters' source and sink devices, the output loads and the enable
+       devices
      - 117.1
-     - 107.1 x 49.0
+     - 109.3 x 55.6
    * - Bias pfets
      - Mirrors, master, tune mirror and replica loads, in an n-well with an
        n-tap guard ring
@@ -62,7 +67,7 @@ and the ports are labelled at the top of their columns.
      - 0
      - 30.0 x 210.0
 
-The cell measures 147.6 by 210.0 um, and LVS reports an area of 30,995 um².
+The cell measures 147.6 by 216.6 um, and LVS reports an area of 31,970 um².
 
 Wiring
 ------
@@ -75,7 +80,9 @@ right. A net that stays within one block but reaches several channels gets a
 metal-3 column of its own near the mean of its contacts. In the ring block the
 nfets and pfets of a row face each other across one channel. The devices on
 the far side are drawn upside down, and their contacts fall to a second set
-of tracks above the first.
+of tracks above the first. The ring nodes (a0 to a3, b0 to b3) are given the
+tracks next to the devices on both sides of a channel, so their stubs are the
+shortest, and the other nets take the tracks in the middle.
 
 Supplies reach the guard rings and the tap strips under every row through
 metal 1 along each strip. Every n-well holds its own n-tap strip.
@@ -106,7 +113,7 @@ Verification
 
 The drawn checks are run with::
 
-    signoff run signoff/vco.toml -j 1 --only drc,lvs,pex
+    signoff run signoff/vco.toml -j 1 --only drc,lvs,pex,faults
 
 .. list-table::
    :header-rows: 1
@@ -119,14 +126,54 @@ The drawn checks are run with::
      - 0 errors
    * - LVS (Magic and netgen)
      - 180 devices and 19 ports match
+   * - Planted fault (``vco_drain_open``)
+     - caught by LVS
    * - Wiring capacitance
-     - 2,435 fF over the whole cell
+     - 2,483 fF over the whole cell
 
 ``signoff extract signoff/vco.toml vco`` writes the extracted netlist to
 ``build/extracted/vco.spice``. The planted fault
 ``tests/faults/vco_drain_open.patch`` leaves the drain of the ``xmcoarse0``
-unit off its line, and ``signoff run signoff/vco.toml --only faults`` shows
-that LVS catches it.
+unit off its line, and LVS must fail on it.
+
+The wiring on each ring node is the sum of the extracted capacitors that
+touch it, to every other net. The previous layout kept each output inverter
+and its load inside its stage's cluster.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Node
+     - Previous layout (fF)
+     - This layout (fF)
+   * - a0
+     - 30.8
+     - 25.7
+   * - a1
+     - 27.6
+     - 26.6
+   * - a2
+     - 28.4
+     - 25.3
+   * - a3
+     - 47.8
+     - 40.9
+   * - b0
+     - 31.2
+     - 25.8
+   * - b1
+     - 27.9
+     - 26.2
+   * - b2
+     - 28.0
+     - 25.0
+   * - b3
+     - 49.8
+     - 39.8
+
+About 5 fF of each figure is to the substrate, and 4 to 7 fF is to the
+partner node through the two metal-3 columns that cross the block side by
+side. The phase outputs ph0 to ph7 carry 26 to 47 fF each.
 
 The vco_tune bench on the extracted netlist at tt gives the figures below,
 from ``signoff sim signoff/vco.toml vco_tune --corner tt``. The second column
