@@ -176,8 +176,9 @@ partner node through the two metal-3 columns that cross the block side by
 side. The phase outputs ph0 to ph7 carry 26 to 47 fF each.
 
 The vco_tune bench on the extracted netlist at tt gives the figures below,
-from ``signoff sim signoff/vco.toml vco_tune --corner tt``. The second column
-is the same run with the extracted wiring capacitors removed. A frequency of
+from ``signoff sim signoff/vco.toml vco_tune --corner tt -j 1`` on the layout
+of commit 1d07176. The last column is the previous layout's extracted netlist
+with its wiring capacitors removed. A frequency of
 0 means fewer than two rising edges on a0 in the bench's window.
 
 .. list-table::
@@ -193,15 +194,15 @@ is the same run with the extracted wiring capacitors removed. A frequency of
      - 8.27
    * - f_max_mhz (code 31)
      - 15.65
-     - 6.64
+     - 6.99
      - 14.54
    * - max_step_pct
      - about 1.6
-     - 0.76
+     - 0.79
      - 1.82
 
-The wiring on the ring nodes, 28 to 50 fF each, slows the ring by more than
-half, so 12.5 MHz is out of reach and the step is taken at code 31. The
+The wiring on the ring nodes, 25 to 41 fF each, still slows the ring by more
+than half, so 12.5 MHz is out of reach and the step is taken at code 31. The
 drawn ring needs either a compact stage layout with its own local wiring or a
 schematic that allows for this load.
 
