@@ -79,6 +79,9 @@ cx7 x7 0 10f
 
 .control
 set num_threads=1
+* an xspice a device drops trtol from 7 to 1 for the whole circuit. the bridges here only
+* pass logic levels, so trtol goes back to ngspice's default (runs/xtrtol_shift.txt)
+set xtrtol=7
 * klu and a looser reltol keep the long runs inside the ci time. make solver-shift records
 * the shift of the adc_fixed figures against ngspice's defaults (runs/solver_shift.txt).
 option klu reltol=3e-3

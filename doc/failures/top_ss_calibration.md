@@ -7,3 +7,18 @@ So in the converter the ring runs much slower during the search than in the VCO 
 An operating point of the summer cell alone (inputs at 0.9 V, tune nodes held at 0.55 V, a 10 uA reference into ib) confirms the headroom problem. The tail device keeps 0.29 V at tt and 0.56 V at ff, but only 0.077 V at ss, where each tail delivers 11.8 uA instead of 17.5 uA (16.9 uA at tt, 17.1 uA at ff). The pair's gates sit at the integrator's 0.9 V output common mode, and the low-threshold pair's source-gate voltage at -20 C leaves the tail in triode at 1.71 V. At ss the drive bound is therefore about 2.7 k2 instead of 4.0 k2, and the common-mode current into the tune nodes is 5.7 uA short on each side.
 
 This confirms the tail in triode but not yet that it causes the search to end at code 31, because a common-mode change should largely cancel in the VCO's tune mirror. The fix for the tails is more headroom: a wider pair, a lower input common mode into the summer, or a tail with a smaller saturation voltage. The search at ss has to be rerun with that fix before the cause is closed.
+
+## Fix
+
+The summer's pair was widened to 48/0.35 um (low-threshold PMOS at the kit's shortest length for that device, near weak inversion), and its mirror diode and tails were made four times wider at the same length, so the tails saturate at about 0.15 V. The degeneration went from 62 to 64 um a side to hold the transconductance. Operating points of the summer alone (build/me/summer, inputs at 0.9 V, tune nodes at 0.55 V) gave:
+
+| Corner | Tail voltage (V) | Tail current (uA) | Gsum (uA/V) |
+|---|---|---|---|
+| tt, before | 0.287 | 16.9 | 27.3 |
+| ss, before | 0.077 | 11.8 | 61.3 |
+| ff, before | 0.564 | 17.1 | 27.4 |
+| tt, after | 0.589 | 17.3 | 27.4 |
+| ss, after | 0.314 | 17.1 | 26.3 |
+| ff, after | 0.900 | 17.4 | 28.8 |
+
+With the tails in triode the source nodes of the pair saw the tails' low output resistance, which shunted the degeneration and doubled the transconductance, so k1 at ss was about twice its design value. After the fix, adc_cal at ss (`signoff sim` of the converter configuration, commit d96551e) calibrates to code 25 and reads a gain error of +0.12% and an offset of -0.04% FS. The OTA rows are unchanged within 0.5 dB and 1 degree, although the wider pair adds gate capacitance to each integrator output (ota_ac at tt, ss and ff after the change: worst 67.3 dB, 71.5 MHz, 93.1 and 65.6 degrees).
