@@ -32,6 +32,7 @@ COLUMN = 0.4
 COLUMN_PITCH = 0.8
 DEVICE_GAP = 1.0
 TAP = 0.41
+SUPPLIES = ("vdd", "vss")
 RING_NODES = {f"{half}{index}" for half in "ab" for index in range(4)}
 MAX_FINGER = 4.0
 
@@ -43,6 +44,7 @@ def snap(value):
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
+        self.far = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -115,7 +117,7 @@ def mos(canvas, x, y, device, mirror=False, flip=False):
     side_head = length < 0.6
     head = 0.785 if side_head else 0.0
     diff_length = fingers * length + (fingers + 1) * SD
-    shapes, terminals = [], []
+    shapes, terminals, ends = [], [], []
 
     def add(layer, x0, y0, x1, y1):
         shapes.append((layer, x0, y0, x1, y1))
@@ -151,6 +153,7 @@ def mos(canvas, x, y, device, mirror=False, flip=False):
         for cut in range(cuts):
             add("mcon", cx - 0.085, start + cut * 0.36, cx + 0.085, start + cut * 0.36 + 0.17)
         terminals.append((cx, start - 0.06, source if index % 2 == 0 else drain))
+        ends.append((cx, start - 0.06, start + cuts * 0.36 - 0.19 + 0.06))
 
     implant = "psdm" if device["kind"].startswith("pfet") else "nsdm"
     add(implant, -0.125, -0.125, diff_length + 0.125, width + 0.125)
@@ -167,6 +170,8 @@ def mos(canvas, x, y, device, mirror=False, flip=False):
     for layer, x0, y0, x1, y1 in shapes:
         canvas.rect(layer, *place(x0, y0), *place(x1, y1))
     placed = [("met1", *place(cx, cy), net, "down" if flip else "up") for cx, cy, net in terminals]
+    for cx, cy, far in ends:
+        canvas.far[place(cx, cy)] = place(cx, far)[1]
     return placed, x + diff_length + head, y + 0.13 + bar + 0.37
 
 
@@ -256,6 +261,7 @@ class Builder:
         self.tracks = []
         self.supplies = []
         self.pitches = {}
+        self.direct_rows = set()
         self.right = 0.0
 
     def place_row(self, canvas, row, x, y, upper_y):
@@ -337,12 +343,24 @@ class Builder:
     def row(self, row, y):
         """Draws a row and its channel from y; returns the top of the flipped part, or of the channel."""
         lower, upper, top, _, _ = self.measured[id(row)]
+        direct = id(row) in self.direct_rows
+        if direct:
+            lower, upper = ([item for item in part if item[3] not in SUPPLIES] for part in (lower, upper))
         low_lanes, low_count, low_spans = self.lanes(lower)
         high_lanes, high_count, high_spans = self.lanes(upper)
         base = y + top + 0.6
         upper_base = base + low_count * TRACK_PITCH + (0.6 if high_count else 0)
         upper_y = upper_base + high_count * TRACK_PITCH
         lower, upper, _, upper_top, _ = self.place_row(self.canvas, row, TAP + 1.2, y, upper_y)
+
+        # ring supplies go straight to the tap strip beside the device, so the channel holds no supply track
+        if direct:
+            for terminals, tap in ((lower, y - 0.8 - TAP / 2), (upper, upper_top + 0.8 + TAP / 2)):
+                for _, x, ty, net, _ in terminals:
+                    if net in SUPPLIES:
+                        far = self.canvas.far[(x, ty)]
+                        self.canvas.rect("met1", x - STUB / 2, tap, x + STUB / 2, far)
+            lower, upper = ([item for item in part if item[3] not in SUPPLIES] for part in (lower, upper))
         high_lanes = {net: high_count - 1 - lane for net, lane in high_lanes.items()}
         for terminals, assigned, spans, start in ((lower, low_lanes, low_spans, base), (upper, high_lanes, high_spans, upper_base)):
             for net, lane in assigned.items():
@@ -475,6 +493,7 @@ class Builder:
         for clusters in (a_half, b_half):
             advances.append([self.place_row(scratch, [cluster], 0.0, 0.0, 0.0)[4] + DEVICE_GAP for cluster in clusters])
         self.pitches[id(a_half)] = self.pitches[id(b_half)] = [max(pair) for pair in zip(*advances)]
+        self.direct_rows = {id(a_half), id(b_half)}
         placed = {item for row in [a_half, b_half] for cluster in row for part in cluster for item, _ in part}
         rest = [name for name in devices if name not in placed and name not in array_names]
         nfets = [(name, footprint(devices[name])) for name in rest if devices[name]["kind"].startswith("nfet")]
