@@ -33,7 +33,6 @@ COLUMN_PITCH = 0.8
 DEVICE_GAP = 1.0
 TAP = 0.41
 SUPPLIES = ("vdd", "vss")
-RING_NODES = {f"{half}{index}" for half in "ab" for index in range(4)}
 MAX_FINGER = 4.0
 
 
@@ -44,7 +43,6 @@ def snap(value):
 class Canvas:
     def __init__(self, name):
         self.cell = gdstk.Cell(name)
-        self.far = {}
 
     def rect(self, layer, x0, y0, x1, y1):
         number, datatype = LAYERS[layer]
@@ -117,7 +115,7 @@ def mos(canvas, x, y, device, mirror=False, flip=False):
     side_head = length < 0.6
     head = 0.785 if side_head else 0.0
     diff_length = fingers * length + (fingers + 1) * SD
-    shapes, terminals, ends = [], [], []
+    shapes, terminals = [], []
 
     def add(layer, x0, y0, x1, y1):
         shapes.append((layer, x0, y0, x1, y1))
@@ -153,7 +151,6 @@ def mos(canvas, x, y, device, mirror=False, flip=False):
         for cut in range(cuts):
             add("mcon", cx - 0.085, start + cut * 0.36, cx + 0.085, start + cut * 0.36 + 0.17)
         terminals.append((cx, start - 0.06, source if index % 2 == 0 else drain))
-        ends.append((cx, start - 0.06, start + cuts * 0.36 - 0.19 + 0.06))
 
     implant = "psdm" if device["kind"].startswith("pfet") else "nsdm"
     add(implant, -0.125, -0.125, diff_length + 0.125, width + 0.125)
@@ -170,8 +167,6 @@ def mos(canvas, x, y, device, mirror=False, flip=False):
     for layer, x0, y0, x1, y1 in shapes:
         canvas.rect(layer, *place(x0, y0), *place(x1, y1))
     placed = [("met1", *place(cx, cy), net, "down" if flip else "up") for cx, cy, net in terminals]
-    for cx, cy, far in ends:
-        canvas.far[place(cx, cy)] = place(cx, far)[1]
     return placed, x + diff_length + head, y + 0.13 + bar + 0.37
 
 
@@ -254,22 +249,262 @@ def footprint(device):
     return fingers * device["l"] + (fingers + 1) * SD + (0.785 if device["l"] < 0.6 else 0)
 
 
+# ring block
+
+N_EDGE = 5.3
+NBIAS_Y = 0.9
+LANE_PITCH = 0.6
+COLUMN_GAP = 0.8
+ORDER = (0, 3, 1, 2)
+OUTPUTS = {"a0": "xout_ph4", "a1": "xout_ph1", "a2": "xout_ph6", "a3": "xout_ph3",
+           "b0": "xout_ph0", "b1": "xout_ph5", "b2": "xout_ph2", "b3": "xout_ph7"}
+
+
+def ring_devices():
+    names = {"xmhold_a", "xmhold_b", "xmenable_p", "xmenable_n"}
+    for node in OUTPUTS:
+        for subckt in (f"xring_{node}", f"xkeep_{node}", OUTPUTS[node]):
+            names |= {f"{subckt}.{device}" for device in ("xsource", "xpull", "xpush", "xsink")}
+        for subckt in (f"xload_{node}", OUTPUTS[node].replace("xout", "xoload")):
+            names |= {f"{subckt}.xlow", f"{subckt}.xhigh"}
+    return names
+
+
+class RingRow:
+    """One half of the ring in its own frame: p-tap at y 0, nfets, channel, pfets, n-tap on top."""
+
+    def __init__(self, canvas, devices, half):
+        self.canvas = canvas
+        self.devices = devices
+        self.half = half
+        self.strips = []
+        self.pads = []
+        self.vias = []
+        self.bars = []
+        self.spans = {}
+
+    def touch(self, net, low, high):
+        start, end = self.spans.get(net, (low, high))
+        self.spans[net] = (min(start, low), max(end, high))
+
+    def gate(self, name, pad=None, fingers=1):
+        device = self.devices[name]
+        return ("g", device["pins"][1], device["l"], snap(device["w"] * device["m"] / fingers), pad)
+
+    def diffusion(self, x, polarity, lvt, items):
+        """Lays out one diffusion of contacts and vertical gates from x; returns its placed pieces and right end."""
+        placed, cursor = [], x
+        for index, item in enumerate(items):
+            if item[0] == "g":
+                placed.append((item, cursor, cursor + item[2]))
+                cursor += item[2]
+                continue
+            if index in (0, len(items) - 1):
+                length = 0.29
+            else:
+                step = items[index - 1][3] != items[index + 1][3]
+                length = (0.55 if step else 0.29) if item[1] else (0.4 if step else 0.3)
+            placed.append((item, cursor, cursor + length))
+            cursor += length
+        for item, low, high in placed:
+            if item[0] == "c" and item[1] and item[1] not in SUPPLIES and item[1] not in self.bar_nets():
+                self.touch(item[1], (low + high) / 2 - 0.2, (low + high) / 2 + 0.2)
+            if item[0] == "g" and item[4] is not None:
+                self.touch(item[1], min(low, item[4] - 0.2), max(high, item[4] + 0.2))
+        self.strips.append((polarity, lvt, placed))
+        return cursor
+
+    def stage(self, x, node, level):
+        """Draws the stage of node from x: starved stack and keeper on shared diffusion, node load, output stack and load."""
+        ring, keep, load, out = f"xring_{node}", f"xkeep_{node}", f"xload_{node}", OUTPUTS[node]
+        oload = out.replace("xout", "xoload")
+        d = self.devices
+        source, sink = d[f"{ring}.xsource"], d[f"{ring}.xsink"]
+        self.bars += [(d[f"{out}.xpull"]["pins"][2], "p"), (d[f"{out}.xpush"]["pins"][2], "n")]
+        self.diffusion(x, "p", True, [
+            ("c", "vdd"), self.gate(f"{ring}.xsource"), ("c", None), self.gate(f"{ring}.xpull", x + 1.085),
+            ("c", node), self.gate(f"{keep}.xpull", x + 2.285), ("c", None), self.gate(f"{keep}.xsource"), ("c", "vdd")])
+        self.diffusion(x + 0.2, "n", False, [
+            ("c", "vss"), self.gate(f"{ring}.xsink"), ("c", None), self.gate(f"{ring}.xpush", x + 1.085),
+            ("c", node), self.gate(f"{keep}.xpush", x + 2.285), ("c", None), self.gate(f"{keep}.xsink"), ("c", "vss")])
+        assert source["l"] + 0.4 + d[f"{ring}.xpull"]["l"] == sink["l"] + 0.4 + d[f"{ring}.xpush"]["l"] + 0.2, node
+
+        x += 3.27 + COLUMN_GAP
+        middle = x + 0.29 + d[f"{load}.xhigh"]["l"] / 2
+        self.diffusion(x, "p", False, [("c", "vdd"), self.gate(f"{load}.xhigh", middle), ("c", "vdd")])
+        end = self.diffusion(x, "n", False, [("c", "vss"), self.gate(f"{load}.xlow", middle), ("c", "vss")])
+
+        # the output source and sink are split into fingers of the pull and push height
+        x = end + COLUMN_GAP
+        phase = d[f"{out}.xpull"]["pins"][0]
+        top, bottom = d[f"{out}.xpull"]["pins"][2], d[f"{out}.xpush"]["pins"][2]
+        source_fingers = [self.gate(f"{out}.xsource", fingers=4)] * 4
+        sink_fingers = [self.gate(f"{out}.xsink", fingers=2)] * 2
+        pitem = [("c", phase), self.gate(f"{out}.xpull", x + 0.745)]
+        for finger, gate in enumerate(source_fingers):
+            pitem += [("c", top if finger % 2 == 0 else "vdd"), gate]
+        pitem.append(("c", top))
+        nitem = [("c", phase), self.gate(f"{out}.xpush", x + 0.745)]
+        for finger, gate in enumerate(sink_fingers):
+            nitem += [("c", bottom if finger % 2 == 0 else "vss"), gate]
+        nitem.append(("c", bottom))
+        end = self.diffusion(x, "p", True, pitem)
+        self.diffusion(x, "n", False, nitem)
+
+        x = end + COLUMN_GAP
+        middle = x + 0.29 + d[f"{oload}.xhigh"]["l"] / 2
+        self.diffusion(x, "p", False, [("c", "vdd"), self.gate(f"{oload}.xhigh", middle), ("c", "vdd")])
+        end = self.diffusion(x, "n", False, [("c", "vss"), self.gate(f"{oload}.xlow", middle), ("c", "vss")])
+        self.exits.append((phase, middle + 0.6, level))
+        self.touch(phase, middle, middle + 0.8)
+        return end + COLUMN_GAP
+
+    def bar_nets(self):
+        return {net for net, _ in self.bars}
+
+    def hold(self, x):
+        """Draws the enable devices at the left end, en leaving on the lowest track."""
+        if self.half == "a":
+            self.diffusion(x, "p", False, [("c", "vdd"), self.gate("xmhold_a", x - 0.235), ("c", "a0")])
+        else:
+            self.diffusion(x, "p", False, [("c", "vdd"), self.gate("xmenable_p", x - 0.235), ("c", "enable_n")])
+            self.diffusion(x, "n", False, [("c", "vss"), self.gate("xmenable_n", x - 0.235), ("c", "enable_n")])
+            self.diffusion(x + 1.4, "n", False, [("c", "vss"), self.gate("xmhold_b", x + 1.165), ("c", "b0")])
+        self.exits.append(("en", x - 0.635, 1.6))
+        self.touch("en", x - 0.835, x - 0.435)
+
+    def assign(self):
+        ends, self.lanes = [], {}
+        for net, (low, high) in sorted(self.spans.items(), key=lambda item: item[1][0]):
+            for lane, last in enumerate(ends):
+                if last + 0.3 < low:
+                    ends[lane] = high
+                    break
+            else:
+                lane = len(ends)
+                ends.append(high)
+            self.lanes[net] = lane
+        return len(ends)
+
+    def lane(self, net):
+        return N_EDGE + LANE_PITCH * (self.lanes[net] + 1)
+
+    def frame(self, base, axis, p_edge):
+        self.base, self.axis, self.p_edge = base, axis, p_edge
+        self.p_bias = p_edge + 4.4
+        self.n_tap = self.p_bias + 0.49
+
+    def y(self, value):
+        return self.base + (2 * self.axis - value if self.half == "b" else value)
+
+    def rect(self, layer, x0, y0, x1, y1):
+        self.canvas.rect(layer, x0, self.y(y0), x1, self.y(y1))
+
+    def square(self, layer, x, y, size):
+        self.rect(layer, x - size / 2, y - size / 2, x + size / 2, y + size / 2)
+
+    def via(self, x, y):
+        self.square("via", x, y, 0.15)
+        self.square("met2", x, y, 0.32)
+
+    def poly_contact(self, x, y):
+        self.rect("poly", x - 0.165, y - 0.165, x + 0.165, y + 0.165)
+        self.square("licon", x, y, 0.17)
+        self.square("npc", x, y, 0.37)
+        self.rect("li", x - 0.085, y - 0.165, x + 0.085, y + 0.165)
+        self.square("mcon", x, y, 0.17)
+
+    def draw(self, start, right):
+        bar_width = {}
+        for polarity, lvt, placed in self.strips:
+            for index, (item, low, high) in enumerate(placed):
+                if item[0] == "c" and item[1] in self.bar_nets():
+                    bar_width[item[1]] = min(bar_width.get(item[1], 9.0), self.contact_width(placed, index))
+        bar_span = {}
+        for polarity, lvt, placed in self.strips:
+            if polarity == "n":
+                at, bias, tap = (lambda u: N_EDGE - u), NBIAS_Y, 0.2
+            else:
+                at, bias, tap = (lambda u, edge=self.p_edge: edge + u), self.p_bias, self.n_tap + 0.2
+            assert max(item[3] for item, _, _ in placed if item[0] == "g") <= 4.0
+            for index, (item, low, high) in enumerate(placed):
+                if item[0] == "g":
+                    _, net, _, width, pad = item
+                    left, right_end = low - self.reach(placed, index, -1), high + self.reach(placed, index, 1)
+                    self.rect("diff", left, at(0), right_end, at(width))
+                    self.rect("psdm" if polarity == "p" else "nsdm", left - 0.125, at(-0.125), right_end + 0.125, at(width + 0.125))
+                    if lvt:
+                        self.rect("lvtn", left - 0.18, at(-0.18), right_end + 0.18, at(width + 0.18))
+                    self.rect("poly", low, at(-0.13), high, at(width + 0.13))
+                    if net in ("pbias", "nbias"):
+                        middle = (low + high) / 2
+                        self.rect("poly", low, at(width), high, bias)
+                        self.poly_contact(middle, bias)
+                    else:
+                        lane = self.lane(net)
+                        self.rect("poly", low, at(0), high, lane)
+                        self.rect("poly", min(low, pad - 0.165), lane - 0.165, max(high, pad + 0.165), lane + 0.165)
+                        self.poly_contact(pad, lane)
+                    continue
+                net = item[1]
+                if not net:
+                    continue
+                middle = (low + high) / 2
+                width = self.contact_width(placed, index)
+                rows = max(1, int((width - 0.12 + 0.17) // 0.34))
+                first = width / 2 - (rows * 0.34 - 0.17) / 2
+                for row in range(rows):
+                    self.rect("licon", middle - 0.085, at(first + row * 0.34), middle + 0.085, at(first + row * 0.34 + 0.17))
+                low_li, high_li = first - 0.08, first + rows * 0.34 - 0.17 + 0.08
+                if high_li - low_li < 0.35:
+                    low_li, high_li = width / 2 - 0.175, width / 2 + 0.175
+                self.rect("li", middle - 0.085, at(low_li), middle + 0.085, at(high_li))
+                if net in SUPPLIES:
+                    self.rect("li", middle - 0.085, at(high_li), middle + 0.085, tap)
+                elif net in bar_width:
+                    level = at(bar_width[net] / 2)
+                    self.square("mcon", middle, level, 0.17)
+                    low_x, high_x, _ = bar_span.get(net, (middle, middle, level))
+                    bar_span[net] = (min(low_x, middle), max(high_x, middle), level)
+                else:
+                    lane = self.lane(net)
+                    self.rect("li", middle - 0.085, at(low_li), middle + 0.085, lane + (0.165 if polarity == "n" else -0.165))
+                    self.square("mcon", middle, lane, 0.17)
+        for low_x, high_x, level in bar_span.values():
+            self.rect("met1", low_x - 0.145, level - 0.145, high_x + 0.145, level + 0.145)
+        for net, (low, high) in self.spans.items():
+            lane = self.lane(net)
+            self.rect("met1", low, lane - 0.145, high, lane + 0.145)
+        for net, x in self.vias:
+            self.via(x, self.lane(net))
+        for bias in (NBIAS_Y, self.p_bias):
+            self.rect("met1", start, bias - 0.145, right, bias + 0.145)
+
+    def contact_width(self, placed, index):
+        widths = [placed[index + side][0][3] for side in (-1, 1) if 0 <= index + side < len(placed)]
+        return min(widths)
+
+    def reach(self, placed, index, side):
+        _, low, high = placed[index + side]
+        beyond = index + 2 * side
+        if not 0 <= beyond < len(placed) or placed[beyond][0][3] >= placed[index][0][3]:
+            return high - low
+        return min(0.27, high - low)
+
+
 class Builder:
     def __init__(self):
         self.canvas = Canvas("vco")
         self.devices = schematic_devices()
         self.tracks = []
         self.supplies = []
-        self.pitches = {}
-        self.direct_rows = set()
         self.right = 0.0
 
     def place_row(self, canvas, row, x, y, upper_y):
         """Places a row's clusters, each (lower items, flipped upper items); returns both terminal lists and the tops."""
         lower, upper, top, upper_top = [], [], y, upper_y
-        pitches = self.pitches.get(id(row), [])
-        for index, (low_items, high_items) in enumerate(row):
-            ends = [x + pitches[index]] if pitches else [x]
+        for low_items, high_items in row:
+            ends = [x]
             for items, flip in ((low_items, False), (high_items, True)):
                 cursor = x
                 for item, mirror in items:
@@ -301,8 +536,7 @@ class Builder:
                 low, high = spans[net]
                 spans[net] = (min(low, self.columns[net]), max(high, self.columns[net]))
         ends, assigned = [], {}
-        # ring nodes take the lanes next to the devices, to keep their stubs short
-        for net, (low, high) in sorted(spans.items(), key=lambda item: (item[0] not in RING_NODES, item[1][0])):
+        for net, (low, high) in sorted(spans.items(), key=lambda item: item[1][0]):
             end = math.inf if net in self.spine_nets else high + 0.2
             for lane, last in enumerate(ends):
                 if last + 1.0 < low - 0.2:
@@ -343,24 +577,12 @@ class Builder:
     def row(self, row, y):
         """Draws a row and its channel from y; returns the top of the flipped part, or of the channel."""
         lower, upper, top, _, _ = self.measured[id(row)]
-        direct = id(row) in self.direct_rows
-        if direct:
-            lower, upper = ([item for item in part if item[3] not in SUPPLIES] for part in (lower, upper))
         low_lanes, low_count, low_spans = self.lanes(lower)
         high_lanes, high_count, high_spans = self.lanes(upper)
         base = y + top + 0.6
         upper_base = base + low_count * TRACK_PITCH + (0.6 if high_count else 0)
         upper_y = upper_base + high_count * TRACK_PITCH
         lower, upper, _, upper_top, _ = self.place_row(self.canvas, row, TAP + 1.2, y, upper_y)
-
-        # ring supplies go straight to the tap strip beside the device, so the channel holds no supply track
-        if direct:
-            for terminals, tap in ((lower, y - 0.8 - TAP / 2), (upper, upper_top + 0.8 + TAP / 2)):
-                for _, x, ty, net, _ in terminals:
-                    if net in SUPPLIES:
-                        far = self.canvas.far[(x, ty)]
-                        self.canvas.rect("met1", x - STUB / 2, tap, x + STUB / 2, far)
-            lower, upper = ([item for item in part if item[3] not in SUPPLIES] for part in (lower, upper))
         high_lanes = {net: high_count - 1 - lane for net, lane in high_lanes.items()}
         for terminals, assigned, spans, start in ((lower, low_lanes, low_spans, base), (upper, high_lanes, high_spans, upper_base)):
             for net, lane in assigned.items():
@@ -372,6 +594,8 @@ class Builder:
 
     def block(self, block, y):
         kind, rows = block
+        if kind == "ring":
+            return self.ring(y)
         right = max(self.measured[id(row)][4] for row in rows) + 1.2
         cursor = y
         strips = []
@@ -379,21 +603,8 @@ class Builder:
             if kind == "bare":
                 cursor = self.row(row, cursor)[0] + 0.6
                 continue
-            if kind == "cmos":
-                break
             strips.append((cursor, "n" if kind == "p" else "p"))
             cursor = self.row(row, cursor + TAP + 0.8)[0] + 0.2
-
-        # two rows mirrored about a shared n-tap, pfets next to it
-        if kind == "cmos":
-            first, second = rows
-            strips.append((y, "p"))
-            top, upper_y, _ = self.row(first, y + TAP + 0.8)
-            strips.append((top + 0.8, "n"))
-            cursor, _, pfet_top = self.row(second, top + 0.8 + TAP + 0.8)
-            self.canvas.rect("nwell", -0.3, upper_y - 0.6, right + TAP + 0.3, pfet_top + 0.6)
-            strips.append((cursor + 0.8, "p"))
-            cursor += 0.8 + TAP
         if kind in ("n", "p"):
             strips.append((cursor, strips[0][1]))
             cursor += TAP
@@ -408,6 +619,60 @@ class Builder:
             self.strip(0.0, right + TAP, strip_y, polarity, "vss" if polarity == "p" else "vdd")
         self.right = max(self.right, right + TAP)
         return cursor
+
+    def ring(self, y):
+        """Draws both halves of the ring, b mirrored over a about the shared n-tap; returns the top."""
+        rows = [RingRow(self.canvas, self.devices, half) for half in "ab"]
+        start = TAP + 1.2
+        for row in rows:
+            row.exits = []
+            row.hold(start + 0.8)
+        x = start + 3.7
+        origins = {}
+        for position, index in enumerate(ORDER):
+            origins[index] = x
+            for row in rows:
+                end = row.stage(x, f"{row.half}{index}", 2.2 + LANE_PITCH * position)
+            x = end
+        right = x + 0.4
+
+        # keeper inputs straight across the n-tap, then the twist
+        links = []
+        for index, x in origins.items():
+            links += [(f"a{index}", x + 2.285), (f"b{index}", x + 2.785)]
+        links += [("a3", origins[3] + 0.35), ("b3", origins[3] + 3.67)]
+        for net, x in links:
+            for row in rows:
+                row.touch(net, x - 0.2, x + 0.2)
+                row.vias.append((net, x))
+
+        count = max(row.assign() for row in rows)
+        p_edge = N_EDGE + LANE_PITCH * (count + 1)
+        for row in rows:
+            row.frame(y, p_edge + 4.4 + 0.49 + TAP / 2, p_edge)
+        a_row, b_row = rows
+        for row in rows:
+            row.draw(start, right)
+        for net, x in links:
+            self.canvas.rect("met2", x - 0.15, a_row.y(a_row.lane(net)) - 0.16, x + 0.15, b_row.y(b_row.lane(net)) + 0.16)
+
+        # phases and en drop to their own met2 tracks, then run to the spine
+        for row in rows:
+            for net, x, level in row.exits:
+                row.via(x, row.lane(net))
+                row.rect("met2", x - 0.15, row.lane(net) + 0.16, x + 0.15, level - 0.15)
+                self.tracks.append((net, x - 0.15, right, row.y(level)))
+            for net, level in (("nbias", NBIAS_Y), ("pbias", row.p_bias)):
+                row.via(right - 0.3, level)
+                self.tracks.append((net, right - 0.45, right, row.y(level)))
+
+        top = y + 2 * a_row.axis
+        self.canvas.rect("nwell", -0.3, a_row.y(p_edge - 0.4), right + TAP + 0.3, b_row.y(p_edge - 0.4))
+        self.strip(0.0, right + TAP, y, "p", "vss")
+        self.strip(0.0, right + TAP, y + a_row.n_tap, "n", "vdd")
+        self.strip(0.0, right + TAP, top - TAP, "p", "vss")
+        self.right = max(self.right, right + TAP)
+        return top
 
     def spine(self):
         columns = {}
@@ -453,61 +718,19 @@ class Builder:
         array = [[([({"kind": "nfet_01v8", "pins": [drains.get(group, group), "vss" if group == "dummy" else "unit", "vss", "vss"],
                       "w": UNIT_W, "l": UNIT_L, "m": 1}, False) for group in line], [])] for line in coarse_layout()]
 
-        # ring: a stage with its keeper, node load and output in one cluster, the b half mirrored about the n-tap
-        outputs = {"a0": "xout_ph4", "a1": "xout_ph1", "a2": "xout_ph6", "a3": "xout_ph3",
-                   "b0": "xout_ph0", "b1": "xout_ph5", "b2": "xout_ph2", "b3": "xout_ph7"}
-
-        def stage(node):
-            nfets = [f"xring_{node}.xsink", f"xring_{node}.xpush", f"xkeep_{node}.xpush", f"xkeep_{node}.xsink",
-                     f"xload_{node}.xlow", f"{outputs[node]}.xpush"]
-            pfets = [f"xring_{node}.xsource", f"xring_{node}.xpull", f"xkeep_{node}.xpull", f"xkeep_{node}.xsource",
-                     f"xload_{node}.xhigh", f"{outputs[node]}.xpull"]
-            if node == "a0":
-                pfets.append("xmhold_a")
-            if node == "b0":
-                nfets.append("xmhold_b")
-            return nfets, pfets
-
-        # the output stacks and loads sit past the ring, so each ring node spans one short cluster
-        def drivers(half):
-            nfets, pfets = [], []
-            for index in range(4):
-                output = outputs[f"{half}{index}"]
-                nfets += [f"{output}.xsink", output.replace("xout", "xoload") + ".xlow"]
-                pfets += [f"{output}.xsource", output.replace("xout", "xoload") + ".xhigh"]
-            if half == "b":
-                nfets.append("xmenable_n")
-                pfets.append("xmenable_p")
-            return nfets, pfets
-
-        halves = []
-        for half in "ab":
-            row = []
-            for nfets, pfets in [stage(f"{half}{index}") for index in range(4)] + [drivers(half)]:
-                nfets, pfets = [(name, False) for name in nfets], [(name, False) for name in pfets]
-                row.append((nfets, pfets) if half == "a" else (pfets, nfets))
-            halves.append(row)
-        a_half, b_half = halves
-        scratch = Canvas("scratch")
-        advances = []
-        for clusters in (a_half, b_half):
-            advances.append([self.place_row(scratch, [cluster], 0.0, 0.0, 0.0)[4] + DEVICE_GAP for cluster in clusters])
-        self.pitches[id(a_half)] = self.pitches[id(b_half)] = [max(pair) for pair in zip(*advances)]
-        self.direct_rows = {id(a_half), id(b_half)}
-        placed = {item for row in [a_half, b_half] for cluster in row for part in cluster for item, _ in part}
-        rest = [name for name in devices if name not in placed and name not in array_names]
+        rest = [name for name in devices if name not in array_names and name not in ring_devices()]
         nfets = [(name, footprint(devices[name])) for name in rest if devices[name]["kind"].startswith("nfet")]
         pfets = [(name, footprint(devices[name])) for name in rest if devices[name]["kind"].startswith("pfet")]
         resistors = [[([(name, False)], [])] for name in rest if devices[name]["kind"].startswith("res_")]
         caps = [[([(name, False) for name in rest if devices[name]["kind"].startswith("cap_mim")], [])]]
-        return [("n", array), ("n", pack(nfets, 100.0)), ("cmos", [a_half, b_half]),
+        return [("n", array), ("n", pack(nfets, 100.0)), ("ring", []),
                 ("p", pack(pfets, 100.0)), ("n", resistors), ("bare", caps)]
 
     def build(self):
         blocks = self.plan()
         drawn = [name for _, rows in blocks for row in rows for cluster in row for part in cluster
                  for name, _ in part if isinstance(name, str)]
-        missing = set(self.devices) - set(drawn) - {"xmunit", "xmfixed"} - {f"xmcoarse{bit}" for bit in range(len(COARSE))}
+        missing = set(self.devices) - set(drawn) - ring_devices() - {"xmunit", "xmfixed"} - {f"xmcoarse{bit}" for bit in range(len(COARSE))}
         assert not missing and len(drawn) == len(set(drawn)), (missing, len(drawn))
 
         # measure every row at y 0, since a terminal's x does not depend on y
