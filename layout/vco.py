@@ -278,9 +278,9 @@ class RingRow:
         self.devices = devices
         self.half = half
         self.strips = []
-        self.pads = []
         self.vias = []
-        self.bars = []
+        self.exits = []
+        self.bars = set()
         self.spans = {}
 
     def touch(self, net, low, high):
@@ -307,7 +307,7 @@ class RingRow:
             placed.append((item, cursor, cursor + length))
             cursor += length
         for item, low, high in placed:
-            if item[0] == "c" and item[1] and item[1] not in SUPPLIES and item[1] not in self.bar_nets():
+            if item[0] == "c" and item[1] and item[1] not in SUPPLIES and item[1] not in self.bars:
                 self.touch(item[1], (low + high) / 2 - 0.2, (low + high) / 2 + 0.2)
             if item[0] == "g" and item[4] is not None:
                 self.touch(item[1], min(low, item[4] - 0.2), max(high, item[4] + 0.2))
@@ -320,14 +320,16 @@ class RingRow:
         oload = out.replace("xout", "xoload")
         d = self.devices
         source, sink = d[f"{ring}.xsource"], d[f"{ring}.xsink"]
-        self.bars += [(d[f"{out}.xpull"]["pins"][2], "p"), (d[f"{out}.xpush"]["pins"][2], "n")]
+        self.bars |= {d[f"{out}.xpull"]["pins"][2], d[f"{out}.xpush"]["pins"][2]}
         self.diffusion(x, "p", True, [
             ("c", "vdd"), self.gate(f"{ring}.xsource"), ("c", None), self.gate(f"{ring}.xpull", x + 1.085),
             ("c", node), self.gate(f"{keep}.xpull", x + 2.285), ("c", None), self.gate(f"{keep}.xsource"), ("c", "vdd")])
+
+        # the nfet stack starts 0.2 um in, so that its drain contact lines up with the pfets' for the given lengths
         self.diffusion(x + 0.2, "n", False, [
             ("c", "vss"), self.gate(f"{ring}.xsink"), ("c", None), self.gate(f"{ring}.xpush", x + 1.085),
             ("c", node), self.gate(f"{keep}.xpush", x + 2.285), ("c", None), self.gate(f"{keep}.xsink"), ("c", "vss")])
-        assert source["l"] + 0.4 + d[f"{ring}.xpull"]["l"] == sink["l"] + 0.4 + d[f"{ring}.xpush"]["l"] + 0.2, node
+        assert abs(source["l"] + d[f"{ring}.xpull"]["l"] - sink["l"] - d[f"{ring}.xpush"]["l"] - 0.2) < 1e-6, node
 
         x += 3.27 + COLUMN_GAP
         middle = x + 0.29 + d[f"{load}.xhigh"]["l"] / 2
@@ -358,9 +360,6 @@ class RingRow:
         self.exits.append((phase, middle + 0.6, level))
         self.touch(phase, middle, middle + 0.8)
         return end + COLUMN_GAP
-
-    def bar_nets(self):
-        return {net for net, _ in self.bars}
 
     def hold(self, x):
         """Draws the enable devices at the left end, en leaving on the lowest track."""
@@ -418,7 +417,7 @@ class RingRow:
         bar_width = {}
         for polarity, lvt, placed in self.strips:
             for index, (item, low, high) in enumerate(placed):
-                if item[0] == "c" and item[1] in self.bar_nets():
+                if item[0] == "c" and item[1] in self.bars:
                     bar_width[item[1]] = min(bar_width.get(item[1], 9.0), self.contact_width(placed, index))
         bar_span = {}
         for polarity, lvt, placed in self.strips:
@@ -625,7 +624,6 @@ class Builder:
         rows = [RingRow(self.canvas, self.devices, half) for half in "ab"]
         start = TAP + 1.2
         for row in rows:
-            row.exits = []
             row.hold(start + 0.8)
         x = start + 3.7
         origins = {}
