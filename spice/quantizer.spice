@@ -128,35 +128,70 @@ xmclkfbp clkf clkfb vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 ad=1.16 as=1.16 p
 cclkf clkf vss 20f ; wire estimate
 cclkfb clkfb vss 20f ; wire estimate
 
+* phase edge duration
+* the vco's own output edges last about half a phase step and end slowly near the supply,
+* so the averages below sat at 0.9 v between edges and crossed up to 7 degrees early (tt, ff)
+* or late (ss). these loads stretch every edge to about two phase steps, where the averages
+* of two edges cross with a lag of about 3 degrees at every corner.
+xcedge0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62 ; 270 ff, edges near 20 ns at 35 ua
+xcedge1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+xcedge2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+xcedge3 ph3 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+xcedge4 ph4 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+xcedge5 ph5 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+xcedge6 ph6 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+xcedge7 ph7 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+
 * interpolated phases
 * each interpolating sampler compares the average of two neighbouring phases
-* with the average of their complements. the two cross at 0.9 v midway between
+* with the average of their complements. the two cross at 0.9 v between
 * the edges, whereas ph[k] and ph[k+5] meet only at a rail.
-xravg0a ph0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=49.3 ; 50 kohm, 0.2 ns with the sampler gate
-xravg0b ph1 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg0c ph4 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg0d ph5 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg1a ph1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg1b ph2 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg1c ph5 mid1b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg1d ph6 mid1b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg2a ph2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg2b ph3 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg2c ph6 mid2b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg2d ph7 mid2b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg3a ph3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg3b ph4 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg3c ph7 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
-xravg3d ph0 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=49.3
+* the earlier phase is weighted 0.54, which cancels that 3 degree lag.
+xravg0a ph0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=45.63 ; 46.3 kohm, weight 0.54
+xravg0b ph1 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=53.73 ; 54.3 kohm, weight 0.46, 25 kohm in parallel
+xravg0c ph4 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xravg0d ph5 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xravg1a ph1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xravg1b ph2 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xravg1c ph5 mid1b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xravg1d ph6 mid1b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xravg2a ph2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xravg2b ph3 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xravg2c ph6 mid2b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xravg2d ph7 mid2b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xravg3a ph3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xravg3b ph4 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xravg3c ph7 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xravg3d ph0 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+
+* direct phases
+* the same pair of resistors in front of every direct sampler, so that all eight
+* samplers see one source resistance, wire capacitance and kickback
+xrdirect0a ph0 direct0 vss sky130_fd_pr__res_high_po w=0.35 l=45.63 ; copies of the averaging pair
+xrdirect0b ph0 direct0 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xrdirect0c ph4 direct0b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xrdirect0d ph4 direct0b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xrdirect1a ph1 direct1 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xrdirect1b ph1 direct1 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xrdirect1c ph5 direct1b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xrdirect1d ph5 direct1b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xrdirect2a ph2 direct2 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xrdirect2b ph2 direct2 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xrdirect2c ph6 direct2b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xrdirect2d ph6 direct2b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xrdirect3a ph3 direct3 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xrdirect3b ph3 direct3 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xrdirect3c ph7 direct3b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
+xrdirect3d ph7 direct3b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
 
 * samplers, thresholds every 22.5 degrees in bit order
-xsample0 vdd vss clks ph0 ph4 q0 qb0 quantizer_sampler
+xsample0 vdd vss clks direct0 direct0b q0 qb0 quantizer_sampler
 xsample1 vdd vss clks mid0 mid0b q1 qb1 quantizer_sampler
-xsample2 vdd vss clks ph1 ph5 q2 qb2 quantizer_sampler
+xsample2 vdd vss clks direct1 direct1b q2 qb2 quantizer_sampler
 xsample3 vdd vss clks mid1 mid1b q3 qb3 quantizer_sampler
-xsample4 vdd vss clks ph2 ph6 q4 qb4 quantizer_sampler
+xsample4 vdd vss clks direct2 direct2b q4 qb4 quantizer_sampler
 xsample5 vdd vss clks mid2 mid2b q5 qb5 quantizer_sampler
-xsample6 vdd vss clks ph3 ph7 q6 qb6 quantizer_sampler
+xsample6 vdd vss clks direct3 direct3b q6 qb6 quantizer_sampler
 xsample7 vdd vss clks mid3 mid3b q7 qb7 quantizer_sampler
 cq0 q0 vss 5f ; wire estimate
 cq1 q1 vss 5f ; wire estimate
