@@ -146,43 +146,43 @@ xcedge7 ph7 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
 * each interpolating sampler compares the average of two neighbouring phases
 * with the average of their complements. the two cross at 0.9 v between
 * the edges, whereas ph[k] and ph[k+5] meet only at a rail.
-* the earlier phase is weighted 0.54, which cancels that 3 degree lag.
-xravg0a ph0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=45.63 ; 46.3 kohm, weight 0.54
-xravg0b ph1 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=53.73 ; 54.3 kohm, weight 0.46, 25 kohm in parallel
-xravg0c ph4 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xravg0d ph5 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xravg1a ph1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xravg1b ph2 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xravg1c ph5 mid1b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xravg1d ph6 mid1b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xravg2a ph2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xravg2b ph3 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xravg2c ph6 mid2b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xravg2d ph7 mid2b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xravg3a ph3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xravg3b ph4 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xravg3c ph7 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xravg3d ph0 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+* the earlier phase is weighted 0.56, which cancels that lag.
+xravg0a ph0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=43.97 ; 44.6 kohm, weight 0.56
+xravg0b ph1 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=56.21 ; 56.8 kohm, weight 0.44, 25 kohm in parallel
+xravg0c ph4 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xravg0d ph5 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xravg1a ph1 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xravg1b ph2 mid1 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xravg1c ph5 mid1b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xravg1d ph6 mid1b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xravg2a ph2 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xravg2b ph3 mid2 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xravg2c ph6 mid2b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xravg2d ph7 mid2b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xravg3a ph3 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xravg3b ph4 mid3 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xravg3c ph7 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xravg3d ph0 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
 
 * direct phases
 * the same pair of resistors in front of every direct sampler, so that all eight
 * samplers see one source resistance, wire capacitance and kickback
-xrdirect0a ph0 direct0 vss sky130_fd_pr__res_high_po w=0.35 l=45.63 ; copies of the averaging pair
-xrdirect0b ph0 direct0 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xrdirect0c ph4 direct0b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xrdirect0d ph4 direct0b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xrdirect1a ph1 direct1 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xrdirect1b ph1 direct1 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xrdirect1c ph5 direct1b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xrdirect1d ph5 direct1b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xrdirect2a ph2 direct2 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xrdirect2b ph2 direct2 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xrdirect2c ph6 direct2b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xrdirect2d ph6 direct2b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xrdirect3a ph3 direct3 vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xrdirect3b ph3 direct3 vss sky130_fd_pr__res_high_po w=0.35 l=53.73
-xrdirect3c ph7 direct3b vss sky130_fd_pr__res_high_po w=0.35 l=45.63
-xrdirect3d ph7 direct3b vss sky130_fd_pr__res_high_po w=0.35 l=53.73
+xrdirect0a ph0 direct0 vss sky130_fd_pr__res_high_po w=0.35 l=43.97 ; copies of the averaging pair
+xrdirect0b ph0 direct0 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrdirect0c ph4 direct0b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect0d ph4 direct0b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrdirect1a ph1 direct1 vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect1b ph1 direct1 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrdirect1c ph5 direct1b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect1d ph5 direct1b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrdirect2a ph2 direct2 vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect2b ph2 direct2 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrdirect2c ph6 direct2b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect2d ph6 direct2b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrdirect3a ph3 direct3 vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect3b ph3 direct3 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrdirect3c ph7 direct3b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect3d ph7 direct3b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
 
 * samplers, thresholds every 22.5 degrees in bit order
 xsample0 vdd vss clks direct0 direct0b q0 qb0 quantizer_sampler
