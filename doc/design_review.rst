@@ -142,8 +142,9 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        first functional run (thresholds wandering from 22.8 to 26.2 degrees).
      - blocks SNDR
      - Each interpolating sampler compares the averages of ph[k], ph[k+1] and
-       of ph[k+4], ph[k+5], which cross at 0.9 V midway. The VCO keeps its
-       output edges as slow as the phase step.
+       of ph[k+4], ph[k+5], which cross at 0.9 V midway. A 270 fF load on
+       every phase input of the quantizer stretches the edges to about two
+       phase steps, and each average weights its earlier phase 0.56.
      - adc_fixed (rows levels_0 to levels_8). The sixteen thresholds with
        mismatch, passed to the model, are pending with the model.
    * - S4
@@ -240,7 +241,7 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - quant_sweep turns the VCO phase once against the fs/4 reference with
        the loop open and prints the level counts and the sixteen thresholds.
      - quant_sweep at every corner (rows quant_levels_0 to quant_levels_8,
-       quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6; the threshold errors at ff and the folded error at tt and ff are over their limits (pending). levels_0 and levels_8
+       quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6. The interpolation skew of that run (doc/failures/quant_interpolation_skew_ff.md) is removed in the quant_sweep runs of commit 0cc2330, with both threshold rows met at all three corners. levels_0 and levels_8
        of adc_fixed stay pending with their reason, and so do the 30
        mismatch samples (sampler_thresholds).
    * - L7

@@ -129,10 +129,10 @@ cclkf clkf vss 20f ; wire estimate
 cclkfb clkfb vss 20f ; wire estimate
 
 * phase edge duration
-* the vco's own output edges last about half a phase step and end slowly near the supply,
-* so the averages below sat at 0.9 v between edges and crossed up to 7 degrees early (tt, ff)
-* or late (ss). these loads stretch every edge to about two phase steps, where the averages
-* of two edges cross with a lag of about 3 degrees at every corner.
+* the vco's own output edges last about half a phase step, so the averages below sat at
+* 0.9 v between edges and their crossing, set by the slow ends of the edges, came up to
+* 7 degrees early depending on the corner. these loads stretch every edge to about two
+* phase steps, where an equal-weight average lags by about 3 degrees at every corner.
 xcedge0 ph0 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62 ; 270 ff, edges near 20 ns at 35 ua
 xcedge1 ph1 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
 xcedge2 ph2 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
@@ -146,7 +146,7 @@ xcedge7 ph7 vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
 * each interpolating sampler compares the average of two neighbouring phases
 * with the average of their complements. the two cross at 0.9 v between
 * the edges, whereas ph[k] and ph[k+5] meet only at a rail.
-* the earlier phase is weighted 0.56, which cancels that lag.
+* the earlier phase is weighted 0.56, which cancels the lag of the stretched edges.
 xravg0a ph0 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=43.97 ; 44.6 kohm, weight 0.56
 xravg0b ph1 mid0 vss sky130_fd_pr__res_high_po w=0.35 l=56.21 ; 56.8 kohm, weight 0.44, 25 kohm in parallel
 xravg0c ph4 mid0b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
@@ -166,7 +166,7 @@ xravg3d ph0 mid3b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
 
 * direct phases
 * the same pair of resistors in front of every direct sampler, so that all eight
-* samplers see one source resistance, wire capacitance and kickback
+* samplers see one source resistance, poly capacitance and kickback
 xrdirect0a ph0 direct0 vss sky130_fd_pr__res_high_po w=0.35 l=43.97 ; copies of the averaging pair
 xrdirect0b ph0 direct0 vss sky130_fd_pr__res_high_po w=0.35 l=56.21
 xrdirect0c ph4 direct0b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
