@@ -34,4 +34,6 @@ With the weight at 0.54 (commit 40ea559) the same runs read 1.37, 2.63 and 1.63 
 
 The loads also move the ring itself. The free-running frequency at code 16, read in the first trim pass of quant_sweep on commits f882901 and 40ea559, rose by 0.9% at tt and 1.2% at ff and fell by 0.5% at ss. vco_tune at tt 27 C on commit 9143b10 read 9.385 MHz at code 0 and 15.77 MHz at code 31 (9.308 and 15.65 MHz in the whole run of commit a7fd5b6), so vco_span_low misses its 9.375 MHz limit by 0.1% while the span ratio stays at 1.68. The centre frequency of the VCO has to come down by about 0.5%, which leaves both span rows about 0.4% of margin. In the same run vco_step read 1.86%, and the phase outputs reached 0.991 of vdd and 0.0005 of vdd.
 
+adc_fixed at tt on commit 0cc2330 read a gain error of -0.32%, an offset of 0.04% of full scale, a dc_range error of 0.149 codes and 2.18 mW (+0.21%, 0.00%, 0.086 codes and 2.12 mW in the whole run of commit a7fd5b6), all within their limits.
+
 The weight was set on the schematic with the VCO's present output drivers and its own 140 fF output load. A change to either moves the lag, so quant_sweep at the three corners has to be repeated with it. The 30 mismatch samples of quant_sweep have not been run with this change.
