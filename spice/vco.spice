@@ -25,12 +25,12 @@ xmstack_source n_stack n_feed vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=2 ad=0.5
 xmn_replica n_mid n_mid vss vss sky130_fd_pr__nfet_01v8 w=0.8 l=0.15 ad=0.232 as=0.232 pd=2.18 ps=2.18 ; ring push device at the stack current, low density so it tracks the process
 xmn_shift n_stack n_stack n_mid vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmn_follow pref n_stack n_res vss sky130_fd_pr__nfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cancels the shift device
-xrn n_res vss vss sky130_fd_pr__res_high_po w=0.35 l=108 ; 110 kohm, about 6.5 ua at tt
+xrn n_res vss vss sky130_fd_pr__res_high_po w=0.35 l=108.8 ; 111 kohm, about 6.5 ua at tt, centres the span under the quantizer edge loads
 
 xmp_replica p_mid p_mid vdd vdd sky130_fd_pr__pfet_01v8_lvt w=1.6 l=0.35 ad=0.464 as=0.464 pd=3.78 ps=3.78 ; ring pull device at the stack current, low density so it tracks the process
 xmp_shift p_stack p_stack p_mid vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58
 xmp_follow nref p_stack p_res vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 ; cancels the shift device
-xrp vdd p_res vss sky130_fd_pr__res_high_po w=0.35 l=108 ; 110 kohm, about 5 ua at tt
+xrp vdd p_res vss sky130_fd_pr__res_high_po w=0.35 l=108.8 ; 111 kohm, about 5 ua at tt
 
 * sum into the unit diode
 xmnref nref nref vss vss sky130_fd_pr__nfet_01v8_lvt w=2 l=2 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -37,3 +37,5 @@ The loads also move the ring itself. The free-running frequency at code 16, read
 adc_fixed at tt on commit 0cc2330 read a gain error of -0.32%, an offset of 0.04% of full scale, a dc_range error of 0.149 codes and 2.18 mW (+0.21%, 0.00%, 0.086 codes and 2.12 mW in the whole run of commit a7fd5b6), all within their limits.
 
 The weight was set on the schematic with the VCO's present output drivers and its own 140 fF output load. A change to either moves the lag, so quant_sweep at the three corners has to be repeated with it. The 30 mismatch samples of quant_sweep have not been run with this change.
+
+The reference resistors of the VCO were then lengthened from 108 to 108.8 um (about 0.7% more resistance), which lowers the ring by about 0.5%. vco_tune at tt and 27 C on that netlist reads 9.350 MHz at code 0, 15.681 MHz at code 31 and a 1.80% step, so both span rows are met again.
