@@ -39,9 +39,9 @@ xnrzsink_p tune_p ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6
 xnrzsink_n tune_n ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
 
 * summer with its inputs shorted, one tail into each tune node
-xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=70.4 l=2 ad=20.4 as=20.4 pd=141.4 ps=141.4
-xsumtail_p tune_p ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=123.2 l=2 ad=35.7 as=35.7 pd=247 ps=247
-xsumtail_n tune_n ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=123.2 l=2 ad=35.7 as=35.7 pd=247 ps=247
+xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
+xsumtail_p tune_p ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 ad=8.93 as=8.93 pd=62.2 ps=62.2
+xsumtail_n tune_n ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 ad=8.93 as=8.93 pd=62.2 ps=62.2
 
 * main dac receivers of the bias stand in as diodes
 xdn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

@@ -173,7 +173,7 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - The VCO was redesigned with a local reference that makes the delay go as
        R times C, units of one 2 by 8 um device, and tune paths whose common
        mode cancels. vco_tune prints F (span_factor) and e (step_excess).
-     - vco_tune at the nine points in CI. In the whole signoff run of commit a7fd5b6 vco_step reads 1.55% to 1.92% at eight points and 2.04% at ff -20 C (pending), with F from 0.88 to 1.11 and e from 0.97 to 1.19.
+     - vco_tune at the nine points in CI. In the whole signoff run of commit a7fd5b6 vco_step read 1.55% to 1.92% at eight points and 2.04% at ff -20 C. In the whole run of commit 18c8f49, with the quantizer's edge loads and the reference resistors at 108.8 um, it reads 1.66% to 1.96%, the worst at ff -20 C, so the row is met with little margin (doc/unmet_rows.rst).
    * - R13
      - k1 moves with the VCO speed times Gsum Iu / Cint, so it spans about 0.65
        to 1.5 of typical, and the committed VCO left all three coefficients
@@ -217,7 +217,7 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        -20 C.
      - blocks gain, offset, vco_frequency and cal_time
      - The redesigned VCO (R12).
-     - startup at the nine points. Code 16 at 10.63 to 14.35 MHz, 0.84 to 1.14 of tt 27 C, in the whole signoff run of commit a7fd5b6. At the crossings the spread is wider (pending, vco_crossings).
+     - startup at the nine points. Code 16 at 10.58 to 14.28 MHz in the whole signoff run of commit 18c8f49 (10.63 to 14.35 MHz, 0.84 to 1.14 of tt 27 C, in that of commit a7fd5b6). At the crossings the spread is wider (pending, vco_crossings).
    * - L3
      - The phase outputs swung only 0.6 to 1.57 V under the averaging network
        and the sampler kickback.
@@ -241,7 +241,7 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - quant_sweep turns the VCO phase once against the fs/4 reference with
        the loop open and prints the level counts and the sixteen thresholds.
      - quant_sweep at every corner (rows quant_levels_0 to quant_levels_8,
-       quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6. The interpolation skew of that run (doc/failures/quant_interpolation_skew_ff.md) is removed in the quant_sweep runs of commit 0cc2330, with both threshold rows met at all three corners. levels_0 and levels_8
+       quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6. The interpolation skew of that run (doc/failures/quant_interpolation_skew_ff.md) is removed in the quant_sweep runs of commit 0cc2330, and in the whole signoff run of commit 18c8f49 the threshold error reads 0.53 to 2.49 degrees and the folded error 0.46 to 0.60 degrees over tt, ss and ff. levels_0 and levels_8
        of adc_fixed stay pending with their reason, and so do the 30
        mismatch samples (sampler_thresholds).
    * - L7
@@ -264,3 +264,51 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - The bound was raised to 4.0 k2, where the loop model still shows every
        start locking (doc/failures/top_dc_range.md).
      - adc_fixed at -0.45 and +0.45 V (row dc_range). 0.086 code at tt in the whole signoff run of commit a7fd5b6.
+   * - L10
+     - adc_cal at ss -20 C calibrated to code 31 and read -5.98% gain. The
+       summer's tails had 0.077 V across them at ss and sat in triode, which
+       shunted the degeneration and doubled Gsum, so k1 at ss was about twice
+       its design value.
+     - blocks gain at ss
+     - A pair at 48/0.35 um and four-times wider tails and diode kept 0.31 V
+       on the tails at ss and gave +0.12% gain there, but lost the loop at
+       -0.45 V at tt, so the summer was returned to its previous sizes
+       (doc/failures/top_ss_calibration.md). Open.
+     - adc_cal at every corner and adc_fixed at tt. The gain row at ss is
+       pending.
+   * - L11
+     - ota_ac took the phase margin as 180 degrees plus the continuous loop
+       phase, so an OTA with its Miller capacitors on the wrong outputs read
+       360 degrees and passed.
+     - hides a broken OTA
+     - The phase is taken into (-360, 0] before the margin
+       (doc/failures/ota_pm_phase_wrap.md).
+     - Planted fault tests/faults/ota_compensation_swap.patch, which must
+       fail spec:ota_pm.
+   * - L12
+     - adc_cal and vco_cal ran at trtol 1, which ngspice forces on a circuit
+       with XSPICE devices, and took about 1.5 to 1.7 times the time of the
+       same circuit at its default of 7.
+     - costs CI time
+     - `set xtrtol=7` in both decks, with the shift measured at tt.
+     - runs/xtrtol_shift.txt: vco_cal 1161 s to 765 s with the same code,
+       clocks and time and the error 0.1 points apart; adc_cal 3622 s to
+       2093 s with the same code and the mean codes one and two clocks in 96
+       apart.
+   * - L13
+     - The drawn VCO's ring nodes carried 28 to 50 fF of wiring, and the
+       extracted ring ran at less than half its schematic speed.
+     - blocks the extracted rows
+     - The ring was redrawn as compact stages, with 7.9 to 11.4 fF a node
+       (doc/vco_layout.rst). The extracted ring still runs at about two
+       thirds of the schematic's speed, so the node loads must be reduced by
+       the drawn wiring before the converter's rows can run extracted.
+     - signoff/vco.toml (DRC, LVS, extraction, vco_tune extracted at every
+       corner); vco:spec:vco_step is pending. The planted fault
+       tests/faults/vco_drain_open.patch must fail lvs.
+   * - L14
+     - The startup bench fed its code-31 ring from ib_m0, which carries five
+       units since the retune, so that ring ran at 12.5 uA instead of 10 uA.
+     - costs the accuracy of vco_runs_code31
+     - A quarter-size diode beside the ring's own takes the fifth unit away.
+     - startup at the nine points.

@@ -57,45 +57,47 @@ Whole signoff run
 -----------------
 
 Every bench runs in CI at every corner of its rows. The whole signoff run of
-commit a7fd5b6 in a clean clone (.ci/run) took 98 minutes on the 8-core
-machine, and its processes used 594 CPU-minutes (user time of the run). For its
-first 47 minutes four design simulations shared the machine, and its vco_tune
-runs were held stopped for 9 minutes so that the adc_cal runs could finish
-inside their time-out, so its wall times are longer than a quiet run's.
-doc/bench_times.rst gives each bench's runs, written by scripts/run_times.py
-from that run, with the transient analysis time that ngspice reports for the
-decks that ask for it.
+commit 18c8f49 in a clean clone (.ci/run) took 70 minutes on the 8-core
+machine, with signoff/nipringadc.toml and signoff/vco.toml running side by
+side, and its processes used 494 CPU-minutes (user time of the run). The run
+of commit a7fd5b6 before it used 594. doc/bench_times.rst gives each bench's
+runs, written by scripts/run_times.py from the 18c8f49 run, with the transient
+analysis time that ngspice reports for the decks that ask for it.
+
+The saving is in adc_cal and vco_cal, whose calibration logic runs through
+XSPICE bridges and d_cosim. ngspice drops trtol from 7 to 1 for the whole
+circuit when any XSPICE device is present, which took these two benches about
+1.5 to 1.7 times as long as the same circuit at 7. Both decks now set
+xtrtol=7. runs/xtrtol_shift.txt records the pair of runs at tt behind this:
+the search, its timing and its code are unchanged, vco_cal's frequency error
+moves by 0.1 points and adc_cal's mean codes by one and two clocks in 96.
 
 ==============  =====  ==========================  ================
 Bench           Runs   Simulated                   Transient a run
 ==============  =====  ==========================  ================
-adc_cal         3      14.98 us of converter       73 to 83 min
-vco_cal         9      9.4 us of VCO, quantizer    23 to 34 min
+adc_cal         3      14.98 us of converter       35 to 42 min
+vco_cal         9      9.4 us of VCO, quantizer    12 to 18 min
                        and cal_ctrl, minor DACs
                        and summer as held currents
-adc_fixed       1      16.6 us of converter        53 min
-vco_tune        10     about 9 us of VCO and       wall 8 to 22 min
+adc_fixed       1      16.6 us of converter        42 min
+vco_tune        10     about 9 us of VCO and       wall 8 to 13 min
                        quantizer
-startup         9      8.8 us of bias and three    wall 2 to 4 min
+startup         9      8.8 us of bias and three    wall 4 to 7 min
                        VCOs
-quant_sweep     3      3.7 us of VCO and           wall 3 min
+quant_sweep     3      3.7 us of VCO and           wall 6 min
                        quantizer
-front_offset    33     front end, one sample each  wall under 1 min
-dac_asymmetry   3      main DAC                    wall 1 min
+front_offset    33     front end, one sample each  wall 1 to 2 min
+dac_asymmetry   3      main DAC                    wall 2 to 3 min
 dac_mc          30     85 ns of main DAC           seconds
 ota_ac          9      ac analyses                 seconds
 bias_loop       9      ac analysis                 seconds
+vco_tune (vco)  3      extracted VCO, bench as     wall about 19 min
+                       above
 ==============  =====  ==========================  ================
 
-The 594 CPU-minutes are far past the 360 CPU-minute ceiling of the plan, and
-on a 2-core machine this run does not fit in 120 minutes. adc_cal (233
-minutes) and vco_cal (241) are most of it. vco_cal's minor DACs and summer were
-replaced by their held currents. In a side-by-side pair at tt and 27 C on the
-first VCO (design runs, not recorded in runs/) this took the run from 30.7 to
-22.5 minutes of wall time, but the search ended one code lower (13 against 14)
-and the frequency error moved from -0.18% to -1.33%, so the stand-ins are not
-exact. The redesigned VCO's stronger outputs cost more than the stand-ins
-saved. adc_fixed grew
-from 11.16 us to 16.6 us with the two windows at 90% of full scale. The 30
-mismatch samples of quant_sweep, which the plan asks for, would add about 150
-CPU-minutes and are not in the configuration yet (signoff/pending).
+The 494 CPU-minutes are still past the 360 CPU-minute ceiling of the plan, and
+on a 2-core machine this run would not fit in 120 minutes. adc_cal (121
+minutes), vco_cal (137) and vco_tune (102 on the schematic, and three runs of
+about 19 minutes of wall time each on the extracted VCO) are most of it. The 30 mismatch samples of quant_sweep, which
+the plan asks for, would add about 150 CPU-minutes and are not in the
+configuration yet (signoff/pending).

@@ -1,36 +1,58 @@
 Rows not met
 ============
 
-A row of the specification that still misses after three recorded attempts
-stays on signoff/pending with its best figure. The attempts are described in
-the failure notes named below.
+A row of the specification that misses stays on signoff/pending with its
+reason and best figure. This page gives the attempts behind each, and the
+failure notes named here describe them.
 
-vco_step on the schematic
--------------------------
+gain at ss
+----------
 
-The coarse step next to the calibrated code must stay at or under 2%. In the
-whole signoff run of commit a7fd5b6 it read 1.55% to 1.92% at eight of the nine
-points and 2.04% at ff and -20 C, where the ring runs fastest (1.14 of tt at
-code 16) and so calibrates at a low code (8). The frequency goes as the unit
-current to about the power 0.8, so the step next to code c is close to
-0.8/(34 + c), and the tt span rows fix the fixed part at 34 units. A step of 2%
-with margin therefore needs the fastest point to calibrate at code 9 or above,
-which needs its code-16 frequency within about 1.10 of tt.
+The gain error after calibration must stay within 5%. At ss (1.71 V, -20 C,
+resistors and MIM high) the summer's tails sit in triode, which doubles its
+transconductance and so k1 (doc/failures/top_ss_calibration.md).
 
-==  ==========================================  ===============================  =================================
-#   Attempt                                     Result                           Note
-==  ==========================================  ===============================  =================================
-1   Count waits 200 ns per code                 carry step read 14% large        vco_step_settling.md
-    before the five-period count                before, mean step after
-2   Local VGS/R reference, replica devices at   nine points 0.84 to 1.14 of tt   vco_corner_spread.md,
-    the ring's density                          (was 0.54 to 1.30)               vco_reference_temperature.md
-3   Dense and mixed replicas                    0.80 to 1.20 and 0.81 to 1.14    vco_reference_temperature.md
-4   res_xhigh_po reference resistors            1.37 spread, ff -20 C faster     vco_reference_temperature.md
-5   Bias-cell current into the unit diode       1.36 spread, resistor corner     vco_reference_temperature.md
-                                                dominates
-==  ==========================================  ===============================  =================================
+==  ==========================================  ===============================
+#   Attempt                                     Result
+==  ==========================================  ===============================
+1   Summer tails of 17.5 uA for the retuned     -5.98% at ss, search at code 31
+    loop (commit a7fd5b6)                       (whole run of commit a7fd5b6)
+2   Pair at 48/0.35 um, tails and diode four    +0.64% at ss, but the loop lost
+    times wider (commit 18c8f49)                lock at -0.45 V at tt (whole
+                                                run of commit 18c8f49)
+==  ==========================================  ===============================
 
-Attempts 4 and 5 also showed that the ring at a fixed current spreads over only
-1.16 across the nine points. The poly resistor's corner sets most of the
-spread, so a reference that does not follow it is the next step. Best figure:
-2.04% at ff, -20 C (commit a7fd5b6).
+The second attempt was undone. The next one must keep the tails saturated at
+ss and still reach about 4.1 k2 of drive at the input swing of a 0.45 V input.
+
+vco_step on the extracted VCO
+-----------------------------
+
+The drawn VCO is DRC- and LVS-clean, but its ring runs at about two thirds of
+the schematic's speed, so vco_tune on the extracted netlist never reaches
+12.5 MHz (doc/vco_layout.rst). The layout went through three floorplans:
+channel-and-track rows (28 to 50 fF of wiring a ring node), reordered rows (25
+to 41 fF) and compact stages (7.9 to 11.4 fF). The schematic's node loads are
+the next step. The vco_tune bench also still holds the bias cell and the
+quantizer as schematics, which signoff counts against an extracted row.
+
+levels_0 and levels_8
+---------------------
+
+adc_fixed's three DC inputs of -0.25, 0 and +0.25 V keep the code within one
+level of 2, 4 and 6, so levels 0 and 8 never occur in its counted windows.
+quant_sweep shows all nine levels at every corner instead (rows quant_levels_0
+to quant_levels_8).
+
+vco_step on the schematic, met
+------------------------------
+
+The step next to the calibrated code read 2.04% at ff and -20 C in the whole
+run of commit a7fd5b6, after the count was made to wait 200 ns
+(vco_step_settling.md) and the VCO was redesigned with a local VGS/R reference
+(vco_corner_spread.md). Dense and mixed replica devices, res_xhigh_po
+reference resistors and the bias-cell current in place of the reference did
+not narrow the spread (vco_reference_temperature.md). In the whole run of
+commit 18c8f49, with the quantizer's edge loads and the reference resistors at
+108.8 um, the row is met at all nine points, with the worst step 1.96% at ff
+and -20 C, so its margin is small.

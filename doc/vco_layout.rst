@@ -52,7 +52,7 @@ and the ports are labelled at the top of their columns.
      - 146.3
      - 50.9 x 14.9
    * - Resistors
-     - ``xrn`` and ``xrp``, straight res_high_po bodies of 0.35 by 108 um, in
+     - ``xrn`` and ``xrp``, straight res_high_po bodies of 0.35 by 108.8 um, in
        a p-tap guard ring
      - 163.8
      - 115.4 x 10.5
@@ -65,7 +65,7 @@ and the ports are labelled at the top of their columns.
      - 0
      - 30.0 x 187.6
 
-The cell measures 147.6 by 187.8 um, and LVS reports an area of 27,713 um².
+The cell measures 147.6 by 187.8 um, and LVS reports an area of 27,864 um² in the whole signoff run of commit 18c8f49 (resistors at 108.8 um).
 
 Wiring
 ------

@@ -22,3 +22,9 @@ The summer's pair was widened to 48/0.35 um (low-threshold PMOS at the kit's sho
 | ff, after | 0.900 | 17.4 | 28.8 |
 
 With the tails in triode the source nodes of the pair saw the tails' low output resistance, which shunted the degeneration and doubled the transconductance, so k1 at ss was about twice its design value. After the fix, adc_cal at ss (`signoff sim` of the converter configuration, commit d96551e) calibrates to code 25 and reads a gain error of +0.12% and an offset of -0.04% FS. The OTA rows are unchanged within 0.5 dB and 1 degree, although the wider pair adds gate capacitance to each integrator output (ota_ac at tt, ss and ff after the change: worst 67.3 dB, 71.5 MHz, 93.1 and 65.6 degrees).
+
+## The fix broke the input range at tt
+
+In the whole signoff run of commit 18c8f49 (.ci/run in a clean clone), which held the wider summer together with the quantizer's edge loads, adc_fixed at tt lost the loop on the negative side. Over the window at -0.45 V the code ran between 0 and 7 around a mean of 2.9 instead of 0.4, and it kept doing so through the window at -0.25 V (mean 2.53 instead of 2.0), so the row values were a gain error of -13.1%, an offset of 2.47% FS and a dc_range error of 2.44 codes. The positive side held (7.56 at +0.45 V, 5.98 at +0.25 V). adc_cal, which has no window beyond 0.25 V, read -0.05% (tt), -0.20% (ff) and +0.64% (ss) gain in the same run.
+
+The old summer delivered 18.2 uA at a 0.6 V input difference at tt, above its nominal 16.9 uA, because its tail gained current as the source node rose. The wider summer is linear to 16.4 uA at 0.6 V and stops near its 17.3 uA tails, so a steady drive of 3.6 k2 (15.75 uA at -0.45 V) leaves little room for the shaped quantization error on top, and the loop model puts the upper limit for slip recovery at 4.2 k2. Why only the negative side fails has not been found. The quantizer change alone did not break the range (adc_fixed at tt, old summer with the edge loads: -0.32% gain and 0.149 code), so the summer was returned to its previous sizes, and gain at ss is pending again. A summer that keeps its tails saturated at ss and still delivers about 4.1 k2 at the input swing of a 0.45 V input is the next attempt, and it must be checked with adc_fixed at tt and adc_cal at ss together.
