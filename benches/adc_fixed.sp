@@ -3,8 +3,9 @@ adc_fixed: converter with the coarse bits held, loop opened then closed, five dc
 .include spice/nipringadc.spice
 
 * schedule, in clocks of 20 ns after the loop closes: 24 to settle, 96 counted, 16 spare.
-* the loop closes 3 us after the supply ramp because the main-dac gate line takes about 2 us to charge
-.param tclk=20n tclose=3u tseg={136*tclk}
+* the loop closes 3 us after the supply ramp because the main-dac gate line takes about 2 us to charge.
+* it opens again for 0.2 us as the input steps to +0.45 V, so both ends of the range start from an open loop
+.param tclk=20n tclose=3u tseg={136*tclk} treopen={tclose+4*tseg} topen=0.2u
 .param cb4v=1 cb3v=0 cb2v=0 cb1v=0 cb0v=0
 
 * supply and reference ramp up from zero in 0.2 us; the run starts with every node at zero
@@ -27,10 +28,11 @@ vinn inn_src 0 pwl(0 1.125 {tclose+tseg} 1.125 {tclose+tseg+10n} 1.025 {tclose+2
 rinp inp_src inp 50
 rinn inn_src inn 50
 
-* enable after 0.5 us and loop closed at tclose, through kit buffers
+* enable after 0.5 us, loop closed at tclose and again after the reopening, through kit buffers
 * the coarse bits are static, so a source resistance holds them
 vrst rst_src 0 pwl(0 0 0.5u 0 0.5002u {vdd})
-vloop loop_src 0 pwl(0 0 {tclose} 0 {tclose+200p} {vdd})
+vloop loop_src 0 pwl(0 0 {tclose} 0 {tclose+200p} {vdd} {treopen} {vdd} {treopen+200p} 0
++ {treopen+topen} 0 {treopen+topen+200p} {vdd})
 vcb4 cb4_src 0 {cb4v*vdd}
 vcb3 cb3_src 0 {cb3v*vdd}
 vcb2 cb2_src 0 {cb2v*vdd}
@@ -71,8 +73,8 @@ set num_threads=1
 * the shift of the adc_fixed figures against ngspice's defaults (runs/solver_shift.txt).
 option klu reltol=3e-3
 save d0 d1 d2 d3 d4 d5 d6 d7 inp inn vdd vsupply#branch
-* times below follow the schedule parameters: windows start at 3.481, 6.201, 8.921, 11.641 and 14.361 us
-tran 1n 16.6u uic
+* times below follow the schedule parameters: windows start at 3.481, 6.201, 8.921, 11.641 and 14.561 us
+tran 1n 16.8u uic
 
 * power over the -0.25, 0 and +0.25 V windows
 meas tran isupply avg vsupply#branch from=6.201u to=13.561u

@@ -1,7 +1,6 @@
 quant_sweep: sampler thresholds and output levels of the quantizer, vco a few percent above 12.5 mhz, loop open
 
 .option klu
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply
 vsupply supply_src 0 {vdd}

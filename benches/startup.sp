@@ -1,6 +1,5 @@
 startup: bias and three ring vcos from a supply ramp with no operating point
 
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply, reference and tune levels ramp together over 2 us
 vsupply supply_src 0 pwl(0 0 2u {vdd})

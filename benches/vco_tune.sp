@@ -1,7 +1,6 @@
 vco_tune: coarse span, step at the calibrated code and tune range of the ring vco
 
 .option klu
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
 * supply and reference
 vsupply supply_src 0 {vdd}

@@ -69,16 +69,17 @@ def figures(columns, starts, clocks, period, offset, vdd):
 
 def range_figures(columns, starts, clocks, period, offset, vdd):
     """Worst distance of the mean code from 4 + 8 Vd over the range windows."""
-    result, worst = {}, 0.0
+    result, worst, counts = {}, 0.0, np.zeros(LEVELS, dtype=int)
     for index, start in enumerate(starts):
         window = sample_codes(columns, start, clocks, period, offset, vdd)
+        counts += np.bincount(window, minlength=LEVELS)[:LEVELS]
         volts = mean_input(columns, start, start + clocks * period)
         error = window.mean() - (LEVELS // 2 + CODES_PER_VOLT * volts)
         result[f"range{index}_vin_mv"] = volts * 1e3
         result[f"range{index}_code_error"] = error
         worst = max(worst, abs(error))
     result["range_code_error"] = worst
-    return result
+    return result, counts
 
 
 def main(argv=None):
@@ -99,7 +100,11 @@ def main(argv=None):
         result = figures(columns, starts, args.clocks, args.period, args.offset, args.vdd)
         if args.range_starts:
             range_starts = [float(value) for value in args.range_starts.split(",")]
-            result.update(range_figures(columns, range_starts, args.clocks, args.period, args.offset, args.vdd))
+            extra, counts = range_figures(columns, range_starts, args.clocks, args.period, args.offset, args.vdd)
+            result.update(extra)
+            # the levels are counted over every window, the range windows too
+            for level in range(LEVELS):
+                result[f"level{level}_count"] += int(counts[level])
     except DataError as error:
         print(f"adc_codes: {error}", file=sys.stderr)
         return 1

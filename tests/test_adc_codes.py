@@ -97,7 +97,21 @@ def test_range_windows(tmp_path):
     path = tmp_path / "codes.dat"
     write_run(path, [[1], [7, 8], [0, 1, 1, 1]], [-0.375, 0.45, -0.45])
     columns = adc_codes.load(str(path))
-    result = adc_codes.range_figures(columns, STARTS[1:], 96, PERIOD, 10e-9, VDD)
+    result, counts = adc_codes.range_figures(columns, STARTS[1:], 96, PERIOD, 10e-9, VDD)
+    assert counts[8] == 48 and counts[0] == 24 and counts[7] == 48
     assert result["range0_code_error"] == pytest.approx(-0.1, abs=1e-6)
     assert result["range1_code_error"] == pytest.approx(0.75 - 0.4, abs=1e-6)
     assert result["range_code_error"] == pytest.approx(0.35, abs=1e-6)
+
+
+def test_levels_counted_over_every_window(tmp_path, capsys):
+    # levels 0 and 8 occur only in the range windows, and must still be counted
+    path = tmp_path / "codes.dat"
+    write_run(path, [[0, 1], [4], [8, 7]], [-0.45, 0.0, 0.45])
+    starts = ",".join(f"{value:.3e}" for value in STARTS)
+    assert adc_codes.main(["--data", str(path), "--starts", starts, "--range-starts", f"{STARTS[0]:.3e},{STARTS[2]:.3e}",
+                           "--offset", "10e-9", "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert int(printed["level0_count"]) == 48 + 48
+    assert int(printed["level8_count"]) == 48 + 48
+    assert int(printed["level4_count"]) == 96
