@@ -6,6 +6,9 @@ adc_fixed: converter with the coarse bits held, loop opened then closed, five dc
 * the loop closes 3 us after the supply ramp because the main-dac gate line takes about 2 us to charge.
 * it opens again for 0.2 us as the input steps to +0.45 V, so both ends of the range start from an open loop
 .param tclk=20n tclose=3u tseg={136*tclk} treopen={tclose+4*tseg} topen=0.2u
+* after the +0.45 V window the input overloads to +0.7 V for 25 clocks and returns to +0.25 V,
+* where the loop must lock again
+.param toverload={treopen+topen+122*tclk} tback={toverload+25*tclk}
 .param cb4v=1 cb3v=0 cb2v=0 cb1v=0 cb0v=0
 
 * supply and reference ramp up from zero in 0.2 us; the run starts with every node at zero
@@ -22,9 +25,11 @@ rclk clk_src clk 50
 * input: -0.45, -0.25, 0, +0.25 and +0.45 V differential around 0.9 V, 10 ns steps through 50 ohm.
 * the outer two are 90% of full scale and only hold the input range
 vinp inp_src 0 pwl(0 0.675 {tclose+tseg} 0.675 {tclose+tseg+10n} 0.775 {tclose+2*tseg} 0.775 {tclose+2*tseg+10n} 0.9
-+ {tclose+3*tseg} 0.9 {tclose+3*tseg+10n} 1.025 {tclose+4*tseg} 1.025 {tclose+4*tseg+10n} 1.125)
++ {tclose+3*tseg} 0.9 {tclose+3*tseg+10n} 1.025 {tclose+4*tseg} 1.025 {tclose+4*tseg+10n} 1.125
++ {toverload} 1.125 {toverload+10n} 1.25 {tback} 1.25 {tback+10n} 1.025)
 vinn inn_src 0 pwl(0 1.125 {tclose+tseg} 1.125 {tclose+tseg+10n} 1.025 {tclose+2*tseg} 1.025 {tclose+2*tseg+10n} 0.9
-+ {tclose+3*tseg} 0.9 {tclose+3*tseg+10n} 0.775 {tclose+4*tseg} 0.775 {tclose+4*tseg+10n} 0.675)
++ {tclose+3*tseg} 0.9 {tclose+3*tseg+10n} 0.775 {tclose+4*tseg} 0.775 {tclose+4*tseg+10n} 0.675
++ {toverload} 0.675 {toverload+10n} 0.55 {tback} 0.55 {tback+10n} 0.775)
 rinp inp_src inp 50
 rinn inn_src inn 50
 
@@ -73,8 +78,9 @@ set num_threads=1
 * the shift of the adc_fixed figures against ngspice's defaults (runs/solver_shift.txt).
 option klu reltol=3e-3
 save d0 d1 d2 d3 d4 d5 d6 d7 inp inn vdd vsupply#branch
-* times below follow the schedule parameters: windows start at 3.481, 6.201, 8.921, 11.641 and 14.561 us
-tran 1n 16.8u uic
+* times below follow the schedule parameters: windows start at 3.481, 6.201, 8.921, 11.641 and 14.561 us,
+* and after the overload at 17.501 us
+tran 1n 19.5u uic
 
 * power over the -0.25, 0 and +0.25 V windows
 meas tran isupply avg vsupply#branch from=6.201u to=13.561u

@@ -91,6 +91,7 @@ def main(argv=None):
     parser.add_argument("--offset", type=float, default=18e-9, help="sampling instant after each window clock")
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--range-starts", help="starts of the windows near the ends of the input range")
+    parser.add_argument("--relock-start", type=float, help="start of the window after an overload")
     args = parser.parse_args(argv)
     starts = [float(value) for value in args.starts.split(",")]
     if len(starts) != 3:
@@ -105,6 +106,11 @@ def main(argv=None):
             # the levels are counted over every window, the range windows too
             for level in range(LEVELS):
                 result[f"level{level}_count"] += int(counts[level])
+        if args.relock_start is not None:
+            window = sample_codes(columns, args.relock_start, args.clocks, args.period, args.offset, args.vdd)
+            volts = mean_input(columns, args.relock_start, args.relock_start + args.clocks * args.period)
+            result["relock_vin_mv"] = volts * 1e3
+            result["relock_code_error"] = abs(window.mean() - (LEVELS // 2 + CODES_PER_VOLT * volts))
     except DataError as error:
         print(f"adc_codes: {error}", file=sys.stderr)
         return 1

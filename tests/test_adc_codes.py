@@ -115,3 +115,15 @@ def test_levels_counted_over_every_window(tmp_path, capsys):
     assert int(printed["level0_count"]) == 48 + 48
     assert int(printed["level8_count"]) == 48 + 48
     assert int(printed["level4_count"]) == 96
+
+
+def test_relock_window(tmp_path, capsys):
+    # after the overload the code settles at 6 and 7 alternating, half a code above 4 + 8 x 0.25
+    path = tmp_path / "codes.dat"
+    write_run(path, [[2], [4], [6, 7]], [-0.25, 0.0, 0.25])
+    starts = ",".join(f"{value:.3e}" for value in STARTS)
+    assert adc_codes.main(["--data", str(path), "--starts", starts, "--relock-start", f"{STARTS[2]:.3e}",
+                           "--offset", "10e-9", "--vdd", "1.8"]) == 0
+    printed = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(printed["relock_code_error"]) == pytest.approx(0.5, abs=1e-6)
+    assert float(printed["relock_vin_mv"]) == pytest.approx(250.0, abs=1e-6)
