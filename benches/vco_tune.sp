@@ -1,64 +1,39 @@
 vco_tune: coarse span, step at the calibrated code and tune range of the ring vco
 
 .option klu
-.include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
 
-* supply and reference
+* supply
 vsupply supply_src 0 {vdd}
 rsupply supply_src vdd 10
 cdecouple vdd 0 1n
-vreference ref_src 0 0.9
-rreference ref_src vref 1k
-cw_vref vref 0 20f ; wire estimate
 
-* bias, unused outputs into receiving diodes
-xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
-
-* summer tail receiver of the bias stands in as a diode
-xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
-xd_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
-xd_dacn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
-xd_m2 ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
-xd_m0 ib_m0 ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
-xd_dacp ib_dacp ib_dacp vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
+* 10 ua into ib through a pmos mirror, as the bias cell delivers it
+ireference reference 0 10u
+xmreference reference reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
+xmcopy ib_vco reference vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 cw_vco ib_vco 0 20f ; wire estimate
 
-* coarse code through kit buffers
+* coarse code, held for each transient
 vcode0 code0_src 0 0
 vcode1 code1_src 0 0
 vcode2 code2_src 0 0
 vcode3 code3_src 0 0
 vcode4 code4_src 0 0
-rcode0 code0_src code0 1k
-rcode1 code1_src code1 1k
-rcode2 code2_src code2 1k
-rcode3 code3_src code3 1k
-rcode4 code4_src code4 1k
-xbuf0 code0 0 0 vdd vdd cb0 sky130_fd_sc_hd__buf_1
-xbuf1 code1 0 0 vdd vdd cb1 sky130_fd_sc_hd__buf_1
-xbuf2 code2 0 0 vdd vdd cb2 sky130_fd_sc_hd__buf_1
-xbuf3 code3 0 0 vdd vdd cb3 sky130_fd_sc_hd__buf_1
-xbuf4 code4 0 0 vdd vdd cb4 sky130_fd_sc_hd__buf_1
+rcode0 code0_src cb0 1k
+rcode1 code1_src cb1 1k
+rcode2 code2_src cb2 1k
+rcode3 code3_src cb3 1k
+rcode4 code4_src cb4 1k
 
 * enable released after the operating point
 venable enable_src 0 pwl(0 0 20n 0 20.15n {vdd})
 renable enable_src en 1k
 
-* tune drive through rsum, six rin units each
+* tune drive, six rin units in one body a side
 vtune_p tune_p_src 0 pwl(0 0.9 1 0.9)
 vtune_n tune_n_src 0 pwl(0 0.9 1 0.9)
-xrsum_p1 tune_p_src sp1 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p2 sp1 sp2 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p3 sp2 sp3 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p4 sp3 sp4 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p5 sp4 sp5 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_p6 sp5 tune_p 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n1 tune_n_src sn1 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n2 sn1 sn2 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n3 sn2 sn3 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n4 sn3 sn4 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n5 sn4 sn5 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
-xrsum_n6 sn5 tune_n 0 sky130_fd_pr__res_high_po w=1.41 l=20.5
+xrsum_p tune_p_src tune_p 0 sky130_fd_pr__res_high_po w=1.41 l=123
+xrsum_n tune_n_src tune_n 0 sky130_fd_pr__res_high_po w=1.41 l=123
 cw_tune_p tune_p 0 30f ; wire estimate
 cw_tune_n tune_n 0 30f ; wire estimate
 
@@ -72,37 +47,40 @@ cw_ph5 ph5 0 8f ; wire estimate
 cw_ph6 ph6 0 8f ; wire estimate
 cw_ph7 ph7 0 8f ; wire estimate
 
-* quantizer load, 50 mhz clock
+* sampler input stage of quantizer_sampler, with the precharge devices that set its
+* drains. the latch behind it does not reach the phases, so it is left out.
+.subckt sampler_input vdd vss clk inp inn
+xmtail tail clk vss vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminp nodep inp tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xminn noden inn tail vss sky130_fd_pr__nfet_01v8 w=2 l=0.15 ad=0.58 as=0.58 pd=4.58 ps=4.58
+xmprep nodep clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+xmpren noden clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
+.ends
+
+* one direct and one interpolating sampler of the quantizer, with their resistors
+* and the edge caps of the phase and its complement
+.subckt sampler_pair vdd vss clk early late early_b late_b
+xcedge early vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+xcedge_b early_b vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
+xrdirect_a early direct vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect_b early direct vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrdirect_c early_b direct_b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrdirect_d early_b direct_b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrmid_a early mid vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrmid_b late mid vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xrmid_c early_b mid_b vss sky130_fd_pr__res_high_po w=0.35 l=43.97
+xrmid_d late_b mid_b vss sky130_fd_pr__res_high_po w=0.35 l=56.21
+xdirect vdd vss clk direct direct_b sampler_input
+xmid vdd vss clk mid mid_b sampler_input
+.ends
+
+* samplers clocked at 50 mhz, so their kickback reaches the phases
 vclock clock_src 0 pulse(0 {vdd} 5n 150p 150p 9.85n 20n)
 rclock clock_src clk 50
-vloop loop_src 0 {vdd}
-rloop loop_src loop_en 1k
-xquantizer vdd 0 clk loop_en ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
-+ x0 x1 x2 x3 x4 x5 x6 x7 f0 f1 f2 f3 f4 f5 f6 f7 fr0 fr1 fr2 fr3 fr4 fr5 fr6 fr7 quantizer
-cw_x0 x0 0 5f ; wire estimate
-cw_x1 x1 0 5f ; wire estimate
-cw_x2 x2 0 5f ; wire estimate
-cw_x3 x3 0 5f ; wire estimate
-cw_x4 x4 0 5f ; wire estimate
-cw_x5 x5 0 5f ; wire estimate
-cw_x6 x6 0 5f ; wire estimate
-cw_x7 x7 0 5f ; wire estimate
-cw_f0 f0 0 5f ; wire estimate
-cw_f1 f1 0 5f ; wire estimate
-cw_f2 f2 0 5f ; wire estimate
-cw_f3 f3 0 5f ; wire estimate
-cw_f4 f4 0 5f ; wire estimate
-cw_f5 f5 0 5f ; wire estimate
-cw_f6 f6 0 5f ; wire estimate
-cw_f7 f7 0 5f ; wire estimate
-cw_fr0 fr0 0 5f ; wire estimate
-cw_fr1 fr1 0 5f ; wire estimate
-cw_fr2 fr2 0 5f ; wire estimate
-cw_fr3 fr3 0 5f ; wire estimate
-cw_fr4 fr4 0 5f ; wire estimate
-cw_fr5 fr5 0 5f ; wire estimate
-cw_fr6 fr6 0 5f ; wire estimate
-cw_fr7 fr7 0 5f ; wire estimate
+xpair0 vdd 0 clk ph0 ph1 ph4 ph5 sampler_pair
+xpair1 vdd 0 clk ph1 ph2 ph5 ph6 sampler_pair
+xpair2 vdd 0 clk ph2 ph3 ph6 ph7 sampler_pair
+xpair3 vdd 0 clk ph3 ph4 ph7 ph0 sampler_pair
 
 .control
 set num_threads=1

@@ -10,7 +10,7 @@ PORTS = "vdd vss en cb0 cb1 cb2 cb3 cb4 tune_p tune_n ib ph0 ph1 ph2 ph3 ph4 ph5
 
 # coarse array, units of w 2 l 8
 UNIT_DIODE = 16
-FIXED = 34
+FIXED = 38
 COARSE = (1, 2, 4, 8, 16)
 UNIT_W = 2
 UNIT_L = 8
@@ -210,25 +210,30 @@ def coarse_layout():
     odd = [name for name, count in groups.items() if count % 2]
     assert len(odd) <= 1, "one group at most may hold an odd count"
     total = sum(groups.values())
-    side = math.ceil(math.sqrt(total))
-    side += 1 - side % 2
-    centre = side // 2
-    grid = [["dummy"] * side for _ in range(side)]
+
+    # odd sides, wider than tall where a square would leave a whole ring of dummies
+    rows = math.isqrt(total)
+    rows -= 1 - rows % 2
+    columns = math.ceil(total / rows)
+    columns += 1 - columns % 2
+    centre = (rows // 2, columns // 2)
+    grid = [["dummy"] * columns for _ in range(rows)]
     if odd:
-        grid[centre][centre] = odd[0]
+        grid[centre[0]][centre[1]] = odd[0]
         groups[odd[0]] -= 1
 
     # pairs about the centre, spread over the rings
-    half = sorted(((row, column) for row in range(side) for column in range(side) if (row, column) < (centre, centre)),
-                  key=lambda cell: (max(abs(cell[0] - centre), abs(cell[1] - centre)), math.atan2(cell[0] - centre, cell[1] - centre)))
+    half = sorted(((row, column) for row in range(rows) for column in range(columns) if (row, column) < centre),
+                  key=lambda cell: (max(abs(cell[0] - centre[0]), abs(cell[1] - centre[1])),
+                                    math.atan2(cell[0] - centre[0], cell[1] - centre[1])))
     order = sorted(((index + 0.5) / (count // 2), name) for name, count in groups.items() for index in range(count // 2))
     order = [name for _, name in order]
-    order += ["dummy"] * (len(half) - len(order))
-    spread = sorted(range(len(half)), key=lambda index: (index * 7) % len(half))
-    for (row, column), slot in zip(half, spread):
+    inner = half[:len(order)]
+    spread = sorted(range(len(inner)), key=lambda index: (index * 7) % len(inner))
+    for (row, column), slot in zip(inner, spread):
         grid[row][column] = order[slot]
-        grid[side - 1 - row][side - 1 - column] = order[slot]
-    return [["dummy"] * (side + 2)] + [["dummy"] + row + ["dummy"] for row in grid] + [["dummy"] * (side + 2)]
+        grid[rows - 1 - row][columns - 1 - column] = order[slot]
+    return [["dummy"] * (columns + 2)] + [["dummy"] + line + ["dummy"] for line in grid] + [["dummy"] * (columns + 2)]
 
 
 # floorplan
