@@ -38,14 +38,6 @@ cw_tune_p tune_p 0 30f ; wire estimate
 cw_tune_n tune_n 0 30f ; wire estimate
 
 xvco vdd 0 en cb0 cb1 cb2 cb3 cb4 tune_p tune_n ib_vco ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 vco
-cw_ph0 ph0 0 8f ; wire estimate
-cw_ph1 ph1 0 8f ; wire estimate
-cw_ph2 ph2 0 8f ; wire estimate
-cw_ph3 ph3 0 8f ; wire estimate
-cw_ph4 ph4 0 8f ; wire estimate
-cw_ph5 ph5 0 8f ; wire estimate
-cw_ph6 ph6 0 8f ; wire estimate
-cw_ph7 ph7 0 8f ; wire estimate
 
 * sampler input stage of quantizer_sampler, with the precharge devices that set its
 * drains. the latch behind it does not reach the phases, so it is left out.
@@ -57,9 +49,11 @@ xmprep nodep clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 
 xmpren noden clk vdd vdd sky130_fd_pr__pfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 .ends
 
-* one direct and one interpolating sampler of the quantizer, with their resistors
-* and the edge caps of the phase and its complement
+* one direct and one interpolating sampler of the quantizer, with their resistors,
+* and the wiring and edge caps of the phase and its complement
 .subckt sampler_pair vdd vss clk early late early_b late_b
+cwire early vss 8f ; wire estimate
+cwire_b early_b vss 8f ; wire estimate
 xcedge early vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
 xcedge_b early_b vss sky130_fd_pr__cap_mim_m3_1 w=11.62 l=11.62
 xrdirect_a early direct vss sky130_fd_pr__res_high_po w=0.35 l=43.97
@@ -91,22 +85,27 @@ setplot const
 let supply = op1.supply_level
 let target = 12.5e6
 * each code starts the ring from its operating point; 100 ns of settling left the
-* carry step 14% large at tt, so the count waits 200 ns and spans five periods
+* carry step 14% large at tt, so every count waits 200 ns. the codes beside 12.5 mhz
+* are counted over about fifteen periods, because sampler kickback moves a count of
+* four periods by up to 0.2% and made a 1.73% step read 2.05% at ff -20 c.
 let settle = 200n
 let stop = 0.6u
 let frequency = vector(32)*0 - 1
+let counted = vector(32)*0
 let code = 0
 let result = 0
 let ph_high_min_v = 10
 let ph_low_max_v = -10
 
-* one transient per pass: code 0, code 31, five search bits, then the
-* neighbours of the nearest code. edges are taken on ring node a0, because
-* sampler kickback puts extra 0.9 v crossings on the phase outputs.
+* one transient per pass: code 0, code 31, five search bits, then the nearest
+* code and its neighbours over the long count, and one more neighbour if the long
+* counts move the nearest code. edges are taken on ring node a0, because sampler
+* kickback puts extra 0.9 v crossings on the phase outputs.
 let pass = 0
 let search = 0
 let nearest = 0
-while pass < 10
+let moved = 0
+while pass < 11
   if pass = 0
     let code = 0
   end
@@ -127,6 +126,12 @@ while pass < 10
   if pass = 9
     let code = nearest + 1
   end
+  if pass = 10
+    let code = nearest + moved
+  end
+  if pass >= 7
+    let stop = 1.4u
+  end
 
   let known = 0
   if code < 0
@@ -136,9 +141,16 @@ while pass < 10
     let known = 1
   end
   if known = 0
-    if frequency[code] >= 0
-      let known = 1
-      let result = frequency[code]
+    if pass < 7
+      if frequency[code] >= 0
+        let known = 1
+        let result = frequency[code]
+      end
+    end
+    if pass >= 7
+      if counted[code] > 0
+        let known = 1
+      end
     end
   end
 
@@ -198,6 +210,9 @@ while pass < 10
     end
     setplot const
     let frequency[code] = result
+    if pass >= 7
+      let counted[code] = 1
+    end
     destroy all
   end
 
@@ -217,6 +232,19 @@ while pass < 10
         end
       end
     end
+  end
+  if pass = 9
+    if nearest > 0
+      if abs(frequency[nearest - 1] - target) < abs(frequency[nearest] - target)
+        let moved = -1
+      end
+    end
+    if nearest < 31
+      if abs(frequency[nearest + 1] - target) < abs(frequency[nearest] - target)
+        let moved = 1
+      end
+    end
+    let nearest = nearest + moved
   end
   let pass = pass + 1
 end
