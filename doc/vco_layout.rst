@@ -5,15 +5,18 @@ The cell ``vco`` of ``spice/vco.spice`` is drawn by ``layout/vco.py``, a gdstk
 script that reads the schematic, places every device in rows and writes
 ``build/layout/vco.gds`` (``make layout``). Every device of the schematic is
 drawn, and a device with ``m`` or a width above 4 um is drawn as parallel
-fingers, which LVS merges. The kit's KLayout PCells are not installed, so the
-layers and rules are taken from the kit's Magic technology file and its
-KLayout deck.
+fingers, which LVS merges. The schematic writes every such device as the same
+fingers (``w=4 ... m=4 mult=4`` for the master), because the kit's MOS model is
+binned by width: the master written as one w=16 device and drawn as four w=4
+fingers gave the w=2 ring sources 8% less current after extraction. The kit's
+KLayout PCells are not installed, so the layers and rules are taken from the
+kit's Magic technology file and its KLayout deck.
 
 .. image:: vco_layout.png
    :width: 60%
 
 The picture is drawn by ``python3 layout/plot.py build/layout/vco.gds
-doc/vco_layout.png`` from the layout of commit ec5da39.
+doc/vco_layout.png`` from the layout of commit 6497887.
 
 Floorplan
 ---------
@@ -34,28 +37,28 @@ and the ports are labelled at the top of their columns.
      - The units of ``xmunit``, ``xmfixed`` and ``xmcoarse0`` to
        ``xmcoarse4``, with a ring of dummies, in a p-tap guard ring
      - 0
-     - 107.6 x 81.6
+     - 126.8 x 82.8
    * - Bias and tune nfets
      - Stack and reference nfets, coarse switches, tune sinks and common-gate
        devices, in a p-tap guard ring
-     - 84.1
+     - 85.3
      - 100.0 x 30.4
    * - Ring
      - Four stages of the a half in the lower row and four of the b half
        mirrored above them about a shared n-tap strip, with the enable
        devices at the left end
-     - 117.1
+     - 118.2
      - 62.8 x 26.8
    * - Bias pfets
      - Mirrors, master, tune mirror and replica loads, in an n-well with an
        n-tap guard ring
-     - 146.3
+     - 147.5
      - 50.9 x 14.9
    * - Resistors
-     - ``xrn`` and ``xrp``, straight res_high_po bodies of 0.35 by 108.8 um, in
+     - ``xrn`` and ``xrp``, straight res_high_po bodies of 0.35 by 92 um, in
        a p-tap guard ring
-     - 163.8
-     - 115.4 x 10.5
+     - 165.0
+     - 99.4 x 10.4
    * - Decoupling
      - The four cap_mim_m3_1 of 5 by 5 um
      - 176.7
@@ -63,9 +66,10 @@ and the ports are labelled at the top of their columns.
    * - Supply and port columns
      - 38 metal-3 columns at a pitch of 0.8 um
      - 0
-     - 30.0 x 187.6
+     - 29.2 x 187.6
 
-The cell measures 147.6 by 187.8 um, and LVS reports an area of 27,864 um² in the whole signoff run of commit 18c8f49 (resistors at 108.8 um).
+The cell measures 159.0 by 189.0 um, and LVS reports an area of 30,041 um²
+(``signoff run signoff/vco.toml --only drc,lvs,pex`` on commit 6497887).
 
 Wiring
 ------
@@ -129,10 +133,12 @@ vdd and vss leave the ring block.
 Matching
 --------
 
-* The coarse array is a 9 by 9 grid of 81 units inside a ring of dummies, 121
-  units in all. ``xmcoarse0`` takes the centre, and every other group is
-  placed in pairs that are point-symmetric about the centre, spread over the
-  grid's rings, so each group's centroid lies at the centre. Dummies have
+* The coarse array holds 85 units (16 diode, 38 fixed and 31 coarse) in a grid
+  of 9 rows by 11 columns inside a ring of dummies, 143 places in all.
+  ``xmcoarse0`` takes the centre, and every other group is placed in pairs
+  that are point-symmetric about the centre, spread over the inner places, so
+  each group's centroid lies at the centre. The 14 places of the grid that
+  no unit needs are its outermost ones, at the two short sides. Dummies have
   gate, drain and source on ``vss``.
 * Every unit is one finger of w 2 and l 8 with its own diffusion, and all
   units face the same way.
@@ -143,15 +149,17 @@ Matching
   schematic's with no bends.
 
 The unit counts (``UNIT_DIODE``, ``FIXED``, ``COARSE``) are constants at the
-top of the script. The grid grows to the next odd square when they change, and
-the script stops if they disagree with the schematic.
+top of the script. The grid takes the largest odd number of rows that fits
+the square root of the unit count and as many odd columns as needed, so that
+N0 38 adds two columns rather than a whole ring. The script stops if the counts
+disagree with the schematic.
 
 Verification
 ------------
 
-The drawn checks are run with::
+The drawn checks below were run on commit 6497887 with::
 
-    signoff run signoff/vco.toml -j 1 --only drc,lvs,pex,faults
+    signoff run signoff/vco.toml --only drc,lvs,pex
 
 .. list-table::
    :header-rows: 1
@@ -163,84 +171,188 @@ The drawn checks are run with::
    * - DRC, Magic full rules
      - 0 errors
    * - LVS (Magic and netgen)
-     - 180 devices and 19 ports match
-   * - Planted fault (``vco_drain_open``)
-     - caught by LVS
+     - 199 devices and 19 ports match
    * - Wiring capacitance
-     - 1,950 fF over the whole cell
+     - 2,060 fF over the whole cell
 
 ``signoff extract signoff/vco.toml vco`` writes the extracted netlist to
 ``build/extracted/vco.spice``. The planted fault
 ``tests/faults/vco_drain_open.patch`` leaves the drain of the ``xmcoarse0``
-unit off its line, and LVS must fail on it.
+unit off its line, and LVS must fail on it. The fault was not run on this layout,
+and its patch still applies to the script.
+
+Ring node loads
+---------------
 
 The wiring on each ring node is the sum of the extracted capacitors that
-touch it, to every other net. The previous layout routed the ring through the
-channel-and-track scheme of the other blocks (commit e0798af).
+touch it. A coupling to a node that swings the other way loads the node about
+twice its value, so the effective figure weights each coupling by one minus
+the cosine of the phase between the two nodes (2 to the partner, 1.7 to the
+next and previous stage, 1 to the supplies and bias lines).
 
 .. list-table::
    :header-rows: 1
 
    * - Node
-     - Previous layout (fF)
-     - This layout (fF)
+     - Wiring (fF)
+     - Effective (fF)
    * - a0
-     - 25.7
-     - 11.4
+     - 11.2
+     - 15.0
    * - a1
-     - 26.6
-     - 7.9
-   * - a2
-     - 25.3
+     - 7.7
      - 10.2
+   * - a2
+     - 10.0
+     - 11.9
    * - a3
-     - 40.9
-     - 10.9
+     - 10.8
+     - 13.4
    * - b0
-     - 25.8
-     - 10.7
+     - 10.6
+     - 14.3
    * - b1
-     - 26.2
-     - 8.5
+     - 8.4
+     - 11.3
    * - b2
-     - 25.0
-     - 10.9
+     - 10.7
+     - 13.5
    * - b3
-     - 39.8
-     - 10.1
+     - 10.0
+     - 13.1
 
 About 3 to 4 fF of each figure is to the supplies, about 1.8 fF is to the
-partner node through the two keeper lines, and 1 to 3.6 fF is to the other
-ring nodes where their lanes run side by side. The phase outputs ph0 to ph7
-carry 15 to 26 fF each.
+partner node through the two keeper lines, 1 to 3.6 fF is to the other ring
+nodes where their lanes run side by side, and 1 to 1.7 fF is to the phase
+outputs. The phase outputs ph0 to ph7 carry 16 to 28 fF each.
 
-The vco_tune bench on the extracted netlist at tt gives the figures below,
-from ``signoff sim signoff/vco.toml vco_tune --corner tt -j 1`` on the layout
-of commit ec5da39. The last column is the previous layout (commit 1d07176). A
-frequency of 0 means fewer than two rising edges on a0 in the bench's window.
+The schematic's node loads (``xload_*``) were sized for this wiring, about
+13 fF a node. The wiring is more than the w 2.07 loads that the ring was
+designed with, so the loads are now w 0.6 l 0.45, and the rest of the lost
+speed is taken back by the reference current (``xrn`` and ``xrp`` at 92 um
+instead of 108.8 um). The span ratio f(31)/f(0) of the extracted ring was
+1.76 at N0 34, so N0 is 38 (doc/failures/vco_layout_node_loads.md). The
+schematic alone now runs faster than the extracted cell, which is the one that
+the rows judge.
+
+Extracted performance
+---------------------
+
+vco_tune loads the VCO with what it drives in the converter: the input pair,
+tail and precharge devices of the eight StrongARM samplers, clocked at 50 MHz
+so that their kickback is present, the interpolation and direct resistors of
+``quantizer`` and the 270 fF edge caps. The reference current reaches ``ib``
+through a PMOS mirror from a 10 uA bench source, as the bias cell delivers it.
+The same deck serves signoff/vco.toml and the converter configuration.
+
+Each code is started from the operating point and counted from 200 ns. The
+search and codes 0 and 31 count about four periods. The code nearest 12.5 MHz
+and its two neighbours are counted over about fifteen periods, because the
+kickback moves a four-period count by up to 0.2% (doc/failures/vco_step_count_window.md).
+
+The figures below are from ``signoff sim signoff/vco.toml vco_tune --corner C``
+(tt, ss and ff) and ``signoff sim signoff/nipringadc.toml vco_tune --corner C
+--at temp=T`` (the other six points), with the netlist of commit 6497887 and
+the deck of commit 8cf4269. The converter configuration's runs at tt 27 C, ss
+-20 C and ff 100 C are the same simulations as signoff/vco.toml's.
 
 .. list-table::
    :header-rows: 1
 
-   * - Figure
-     - Schematic
-     - Extracted
-     - Previous layout, extracted
-   * - f_min_mhz (code 0)
-     - 9.31
-     - 5.99
-     - 0
-   * - f_max_mhz (code 31)
-     - 15.65
-     - 10.56
-     - 6.99
-   * - max_step_pct
-     - about 1.6
-     - 1.17
-     - 0.79
+   * - Corner
+     - Temperature (C)
+     - f(0) (MHz)
+     - f(31) (MHz)
+     - Step (%)
+     - step_excess
+   * - tt
+     - -20
+     - 9.99
+     - 16.90
+     - 1.967
+     - 1.10
+   * - tt
+     - 27
+     - 9.26
+     - 15.71
+     - 1.681
+     - 1.01
+   * - tt
+     - 100
+     - 8.04
+     - 13.70
+     - 1.454
+     - 0.99
+   * - ss
+     - -20
+     - 9.33
+     - 15.80
+     - 1.812
+     - 1.08
+   * - ss
+     - 27
+     - 9.00
+     - 15.34
+     - 1.684
+     - 1.03
+   * - ss
+     - 100
+     - 8.14
+     - 14.01
+     - 1.531
+     - 1.01
+   * - ff
+     - -20
+     - 10.14
+     - 16.99
+     - 1.821
+     - 1.03
+   * - ff
+     - 27
+     - 9.27
+     - 15.57
+     - 1.625
+     - 1.00
+   * - ff
+     - 100
+     - 8.01
+     - 13.50
+     - 1.403
+     - 0.99
 
-The extracted ring runs at about two thirds of its schematic frequency, up
-from less than half. A ring node now carries about a quarter of its own
-capacitance in wiring, but 12.5 MHz is still out of reach, so the step is
-taken at code 31. The rest of the loss has not yet been split between the
-drawn devices and the phase outputs.
+At tt and 27 C the span is 1.032 of its 6.25 MHz minimum (span_factor). The
+lowest high level of the phase outputs is 0.991 of vdd and the highest low
+level 0.004 of vdd over the nine points.
+
+The step is largest at tt -20 C. There, fifteen-period counts of codes 9 to 12
+give 12.018, 12.241, 12.487 and 12.687 MHz: code 11, 0.1% from 12.5 MHz, is
+pulled about 0.2% towards the fourth subharmonic of the sampling clock by the
+kickback, which makes the step below it 1.97% and the one above it 1.60%.
+
+The schematic alone at the old sizes, with every device written as its
+fingers, gave 8.30 to 14.57 MHz and a step of 1.63% at tt
+(``signoff sim signoff/vco.toml vco_tune --corner tt --schematic``).
+
+The other converter benches on the extracted VCO gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Corner
+     - Figures
+   * - startup
+     - tt, 27 C
+     - 9.150, 12.476 and 15.667 MHz at codes 0, 16 and 31, vres_ratio 0.9998
+   * - startup
+     - ss, -20 C
+     - 9.117, 12.457 and 15.602 MHz, vres_ratio 0.9998
+   * - startup
+     - ff, 100 C
+     - 8.185, 11.009 and 13.754 MHz, vres_ratio 0.9997
+   * - vco_cal
+     - tt, 27 C
+     - code 15, freq_error_pct 0.003, cal_time_us 7.222, cal_clocks 362,
+       cal_error low
+
+vco_cal and startup at the remaining points were not run on the extracted VCO.
