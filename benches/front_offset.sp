@@ -18,7 +18,7 @@ xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
 xd_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_m2 ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_m0 ib_m0 ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
-xd_sum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
+xd_sum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=10 mult=10
 cw_ib_ota ib_ota 0 10f ; wire estimate
 cw_ib_dacn ib_dacn 0 10f ; wire estimate
 cw_ib_dacp ib_dacp 0 10f ; wire estimate

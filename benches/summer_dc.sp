@@ -20,7 +20,8 @@ cw_ib_vco ib_vco 0 10f ; wire estimate
 * integrator outputs, 0.9 v common mode, through the ota's output resistance
 * each input reaches 0.1 v inside vdd at the top of the ramp and as far below 0.9 v at the
 * bottom, inside the range the ota output stage reaches at every corner (0.12 to 1.68 v at
-* ss -20 c). the ramp is slow against every node of the summer, so it is a dc sweep.
+* ss -20 c). the sweep is a slow transient ramp, because a .dc sweep under signoff's
+* ngbehavior=hsa starts gmin stepping at every point and takes minutes at 100 c.
 vinput_p inp_src 0 pwl(0 0.9 1u 0.9 5u {1.9 - vdd} 25u {vdd - 0.1})
 einput_n inn_src 0 vol='1.8 - v(inp_src)'
 rinput_p inp_src inp 100

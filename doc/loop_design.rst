@@ -34,9 +34,10 @@ currents now reach the master through one 1:1 mirror, with no share taken off,
 and in the whole signoff run of commit a7fd5b6 vco_tune reads Kvi = 0.0227 per
 uA at tt and 27 C, and 0.0199 to 0.0244 per uA over the nine points. The loop was
 retuned to it: the minor-DAC units come from seven and five 2.5 uA bias units
-instead of five and four, and the summer's tails carry 17.5 uA each. Gsum was
-read from a DC sweep of the summer cell alone with its tune nodes held at 0.55
-V (27.3 uA/V at tt).
+instead of five and four, and the summer's tails carry 18 uA each. Gsum and
+the drive bound are read by summer_dc, a DC sweep of the summer cell into the
+VCO's tune inputs with the NRZ minor DAC attached (27.8 uA/V and 4.05 k2 at tt
+and 27 C on commit d05999b).
 
 =========================  ==========  ===================
 Quantity                   Value       With Kvi 0.0227/uA
@@ -44,14 +45,18 @@ Quantity                   Value       With Kvi 0.0227/uA
 Iu (main DAC)              12.5 uA
 Im2 (NRZ minor DAC)        4.375 uA    k2 = 0.79
 Im0 (RZ minor DAC)         3.125 uA    k0 = 0.28
-Gsum                       27.3 uA/V
+Gsum                       27.8 uA/V
 Cint per side              4.5 pF      k1 = 0.28
-Summer tail (drive bound)  35 uA       4.0 k2
+Summer tails (bound)       36 uA       4.05 k2
 =========================  ==========  ===================
 
 The model's values are 0.30, 0.80 and 0.30. The drive bound is 4.0 k2 because
 the input range ends where the bound does (doc/failures/top_dc_range.md), and
-it stays a ratio because both the tails and Im2 come from 2.5 uA units of the
-bias cell. Over the corners the coefficients move with the VCO speed and with
+the loop model recovers from a slip only with the bound between 3.75 and 4.2
+k2. It stays a ratio because both the tails and Im2 come from 2.5 uA units of
+the bias cell. The tails carry 1.8 times the summer's 10 uA reference rather
+than 1.75, because the pair steers about 98% of its tail current within the
+range the OTA outputs reach; summer_dc reads 3.89 to 4.08 k2 over the nine
+corner points. Over the corners the coefficients move with the VCO speed and with
 the resistor and MIM corners; doc/loop_coefficients.rst gives the model's
 worst SQNR and phase error over that box.

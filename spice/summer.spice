@@ -20,8 +20,8 @@ xmcasp outp ncas foldp vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16
 xmcasn outn ncas foldn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4
 
 * input dividers, 0.68 of the integrator output
-* they attenuate and shift the pair's gates down, so the sources stay 0.23 v or more
-* below vdd over +-0.6 v of input at ss -20 c and the degeneration drop fits at full steering
+* they attenuate and shift the pair's gates down, so the tails stay saturated over +-0.6 v
+* of input at ss -20 c and the degeneration drop still fits above the fold at full steering
 xrtopp inp tapp vss sky130_fd_pr__res_high_po w=0.35 l=32
 xrbotp tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=68 ; 100 kohm in all, 9 ua from each ota output
 xrtopn inn tapn vss sky130_fd_pr__res_high_po w=0.35 l=32
@@ -42,7 +42,7 @@ xmholdn gaten hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * degenerated pair, crossed so that inp above inn pushes current into outp
 xmpairp foldn gatep sp sp sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=2 mult=2 ; gm/id near 10, own well, about 30 ff on the divider
 xmpairn foldp gaten sn sn sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=2 mult=2
-xrdeg1 sp sm vss sky130_fd_pr__res_high_po w=0.69 l=36 ; 38 kohm in all, so 17.5 ua drops 0.66 v and gsum is 27 ua/v with the dividers
+xrdeg1 sp sm vss sky130_fd_pr__res_high_po w=0.69 l=36 ; 36 kohm in all, so 18 ua drops 0.65 v at full steering and gsum is 28 ua/v with the dividers
 xrdeg2 sm sn vss sky130_fd_pr__res_high_po w=0.69 l=36
 
 cw_sp sp vss 5f ; wire estimate
