@@ -9,7 +9,7 @@ cw_vref vref 0 20f ; wire estimate
 
 xbias vdd 0 vref ib_ota ib_dacn ib_dacp ib_vco ib_m2 ib_m0 ib_sum bias
 
-* summer tail receiver of the bias stands in as a diode
+* the summer's mirror diode stands in for the summer
 xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=10 mult=10
 
 * receiving diodes

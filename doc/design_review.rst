@@ -4,7 +4,9 @@ Design review
 The plan was reviewed before design work by reading and hand calculation
 against the specification, with a small discrete-time model of the loop. A
 second reading of the plan added the cases S1 to S5, the plan's revision added
-R11 to R15, and a review of the first converter runs added L1 to L9. Each row
+R11 to R15, a review of the first converter runs added L1 to L9, and a
+review of the corners work added C1 to C5, each confirmed on an operating point
+of the block concerned. Each row
 gives the failing case, its severity, the fix and the test or run that covers
 it. A test marked pending is not built yet and stands in signoff/pending.
 
@@ -312,3 +314,64 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - costs the accuracy of vco_runs_code31
      - A quarter-size diode beside the ring's own takes the fifth unit away.
      - startup at the nine points.
+   * - C1
+     - While loop_en was low the input current flowed through the
+       integrator's reset switches and held the OTA outputs Vd Rsw / Rin
+       apart. The summer's short between those two driven outputs changed
+       nothing, so the input reached the tune nodes during the search
+       (search_leak on the old summer: 10.9% of 12.5 MHz at tt and 39.9% at
+       ss -20 C for 0.5 V at the pins).
+     - blocks gain at ss and vco_frequency in the converter
+     - The summer's gates are cut from the integrator outputs and held at
+       vss while loop_en is low, so only the tails' current reaches the tune
+       nodes (doc/failures/summer_search_leak.md). vco_cal holds the real
+       summer in this state.
+     - search_leak (row search_leak, at most 0.3%) at every corner and
+       temperature: at most 0.0018% on commit d05999b. adc_cal's search code
+       against vco_cal's: SEARCHCODES
+   * - C2
+     - At ss the summer's tails kept about 0.08 V at 1.71 V and -20 C under a
+       pair whose gates sat at the OTA's 0.9 V output common mode, so they
+       sat in triode, Gsum doubled and the drive bound fell to about 2.3 k2.
+     - blocks gain at ss, costs range margin
+     - The pair takes 0.68 of the integrator outputs through res_high_po
+       dividers, its drains fold into cascoded sinks near 0.3 V, and the
+       tails carry 18 uA (doc/failures/summer_drive_bound.md).
+     - summer_dc (rows summer_tail_margin, at least 50 mV, and
+       summer_drive_bound, 3.8 to 4.2 k2, the window of
+       doc/loop_coefficients.rst) at every corner and temperature: 147 to
+       637 mV and 3.89 to 4.08 k2 on commit d05999b. adc_fixed closes its
+       loop from an open loop at both -0.45 and +0.45 V. GAINSS
+   * - C3
+     - The extracted ring ran at 0.66 of the schematic at code 16, tt,
+       because of ring-node wiring (about -29%, couplings to the partner
+       counting double), the master drawn as four w=4 fingers in another
+       width bin (-9%) and drawn junctions (+2%). The first count of the
+       search would have stayed below cal_ctrl's 180.
+     - blocks vco_step extracted, vco_frequency and cal_time on the drawn VCO
+     - Every fingered device is written as its fingers, N0 went from 34 to
+       38, the node loads from w 2.07 to w 0.6 and the reference resistors
+       from 108.8 to 92 um (doc/failures/vco_layout_node_loads.md). The vco
+       cell has its layout key in the converter configuration, so every
+       converter row runs on the extracted VCO.
+     - signoff/vco.toml, row vco_step on the extracted VCO alone with its
+       samplers' input stage as load, at tt, ss and ff; the converter
+       configuration's vco_tune, vco_cal, startup, quant_sweep, adc_cal and
+       adc_fixed on the extracted VCO. VCOSTEP
+   * - C4
+     - The kit's MOS model is binned by width, so a device written as one
+       wide instance and drawn as narrower fingers changes its current and
+       its mirror ratios (9% in C3).
+     - costs margin in every block drawn later
+     - Every device of the VCO is written as the fingers that layout/vco.py
+       draws (for example the master as w=4 m=4 mult=4). The summer's new
+       devices are written as fingers of at most 5 um.
+     - LVS of signoff/vco.toml with sizes matching finger for finger.
+   * - C5
+     - Three benches included the kit's standard cells by this machine's
+       path.
+     - portability
+     - The includes were removed. signoff supplies the kit's cells to every
+       deck.
+     - Every bench in the clean-clone CI run.
+
