@@ -2,9 +2,9 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl layout coefficients sim check test signoff pending time-ss window-shift solver-shift clean
+.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending time-ss window-shift solver-shift clean
 
-all: tables rtl layout
+all: tables rtl layout extracted
 
 tables: build/gmid/.done
 
@@ -23,6 +23,13 @@ layout: build/layout/vco.gds
 build/layout/vco.gds: layout/vco.py spice/vco.spice
 	$(PYTHON) layout/vco.py $@
 
+# the drawn vco for simulation: magic's netlist with its parallel fingers merged
+extracted: build/extracted/vco_merged.spice
+
+build/extracted/vco_merged.spice: build/layout/vco.gds scripts/merge_extracted.py
+	signoff extract layout/extract.toml vco
+	$(PYTHON) scripts/merge_extracted.py build/extracted/vco.spice $@
+
 coefficients:
 	$(PYTHON) scripts/loop_coefficients.py --write doc/loop_coefficients.rst
 
@@ -36,7 +43,7 @@ test:
 
 # the verdict is signoff's exit status, so no pipe may hide it. the configurations run side
 # by side, because the vco's drawn checks and bench would otherwise wait for the converter's
-signoff: rtl layout
+signoff: rtl layout extracted
 	@mkdir -p build; rm -f build/signoff-*.rc; for config in $(CONFIGS); do \
 	  name=$$(basename $$config .toml); \
 	  ( signoff run $$config > build/signoff-$$name.log 2>&1; echo $$? > build/signoff-$$name.rc ) & \
