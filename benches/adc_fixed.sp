@@ -2,13 +2,17 @@ adc_fixed: converter with the coarse bits held, loop opened then closed, five dc
 .include spice/integrator.spice
 .include spice/nipringadc.spice
 
-* schedule, in clocks of 20 ns after the loop closes: 24 to settle, 96 counted, 16 spare.
+* schedule, in clocks of 20 ns. a window after a step in lock waits 24 clocks and one after the
+* loop closes waits 120, because a close at 90% of full scale slips for up to about 75 clocks at tt
+* while the integrator unwinds. each window counts 96 and leaves 2 spare.
 * the loop closes 3 us after the supply ramp because the main-dac gate line takes about 2 us to charge.
 * it opens again for 0.2 us as the input steps to +0.45 V, so both ends of the range start from an open loop
-.param tclk=20n tclose=3u tseg={136*tclk} treopen={tclose+4*tseg} topen=0.2u
+.param tclk=20n tclose=3u tsettle={24*tclk} tacquire={120*tclk} tcount={96*tclk} tspare={2*tclk} topen=0.2u
+.param tstep1={tclose+tacquire+tcount+tspare} tstep2={tstep1+tsettle+tcount+tspare}
+.param tstep3={tstep2+tsettle+tcount+tspare} treopen={tstep3+tsettle+tcount+tspare}
 * after the +0.45 V window the input overloads to +0.7 V for 25 clocks and returns to +0.25 V,
 * where the loop must lock again
-.param toverload={treopen+topen+122*tclk} tback={toverload+25*tclk}
+.param toverload={treopen+topen+tacquire+tcount+tspare} tback={toverload+25*tclk}
 .param cb4v=1 cb3v=0 cb2v=0 cb1v=0 cb0v=0
 
 * supply and reference ramp up from zero in 0.2 us; the run starts with every node at zero
@@ -24,11 +28,11 @@ rclk clk_src clk 50
 
 * input: -0.45, -0.25, 0, +0.25 and +0.45 V differential around 0.9 V, 10 ns steps through 50 ohm.
 * the outer two are 90% of full scale and only hold the input range
-vinp inp_src 0 pwl(0 0.675 {tclose+tseg} 0.675 {tclose+tseg+10n} 0.775 {tclose+2*tseg} 0.775 {tclose+2*tseg+10n} 0.9
-+ {tclose+3*tseg} 0.9 {tclose+3*tseg+10n} 1.025 {tclose+4*tseg} 1.025 {tclose+4*tseg+10n} 1.125
+vinp inp_src 0 pwl(0 0.675 {tstep1} 0.675 {tstep1+10n} 0.775 {tstep2} 0.775 {tstep2+10n} 0.9
++ {tstep3} 0.9 {tstep3+10n} 1.025 {treopen} 1.025 {treopen+10n} 1.125
 + {toverload} 1.125 {toverload+10n} 1.25 {tback} 1.25 {tback+10n} 1.025)
-vinn inn_src 0 pwl(0 1.125 {tclose+tseg} 1.125 {tclose+tseg+10n} 1.025 {tclose+2*tseg} 1.025 {tclose+2*tseg+10n} 0.9
-+ {tclose+3*tseg} 0.9 {tclose+3*tseg+10n} 0.775 {tclose+4*tseg} 0.775 {tclose+4*tseg+10n} 0.675
+vinn inn_src 0 pwl(0 1.125 {tstep1} 1.125 {tstep1+10n} 1.025 {tstep2} 1.025 {tstep2+10n} 0.9
++ {tstep3} 0.9 {tstep3+10n} 0.775 {treopen} 0.775 {treopen+10n} 0.675
 + {toverload} 0.675 {toverload+10n} 0.55 {tback} 0.55 {tback+10n} 0.775)
 rinp inp_src inp 50
 rinn inn_src inn 50
@@ -78,13 +82,13 @@ set num_threads=1
 * the shift of the adc_fixed figures against ngspice's defaults (runs/solver_shift.txt).
 option klu reltol=3e-3
 save d0 d1 d2 d3 d4 d5 d6 d7 inp inn vdd vsupply#branch
-* times below follow the schedule parameters: windows start at 3.481, 6.201, 8.921, 11.641 and 14.561 us,
-* and after the overload at 17.501 us
-tran 1n 19.5u uic
+* times below follow the schedule parameters: windows start at 5.401, 7.841, 10.281, 12.721 and
+* 17.281 us, and after the overload at 22.141 us
+tran 1n 24.1u uic
 
 * power over the -0.25, 0 and +0.25 V windows
-meas tran isupply avg vsupply#branch from=6.201u to=13.561u
-meas tran vsupply_avg avg v(vdd) from=6.201u to=13.561u
+meas tran isupply avg vsupply#branch from=7.841u to=14.641u
+meas tran vsupply_avg avg v(vdd) from=7.841u to=14.641u
 let power_mw = -isupply*vsupply_avg*1e3
 echo "power_mw = $&power_mw"
 

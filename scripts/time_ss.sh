@@ -4,12 +4,12 @@ set -euo pipefail
 work=build/time_ss
 rm -rf "$work" && mkdir -p "$work"
 
-sed -e 's/^tran 1n 16.6u uic$/tran 1n 1u uic\nrusage totiter traniter trantime/' \
+sed -e 's/^tran 1n [0-9.]*u uic$/tran 1n 1u uic\nrusage totiter traniter trantime/' \
     -e '/^meas tran/d' -e '/^let power_mw/d' -e '/^echo "power_mw/d' -e '/^wrdata/d' \
     benches/adc_fixed.sp > "$work/adc_1us.sp"
 grep -q '^tran 1n 1u uic$' "$work/adc_1us.sp" || { echo "time_ss: the adc_fixed transient line has changed"; exit 1; }
 
-sed -e 's|deck = "benches/adc_fixed.sp"|deck = "'"$work"'/adc_1us.sp"|' -e '/^post = "python3 scripts\/adc_codes.py --starts 3/d' \
+sed -e 's|deck = "benches/adc_fixed.sp"|deck = "'"$work"'/adc_1us.sp"|' -e '/^post = "python3 scripts\/adc_codes.py --starts 7/d' \
     -e 's|^include = "signoff/nipringadc.limits.toml"|include = "signoff/nipringadc.limits.toml"\nname = "time_ss"|' \
     signoff/nipringadc.toml > "$work/time.toml"
 
