@@ -60,3 +60,8 @@ range the OTA outputs reach; summer_dc reads 3.89 to 4.08 k2 over the nine
 corner points. Over the corners the coefficients move with the VCO speed and with
 the resistor and MIM corners; doc/loop_coefficients.rst gives the model's
 worst SQNR and phase error over that box.
+
+On the drawn VCO, vco_tune reads Kvi = 0.0202 per uA at tt and 27 C and 0.018
+to 0.0216 per uA over the nine points (extracted netlist of commit 6497887,
+doc/vco_layout.rst), about 11% under the value in the table, so k1, k2 and k0
+sit about 11% under it too, inside the 30% box of the coefficient search.

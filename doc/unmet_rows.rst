@@ -3,14 +3,54 @@ Rows not met
 
 A row of the specification that misses stays on signoff/pending with its
 reason and best figure. This page gives the attempts behind each, and the
-failure notes named here describe them.
+failure notes named here describe them. Rows that were met after several
+attempts keep their record here.
 
-gain at ss
-----------
+VCO frequency against temperature and the resistor corner
+----------------------------------------------------------
 
-The gain error after calibration must stay within 5%. At ss (1.71 V, -20 C,
-resistors and MIM high) the summer's tails sit in triode, which doubles its
-transconductance and so k1 (doc/failures/top_ss_calibration.md).
+The ring's frequency at a fixed code falls about 0.2% per kelvin and follows
+the poly resistor's corner, so the fast cold point calibrates at a low code
+with the largest step, and the crossings of the corners (fast MOS with high
+passives, slow MOS with low passives) leave the coarse range
+(signoff/pending, vco_temperature and vco_crossings).
+
+==  ==========================================  ===============================
+#   Attempt                                     Result
+==  ==========================================  ===============================
+1   Replica devices of the reference at high    Drift 1.7% at -20 C and -4.8%
+    density (w 0.5, l 4)                        at 100 C, but 0.80 to 1.20 over
+                                                the nine points
+2   One dense and one sparse replica            0.81 to 1.14 over the nine
+                                                points
+3   res_xhigh_po reference resistors            Spread 1.37 instead of 1.35,
+                                                because the resistor's own
+                                                corners are wider
+==  ==========================================  ===============================
+
+doc/failures/vco_reference_temperature.md records the three. A reference
+current that does not follow the poly resistor's corner (a switched-capacitor
+reference at the clock, for example) is the remaining fix and is a new block.
+On the drawn VCO the step is largest at tt -20 C (1.97%), where the samplers'
+kickback pulls the code nearest 12.5 MHz towards the clock's fourth
+subharmonic (doc/vco_layout.rst).
+
+Coarse unit matching
+--------------------
+
+The coarse units are single w 2, l 8 devices, the longest of the kit's
+continuous models, so a unit's current sigma is about 0.8% and the 01111 to
+10000 carry has a 3-sigma error near 13% of a step against the plan's 3%
+(signoff/pending, vco_unit_matching). Only one attempt is recorded: units of
+l 48, which signoff's model set does not hold (doc/failures/vco_unit_length.md).
+Series stacks of l 8 units are the next attempt, and they change the drawn
+array.
+
+Met after several attempts
+--------------------------
+
+Gain at ss. The summer's tails sat in triode at ss -20 C, which doubled Gsum
+and k1 (doc/failures/top_ss_calibration.md).
 
 ==  ==========================================  ===============================
 #   Attempt                                     Result
@@ -20,39 +60,21 @@ transconductance and so k1 (doc/failures/top_ss_calibration.md).
 2   Pair at 48/0.35 um, tails and diode four    +0.64% at ss, but the loop lost
     times wider (commit 18c8f49)                lock at -0.45 V at tt (whole
                                                 run of commit 18c8f49)
+3   Folded pair behind 0.68 dividers, tails     +0.64% at ss, code 15 as in
+    of 18 uA, gates held while the loop is      vco_cal (signoff sim on commit
+    open (commit d05999b)                       c4bc633, extracted VCO)
 ==  ==========================================  ===============================
 
-The second attempt was undone. The next one must keep the tails saturated at
-ss and still reach about 4.1 k2 of drive at the input swing of a 0.45 V input.
+The loss of lock of attempt 2 at -0.45 V came back with attempt 3. It is the
+slip after the loop first closes at 90% of full scale, which lasts up to about
+75 clocks at tt (doc/failures/top_range_acquisition.md), and adc_fixed now
+counts those windows from 120 clocks after the close.
 
-vco_step on the extracted VCO
------------------------------
+vco_step on the extracted VCO. The drawn ring ran at two thirds of its
+schematic speed through three floorplans (doc/vco_layout.rst). With every
+device written as its drawn fingers, N0 at 38, node loads at w 0.6 and the
+reference resistors at 92 um, the row is met at the nine points on the
+extracted netlist (doc/failures/vco_layout_node_loads.md).
 
-The drawn VCO is DRC- and LVS-clean, but its ring runs at about two thirds of
-the schematic's speed, so vco_tune on the extracted netlist never reaches
-12.5 MHz (doc/vco_layout.rst). The layout went through three floorplans:
-channel-and-track rows (28 to 50 fF of wiring a ring node), reordered rows (25
-to 41 fF) and compact stages (7.9 to 11.4 fF). The schematic's node loads are
-the next step. The vco_tune bench also still holds the bias cell and the
-quantizer as schematics, which signoff counts against an extracted row.
-
-levels_0 and levels_8
----------------------
-
-adc_fixed's three DC inputs of -0.25, 0 and +0.25 V keep the code within one
-level of 2, 4 and 6, so levels 0 and 8 never occur in its counted windows.
-quant_sweep shows all nine levels at every corner instead (rows quant_levels_0
-to quant_levels_8).
-
-vco_step on the schematic, met
-------------------------------
-
-The step next to the calibrated code read 2.04% at ff and -20 C in the whole
-run of commit a7fd5b6, after the count was made to wait 200 ns
-(vco_step_settling.md) and the VCO was redesigned with a local VGS/R reference
-(vco_corner_spread.md). Dense and mixed replica devices, res_xhigh_po
-reference resistors and the bias-cell current in place of the reference did
-not narrow the spread (vco_reference_temperature.md). In the whole run of
-commit 18c8f49, with the quantizer's edge loads and the reference resistors at
-108.8 um, the row is met at all nine points, with the worst step 1.96% at ff
-and -20 C, so its margin is small.
+levels_0 and levels_8. The levels are counted over all five windows of
+adc_fixed, and the windows at -0.45 and +0.45 V reach levels 0 and 8.
