@@ -354,5 +354,13 @@ The other converter benches on the extracted VCO gave:
      - tt, 27 C
      - code 15, freq_error_pct 0.003, cal_time_us 7.222, cal_clocks 362,
        cal_error low
+   * - vco_cal
+     - ff, -20 C
+     - code 8, freq_error_pct -0.373, cal_time_us 7.222, cal_clocks 362,
+       cal_error low
 
-vco_cal and startup at the remaining points were not run on the extracted VCO.
+vco_cal searches code 8 at ff -20 C where vco_tune finds code 11. The two
+benches feed the tune nodes differently (held summer and minor-DAC currents in
+vco_cal, resistors from 0.9 V in vco_tune), and the difference was not traced
+further. vco_cal at the other seven points and startup at the other
+six were not run on the extracted VCO.
