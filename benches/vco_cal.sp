@@ -22,8 +22,8 @@ xvco vdd 0 en cb0 cb1 cb2 cb3 cb4 tune_p tune_n ib_vco ph0 ph1 ph2 ph3 ph4 ph5 p
 xquant vdd 0 clkq 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7
 + x0 x1 x2 x3 x4 x5 x6 x7 f0 f1 f2 f3 f4 f5 f6 f7 fr0 fr1 fr2 fr3 fr4 fr5 fr6 fr7 quantizer
 * the quantizer's loop_en is held low, so fr and the minor-dac words stay at 11110000 after the
-* search too. the minor dacs and the summer then draw fixed currents from the tune nodes, so each
-* is replaced by its held current from the same bias output, with the rz half clocked by clkq.
+* search too. the minor dacs then draw fixed currents from the tune nodes, so each is replaced
+* by its held current from the same bias output, with the rz half clocked by clkq.
 
 * rz minor dac, four 3.125 ua units a side while clk is low
 xdrz ib_m0 ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
@@ -38,10 +38,13 @@ xdnrz ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps
 xnrzsink_p tune_p ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
 xnrzsink_n tune_n ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4
 
-* summer with its inputs shorted, one tail into each tune node
-xdsum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=17.6 l=2 ad=5.10 as=5.10 pd=35.8 ps=35.8
-xsumtail_p tune_p ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 ad=8.93 as=8.93 pd=62.2 ps=62.2
-xsumtail_n tune_n ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=30.8 l=2 ad=8.93 as=8.93 pd=62.2 ps=62.2
+* summer in its search state, loop_en low for the whole run
+* its inputs take the integrator outputs' common mode from their own source, because the
+* summer's input dividers draw 18 ua that would pull vref down through rref
+vsum_input sum_input_src 0 pwl(0 0 0.2u 0.9)
+rsum_input_p sum_input_src sum_inp 100
+rsum_input_n sum_input_src sum_inn 100
+xsum vdd 0 sum_inp sum_inn tune_p tune_n ib_sum 0 summer
 
 * main dac receivers of the bias stand in as diodes
 xdn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=2 l=1 ad=0.58 as=0.58 pd=4.58 ps=4.58

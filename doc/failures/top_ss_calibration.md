@@ -28,3 +28,7 @@ With the tails in triode the source nodes of the pair saw the tails' low output 
 In the whole signoff run of commit 18c8f49 (.ci/run in a clean clone), which held the wider summer together with the quantizer's edge loads, adc_fixed at tt lost the loop on the negative side. Over the window at -0.45 V the code ran between 0 and 7 around a mean of 2.9 instead of 0.4, and it kept doing so through the window at -0.25 V (mean 2.53 instead of 2.0), so the row values were a gain error of -13.1%, an offset of 2.47% FS and a dc_range error of 2.44 codes. The positive side held (7.56 at +0.45 V, 5.98 at +0.25 V). adc_cal, which has no window beyond 0.25 V, read -0.05% (tt), -0.20% (ff) and +0.64% (ss) gain in the same run.
 
 The old summer delivered 18.2 uA at a 0.6 V input difference at tt, above its nominal 16.9 uA, because its tail gained current as the source node rose. The wider summer is linear to 16.4 uA at 0.6 V and stops near its 17.3 uA tails, so a steady drive of 3.6 k2 (15.75 uA at -0.45 V) leaves little room for the shaped quantization error on top, and the loop model puts the upper limit for slip recovery at 4.2 k2. Why only the negative side fails has not been found. The quantizer change alone did not break the range (adc_fixed at tt, old summer with the edge loads: -0.32% gain and 0.149 code), so the summer was returned to its previous sizes, and gain at ss is pending again. A summer that keeps its tails saturated at ss and still delivers about 4.1 k2 at the input swing of a 0.45 V input is the next attempt, and it must be checked with adc_fixed at tt and adc_cal at ss together.
+
+## Third attempt: dividers and a folded pair
+
+The summer of commit d05999b takes 0.68 of the integrator outputs through res_high_po dividers, which shift the pair's gates down so the tails stay saturated at ss -20 C, and folds the pair's drains into cascoded sinks near 0.3 V so the pair steers its whole tail current within the OTA's output range (doc/failures/summer_drive_bound.md). Its gates are held at vss while the loop is open (doc/failures/summer_search_leak.md). adc_cal at ss (`signoff sim signoff/nipringadc.toml adc_cal --corner ss --out build/runs/adc_cal_ss`, commit d05999b) calibrates to code 14 and reads a gain error of +0.12% and an offset of -0.09% FS, with mean codes of 2.010, 3.990 and 5.979 at -0.25, 0 and +0.25 V. adc_fixed at tt on the same commit loses the first range window at -0.45 V to a slip after the loop closes (1.22 codes, doc/failures/top_range_acquisition.md).
