@@ -14,7 +14,7 @@ The folded summer with 18 uA tails (18 fingers against the diode's 10) and sinks
 
 ## Fix
 
-The sinks and their reference went to L = 8 um, the cascode bias diode to L = 8 um, which lifts the fold nodes to 0.3 to 0.45 V, and the degeneration from 2 x 38 to 2 x 36 um, which raises the transconductance at tt from 26.7 to 27.8 uA/V. summer_dc on commit d05999b (`signoff sim signoff/nipringadc.toml summer_dc --corner C --at temp=T`) reads:
+The sinks and their reference went to L = 8 um, the cascode bias diode to L = 8 um, which lifts the fold nodes to 0.26 to 0.44 V, and the degeneration from 2 x 38 to 2 x 36 um, which raises the transconductance at tt from 26.7 to 27.8 uA/V. summer_dc on commit d05999b (`signoff sim signoff/nipringadc.toml summer_dc --corner C --at temp=T`) reads:
 
 | Corner | Temperature | tail_margin_mv | drive_bound_k2 | Gsum (uA/V) |
 |---|---|---|---|---|
