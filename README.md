@@ -14,9 +14,12 @@ minor DACs (NRZ and return-to-zero) act on the VCO tune nodes to set the noise
 transfer function and compensate the loop delay. The integrator drives the tune
 nodes through a degenerated PMOS pair (the summer), whose tail current bounds
 the drive at the NRZ minor DAC's full output, so the loop can stop a slip after
-an overload or when it first closes and still holds inputs to 90% of full scale. A 5-bit coarse current array,
-set by a successive-approximation search at start-up, centres the free-running
-VCO on 12.5 MHz.
+an overload or when it first closes and still holds inputs to 90% of full
+scale. The pair sees the integrator outputs through resistive dividers and
+folds its drains into cascoded sinks, which keeps its tails saturated at the
+slow corner. A 5-bit coarse current array, set by a successive-approximation
+search at start-up, centres the free-running VCO on 12.5 MHz. During the
+search the summer's gates are held, so the input cannot move the VCO.
 
 ```
  inp/inn -Rin-+- OTA, Cint -- summer -+-- tune --> ring VCO --ph[7:0]--> 8 samplers --q--+-- XOR ref (fs/4) --x-- retime (clk fall) --d--> code
@@ -29,15 +32,18 @@ The output code is the number of ones in d[7:0], 0 to 8, with 4 at zero input
 and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd. The stable
 input range is -0.45 to +0.45 V differential (90% of full scale), over which the
 mean code stays within a quarter code of 4 + 8 Vd (row dc_range). Beyond it the
-loop can slip. Recovery after an overload is shown by the loop model only; the
-transistor run is on the pending list (overload_relock).
+loop can slip. When the loop closes with an input near the ends of that range,
+or the input returns from an overload, the loop can slip for up to about 75
+clocks (1.5 us) at tt before it locks (doc/failures/top_range_acquisition.md).
+adc_fixed shows the relock after 25 clocks at +0.7 V (row overload_relock).
 
 ## Results
 
-Figures from the schematic (spice/*.spice with estimated junction areas and wire
-loads), simulated in ngspice by `signoff run`. The VCO is drawn (layout/vco.py,
-doc/vco_layout.rst) and clean in DRC and LVS, but its extracted ring does not yet
-reach 12.5 MHz, so the converter's rows below still simulate the VCO schematic.
+Figures from ngspice runs of `signoff run`. The VCO is drawn (layout/vco.py,
+doc/vco_layout.rst), and every row whose bench holds it simulates its extracted
+netlist (Magic's capacitance, with parallel fingers merged by
+scripts/merge_extracted.py). The other blocks are schematics (spice/*.spice
+with estimated junction areas and wire loads). The Netlist column says which.
 The specification's rows that are not met are listed in signoff/pending with
 their reasons, and doc/unmet_rows.rst gives the attempts behind each.
 
