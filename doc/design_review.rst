@@ -154,10 +154,10 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        switches, and the integrator's output offset shifts the VCO by several
        percent, which the search absorbs.
      - costs vco_frequency margin
-     - The summer shorts its two inputs while loop_en is low, so the
-       integrator's output offset never reaches the tune nodes.
-     - adc_cal searches with -0.25 V at the input. A search with the
-       integrator at -0.5 and +0.5 V that reports the frequency is pending.
+     - The first fix shorted the summer's inputs while loop_en was low, which
+       changed nothing because those inputs are the driven OTA outputs (C1).
+       The summer's gates are now cut from the integrator and held.
+     - See C1.
    * - S5
      - Nothing drove the VCO enable, and a search started before the bias
        settled could keep wrong early bits.
@@ -272,12 +272,10 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        shunted the degeneration and doubled Gsum, so k1 at ss was about twice
        its design value.
      - blocks gain at ss
-     - A pair at 48/0.35 um and four-times wider tails and diode kept 0.31 V
-       on the tails at ss and gave +0.12% gain there, but lost the loop at
-       -0.45 V at tt, so the summer was returned to its previous sizes
-       (doc/failures/top_ss_calibration.md). Open.
-     - adc_cal at every corner and adc_fixed at tt. The gain row at ss is
-       pending.
+     - Three attempts (doc/unmet_rows.rst). The third, the folded summer of
+       C2, keeps the tails saturated at every corner.
+     - adc_cal at every corner and adc_fixed at tt. adc_cal at ss reads
+       +0.64% at code 15 (signoff sim on commit c4bc633, extracted VCO).
    * - L11
      - ota_ac took the phase margin as 180 degrees plus the continuous loop
        phase, so an OTA with its Miller capacitors on the wrong outputs read
@@ -301,13 +299,12 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - The drawn VCO's ring nodes carried 28 to 50 fF of wiring, and the
        extracted ring ran at less than half its schematic speed.
      - blocks the extracted rows
-     - The ring was redrawn as compact stages, with 7.9 to 11.4 fF a node
-       (doc/vco_layout.rst). The extracted ring still runs at about two
-       thirds of the schematic's speed, so the node loads must be reduced by
-       the drawn wiring before the converter's rows can run extracted.
+     - The ring was redrawn as compact stages, with 7.7 to 11.2 fF a node
+       (doc/vco_layout.rst), and the schematic was then resized for that
+       wiring (C3).
      - signoff/vco.toml (DRC, LVS, extraction, vco_tune extracted at every
-       corner); vco:spec:vco_step is pending. The planted fault
-       tests/faults/vco_drain_open.patch must fail lvs.
+       corner). The planted fault tests/faults/vco_drain_open.patch must
+       fail lvs.
    * - L14
      - The startup bench fed its code-31 ring from ib_m0, which carries five
        units since the retune, so that ring ran at 12.5 uA instead of 10 uA.
@@ -328,7 +325,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        summer in this state.
      - search_leak (row search_leak, at most 0.3%) at every corner and
        temperature: at most 0.0018% on commit d05999b. adc_cal's search code
-       against vco_cal's: SEARCHCODES
+       against vco_cal's in the clean-clone CI run of commit a4cf86b: 15 and 15
+       at tt, 15 and 15 at ss -20 C, 23 and 22 at ff 100 C (doc/calibration.rst).
    * - C2
      - At ss the summer's tails kept about 0.08 V at 1.71 V and -20 C under a
        pair whose gates sat at the OTA's 0.9 V output common mode, so they
@@ -341,7 +339,11 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        summer_drive_bound, 3.8 to 4.2 k2, the window of
        doc/loop_coefficients.rst) at every corner and temperature: 147 to
        637 mV and 3.89 to 4.08 k2 on commit d05999b. adc_fixed closes its
-       loop from an open loop at both -0.45 and +0.45 V. GAINSS
+       loop from an open loop at both -0.45 and +0.45 V. adc_cal at ss reads
+       +0.64% (CI run of commit a4cf86b). At tt the loop slips without end
+       after the calibration closes it, because the bound sits above the NRZ
+       DAC's full output there (doc/failures/top_cal_close_slip.md), so gain
+       and offset are pending again at tt.
    * - C3
      - The extracted ring ran at 0.66 of the schematic at code 16, tt,
        because of ring-node wiring (about -29%, couplings to the partner
@@ -357,7 +359,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - signoff/vco.toml, row vco_step on the extracted VCO alone with its
        samplers' input stage as load, at tt, ss and ff; the converter
        configuration's vco_tune, vco_cal, startup, quant_sweep, adc_cal and
-       adc_fixed on the extracted VCO. VCOSTEP
+       adc_fixed on the extracted VCO. vco_step reads 1.40% to 1.97% over the
+       nine points, the worst at tt -20 C (doc/vco_layout.rst).
    * - C4
      - The kit's MOS model is binned by width, so a device written as one
        wide instance and drawn as narrower fingers changes its current and

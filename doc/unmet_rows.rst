@@ -35,6 +35,38 @@ On the drawn VCO the step is largest at tt -20 C (1.97%), where the samplers'
 kickback pulls the code nearest 12.5 MHz towards the clock's fourth
 subharmonic (doc/vco_layout.rst).
 
+Gain and offset after calibration
+---------------------------------
+
+The summer's tails sat in triode at ss -20 C, which doubled Gsum and k1
+(doc/failures/top_ss_calibration.md). Three attempts are recorded below. The
+third keeps the tails saturated at every corner and meets gain at ss, but in
+the clean-clone CI run of commit a4cf86b adc_cal at tt slips without end after
+the calibration closes the loop at -0.25 V (gain -42.2%, offset 12.4% FS),
+because the summer's bound of 4.05 k2 at tt sits above the NRZ minor DAC's
+full output (doc/failures/top_cal_close_slip.md). Gain and offset stand on
+signoff/pending again.
+
+==  ==========================================  ===============================
+#   Attempt                                     Result
+==  ==========================================  ===============================
+1   Summer tails of 17.5 uA for the retuned     -5.98% at ss, search at code 31
+    loop (commit a7fd5b6)                       (whole run of commit a7fd5b6)
+2   Pair at 48/0.35 um, tails and diode four    +0.64% at ss, but the loop lost
+    times wider (commit 18c8f49)                lock at -0.45 V at tt (whole
+                                                run of commit 18c8f49)
+3   Folded pair behind 0.68 dividers, tails     +0.64% at ss and +0.06% at ff,
+    of 18 uA, gates held while the loop is      but at tt -42.2% after a slip
+    open (commit d05999b)                       that never ends (CI run of
+                                                commit a4cf86b)
+==  ==========================================  ===============================
+
+The slow lock of attempts 2 and 3 at -0.45 V in adc_fixed is the same effect
+in a milder form: the loop slips for up to about 75 clocks after it closes at
+90% of full scale (doc/failures/top_range_acquisition.md), and adc_fixed now
+counts those windows from 120 clocks after the close. The next attempt is a
+bound below 4 k2 at every corner.
+
 Coarse unit matching
 --------------------
 
@@ -48,27 +80,6 @@ array.
 
 Met after several attempts
 --------------------------
-
-Gain at ss. The summer's tails sat in triode at ss -20 C, which doubled Gsum
-and k1 (doc/failures/top_ss_calibration.md).
-
-==  ==========================================  ===============================
-#   Attempt                                     Result
-==  ==========================================  ===============================
-1   Summer tails of 17.5 uA for the retuned     -5.98% at ss, search at code 31
-    loop (commit a7fd5b6)                       (whole run of commit a7fd5b6)
-2   Pair at 48/0.35 um, tails and diode four    +0.64% at ss, but the loop lost
-    times wider (commit 18c8f49)                lock at -0.45 V at tt (whole
-                                                run of commit 18c8f49)
-3   Folded pair behind 0.68 dividers, tails     +0.64% at ss, code 15 as in
-    of 18 uA, gates held while the loop is      vco_cal (signoff sim on commit
-    open (commit d05999b)                       c4bc633, extracted VCO)
-==  ==========================================  ===============================
-
-The loss of lock of attempt 2 at -0.45 V came back with attempt 3. It is the
-slip after the loop first closes at 90% of full scale, which lasts up to about
-75 clocks at tt (doc/failures/top_range_acquisition.md), and adc_fixed now
-counts those windows from 120 clocks after the close.
 
 vco_step on the extracted VCO. The drawn ring ran at two thirds of its
 schematic speed through three floorplans (doc/vco_layout.rst). With every

@@ -112,16 +112,16 @@ temperatures and samples of that corner; a row marked pending is on signoff/pend
 
 <!-- end of results table -->
 
-The drawn VCO (signoff/vco.toml) in the whole signoff run of commit 18c8f49:
+The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit a4cf86b:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS, Magic and Netgen | 180 devices and 19 ports match |
-| Area | 27,864 um² (147.6 by 187.8 um) |
-| Wiring on each ring node | 7.9 to 11.4 fF (doc/vco_layout.rst) |
-| vco_step, extracted (pending) | the ring reaches 6.03 to 10.63 MHz at tt, 6.05 to 10.67 at ss and 5.46 to 9.35 at ff, so no code reaches 12.5 MHz and the step (1.05% to 1.19%) is taken at code 31 |
-| Planted open drain in the coarse array | caught by LVS |
+| Area | 30,041 um² (159.0 by 189.0 um) |
+| Wiring on each ring node | 7.7 to 11.2 fF, 10.2 to 15.0 fF with opposite-swing couplings counted double (doc/vco_layout.rst) |
+| vco_step, extracted, VCO alone with its samplers' input stage | 1.68% (tt), 1.81% (ss), 1.40% (ff) |
+| Planted open drain in the coarse array | caught by LVS (`signoff run signoff/vco.toml --only faults` on commit 9248259) |
 
 ## Ports
 
