@@ -10,16 +10,17 @@ Device count
 
 Counted from the netlists, kit standard cells expanded into their transistors.
 
-============  =================  ==============  ==============
-Block         Commit 1edf527     Commit dc24caf  Commit a7fd5b6
-============  =================  ==============  ==============
-quantizer     704                428             428
-dac_main      341                172             220
-dac_minor     141 each           114 each        114 each
-vco           245                147             174
-bias          95                 33              33
-nipringadc    1,711              1,052           1,127
-============  =================  ==============  ==============
+============  =================  ==============  ==============  ==============
+Block         Commit 1edf527     Commit dc24caf  Commit a7fd5b6  Commit a4cf86b
+============  =================  ==============  ==============  ==============
+quantizer     704                428             428             428
+dac_main      341                172             220             220
+dac_minor     141 each           114 each        114 each        114 each
+vco           245                147             174             174 (drawn)
+summer        not listed         not listed      9               23
+bias          95                 33              33              33
+nipringadc    1,711              1,052           1,127           1,141
+============  =================  ==============  ==============  ==============
 
 The quantizer and DACs lost their kit flip-flops, XOR and gating cells to
 clocked-inverter master-slave flip-flops, pass-gate XORs and NAND or NOR gates
@@ -30,7 +31,14 @@ because their single errors matter. The samplers, the averaging resistors and
 every analog size are unchanged. Old and new logic gave the same x, f, fr and d
 words at tt, ss and ff in side-by-side runs of each block. Commit a7fd5b6 added
 the redesigned VCO, with its local reference and stronger phase outputs, and the
-symmetric switch drive of the main DAC (six MOS a unit).
+symmetric switch drive of the main DAC (six MOS a unit). Commit a4cf86b
+simulates the drawn VCO. Magic writes its 85 coarse units, their 58 dummies and
+every finger as devices of their own (368 MOS), and scripts/merge_extracted.py
+writes parallel fingers back as one instance with m and mult and drops the
+shorted dummies (174 instances, the schematic's count), keeping all 874
+capacitors. On the same layout vco_tune at tt gave the same figures to every
+printed digit from both netlists, in 4.9 instead of 8.8 minutes, each on a
+machine with seven other simulations running.
 
 One microsecond at ss
 ---------------------
@@ -56,48 +64,41 @@ one (adc_fixed at tt: 11.16 us in 39 minutes in the signoff run below).
 Whole signoff run
 -----------------
 
-Every bench runs in CI at every corner of its rows. The whole signoff run of
-commit 18c8f49 in a clean clone (.ci/run) took 70 minutes on the 8-core
-machine, with signoff/nipringadc.toml and signoff/vco.toml running side by
-side, and its processes used 494 CPU-minutes (user time of the run). The run
-of commit a7fd5b6 before it used 594. doc/bench_times.rst gives each bench's
-runs, written by scripts/run_times.py from the 18c8f49 run, with the transient
-analysis time that ngspice reports for the decks that ask for it.
-
-The saving is in adc_cal and vco_cal, whose calibration logic runs through
-XSPICE bridges and d_cosim. ngspice drops trtol from 7 to 1 for the whole
-circuit when any XSPICE device is present, which took these two benches about
-1.5 to 1.7 times as long as the same circuit at 7. Both decks now set
-xtrtol=7. runs/xtrtol_shift.txt records the pair of runs at tt behind this:
-the search, its timing and its code are unchanged, vco_cal's frequency error
-moves by 0.1 points and adc_cal's mean codes by one and two clocks in 96.
+Every bench runs in CI at every corner of its rows. The clean-clone CI run of
+commit a4cf86b (.ci/run) took 74 minutes of wall time on the 8-core machine,
+with signoff/nipringadc.toml and signoff/vco.toml side by side and up to three
+other simulations beside it in its first 15 minutes. Its runs add up to 567
+minutes (549 for the converter configuration, 19 for the VCO's), which is close
+to its CPU time because every ngspice run uses one thread.
+doc/bench_times.rst gives each bench's runs, written by scripts/run_times.py
+from that run.
 
 ==============  =====  ==========================  ================
-Bench           Runs   Simulated                   Transient a run
+Bench           Runs   Simulated                   Longest run
 ==============  =====  ==========================  ================
-adc_cal         3      14.98 us of converter       35 to 42 min
-vco_cal         9      9.4 us of VCO, quantizer    12 to 18 min
-                       and cal_ctrl, minor DACs
-                       and summer as held currents
-adc_fixed       1      16.6 us of converter        42 min
-vco_tune        10     about 9 us of VCO and       wall 8 to 13 min
-                       quantizer
-startup         9      8.8 us of bias and three    wall 4 to 7 min
+adc_fixed       1      24.1 us of converter        72.6 min
+adc_cal         3      14.98 us of converter       50.8 min
+vco_cal         9      9.4 us of VCO, quantizer,   25.3 min
+                       summer and cal_ctrl, minor
+                       DACs as held currents
+startup         9      8.8 us of bias and three    7.1 min
                        VCOs
-quant_sweep     3      3.7 us of VCO and           wall 6 min
+vco_tune        10+3   VCO with its samplers'      3.8 min (6.4 in
+                       input stage as load         signoff/vco.toml)
+quant_sweep     3      3.7 us of VCO and           5.7 min
                        quantizer
-front_offset    33     front end, one sample each  wall 1 to 2 min
-dac_asymmetry   3      main DAC                    wall 2 to 3 min
-dac_mc          30     85 ns of main DAC           seconds
-ota_ac          9      ac analyses                 seconds
-bias_loop       9      ac analysis                 seconds
-vco_tune (vco)  3      extracted VCO, bench as     wall about 19 min
-                       above
+front_offset    33     front end, one sample each  1.2 min
+others          81     block benches               under 2 min
 ==============  =====  ==========================  ================
 
-The 494 CPU-minutes are still past the 360 CPU-minute ceiling of the plan, and
-on a 2-core machine this run would not fit in 120 minutes. adc_cal (121
-minutes), vco_cal (137) and vco_tune (102 on the schematic, and three runs of
-about 19 minutes of wall time each on the extracted VCO) are most of it. The 30 mismatch samples of quant_sweep, which
-the plan asks for, would add about 150 CPU-minutes and are not in the
-configuration yet (signoff/pending).
+adc_fixed is the longest single run and sets the wall time's floor. Its
+schedule grew from 16.6 to 24.1 us, because both ends of the input range now
+start from an open loop with 120 clocks to lock and the relock after an
+overload is shown.
+
+The 30 mismatch samples of quant_sweep, which the plan asks for, would add
+about 160 CPU-minutes (5.3 minutes a run in this run), about 730 in all, which
+at this run's packing of about 7.7 busy cores would take about 95 minutes. That
+does not fit the 90 minutes, so they are not in the configuration
+(signoff/pending, sampler_thresholds). The model's bench is to take the
+thresholds with mismatch from short ramps of each sampler instead.

@@ -57,7 +57,27 @@ def cell(values):
     return low if low == high else f"{low} to {high}"
 
 
-def table(config, values_csv, pending, source):
+def extracted_cells(spec_folder):
+    """Bench name to the cells that its runs simulated from an extracted netlist."""
+    found = defaultdict(set)
+    if not spec_folder:
+        return found
+    for bench in sorted(os.listdir(spec_folder)):
+        folder = os.path.join(spec_folder, bench)
+        if not os.path.isdir(folder):
+            continue
+        for run in os.listdir(folder):
+            path = os.path.join(folder, run, "cells.spice")
+            if not os.path.exists(path):
+                continue
+            with open(path) as handle:
+                for line in handle:
+                    if line.startswith("* ") and ", extracted" in line:
+                        found[bench].add(line[2:].split(",")[0].strip())
+    return found
+
+
+def table(config, values_csv, pending, source, spec_folder=None):
     name = os.path.splitext(os.path.basename(config))[0]
     values = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
@@ -70,6 +90,7 @@ def table(config, values_csv, pending, source):
                 raise SystemExit(f"results_table: {values_csv}: value {record['value']!r} of row {record['row']} is not a number")
             netlists[record["row"]].add(record["netlist"])
     open_rows = pending_rows(pending, name)
+    extracted = extracted_cells(spec_folder)
     lines = [BEGIN, "", f"Figures of {source}. Each cell gives the least and greatest value over the",
              "temperatures and samples of that corner; a row marked pending is on signoff/pending.", "",
              "| Row | Limit | tt | ss | ff | Bench | Netlist |", "|---|---|---|---|---|---|---|"]
@@ -79,6 +100,9 @@ def table(config, values_csv, pending, source):
         cells = [cell(values[row][corner]) if corner in values[row] else "-" for corner in CORNERS]
         status = " (pending)" if row in open_rows else ""
         netlist = ", ".join(sorted(netlists[row])) or "-"
+        if extracted.get(bench):
+            others = ", other blocks schematic" if netlist == "schematic" else ""
+            netlist = ", ".join(sorted(extracted[bench])) + " extracted" + others
         lines.append(f"| {row}{status} | {limit_text(spec)} | " + " | ".join(cells) + f" | {bench} | {netlist} |")
     lines += ["", END]
     return "\n".join(lines)
@@ -91,6 +115,7 @@ def main(argv=None):
     parser.add_argument("--pending", default="signoff/pending")
     parser.add_argument("--source", required=True, help="the run, for example 'the whole signoff run of commit abc1234'")
     parser.add_argument("--readme", default="README.md")
+    parser.add_argument("--spec-folder", help="the run's build/signoff/NAME/spec, to name the cells simulated extracted")
     args = parser.parse_args(argv)
     for path in (args.values_csv, args.config, args.pending, args.readme):
         if not os.path.exists(path):
@@ -103,7 +128,7 @@ def main(argv=None):
     head, rest = text.split(BEGIN)
     _, tail = rest.split(END)
     with open(args.readme, "w") as handle:
-        handle.write(head + table(args.config, args.values_csv, args.pending, args.source) + tail)
+        handle.write(head + table(args.config, args.values_csv, args.pending, args.source, args.spec_folder) + tail)
     return 0
 
 

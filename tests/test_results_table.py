@@ -51,3 +51,14 @@ def test_missing_markers_fail(tmp_path):
     config, csv_path, pending, readme = setup(tmp_path, "gain,tt,0.2,%,schematic\n")
     write(tmp_path / "README.md", "# demo\n")
     assert results_table.main([csv_path, "--config", config, "--pending", pending, "--readme", readme, "--source", "x"]) == 1
+
+
+def test_extracted_cells_named(tmp_path):
+    config, csv_path, pending, readme = setup(tmp_path, "gain,tt,0.21,%,schematic\nstep,tt,1.2,%,configured\n")
+    for bench, header in (("adc", "* vco, extracted by the project\n"), ("tune", "* vco, extracted by the project\n")):
+        run = tmp_path / "spec" / bench / "tt"
+        run.mkdir(parents=True)
+        (run / "cells.spice").write_text("* The cells of bench\n" + header)
+    text = results_table.table(config, csv_path, pending, "a run", str(tmp_path / "spec"))
+    assert "| adc | vco extracted, other blocks schematic |" in text
+    assert "| tune | vco extracted |" in text
