@@ -34,7 +34,7 @@ coefficients:
 	$(PYTHON) scripts/loop_coefficients.py --write doc/loop_coefficients.rst
 
 # typical converter: coarse bits held, three DC inputs
-sim: rtl
+sim: rtl extracted
 	signoff sim signoff/nipringadc.toml adc_fixed --corner tt | tee build/sim.log
 	@grep -E '^adc_fixed tt:' build/sim.log | tr ' ' '\n' | grep -E '^code_'
 
@@ -59,17 +59,17 @@ pending:
 check: test signoff pending
 
 # 1 us of converter transient at ss, timed
-time-ss: rtl
+time-ss: rtl extracted
 	mkdir -p runs
 	scripts/time_ss.sh > runs/time_ss.txt 2>&1; status=$$?; cat runs/time_ss.txt; exit $$status
 
 # adc_fixed window moved by 0, 8 and 16 clocks
-window-shift: rtl
+window-shift: rtl extracted
 	mkdir -p runs
 	scripts/window_shift.sh > runs/window_shift.txt 2>&1; status=$$?; cat runs/window_shift.txt; exit $$status
 
 # adc_fixed at tt with the project's solver settings and with ngspice's defaults
-solver-shift: rtl
+solver-shift: rtl extracted
 	mkdir -p runs
 	scripts/solver_shift.sh > runs/solver_shift.txt 2>&1; status=$$?; cat runs/solver_shift.txt; exit $$status
 
