@@ -175,7 +175,7 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - The VCO was redesigned with a local reference that makes the delay go as
        R times C, units of one 2 by 8 um device, and tune paths whose common
        mode cancels. vco_tune prints F (span_factor) and e (step_excess).
-     - vco_tune at the nine points in CI. In the whole signoff run of commit a7fd5b6 vco_step read 1.55% to 1.92% at eight points and 2.04% at ff -20 C. In the whole run of commit 18c8f49, with the quantizer's edge loads and the reference resistors at 108.8 um, it reads 1.66% to 1.96%, the worst at ff -20 C, so the row is met with little margin (doc/unmet_rows.rst).
+     - vco_tune at the nine points in CI. In the whole signoff run of commit a7fd5b6 vco_step read 1.55% to 1.92% at eight points and 2.04% at ff -20 C. In the whole run of commit 18c8f49, with the quantizer's edge loads and the reference resistors at 108.8 um, it reads 1.66% to 1.96%, the worst at ff -20 C, so the row is met with little margin (doc/unmet_rows.rst). On the drawn VCO (clean-clone CI run of commit a4cf86b) it reads 1.40% to 1.97%, the worst at tt -20 C.
    * - R13
      - k1 moves with the VCO speed times Gsum Iu / Cint, so it spans about 0.65
        to 1.5 of typical, and the committed VCO left all three coefficients
@@ -245,7 +245,11 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - quant_sweep at every corner (rows quant_levels_0 to quant_levels_8,
        quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6. The interpolation skew of that run (doc/failures/quant_interpolation_skew_ff.md) is removed in the quant_sweep runs of commit 0cc2330, and in the whole signoff run of commit 18c8f49 the threshold error reads 0.53 to 2.49 degrees and the folded error 0.46 to 0.60 degrees over tt, ss and ff. levels_0 and levels_8
        of adc_fixed stay pending with their reason, and so do the 30
-       mismatch samples (sampler_thresholds).
+       mismatch samples (sampler_thresholds). Counted over all five windows
+       of adc_fixed, levels 0 and 8 occur 15 and 59 times, and on the drawn
+       VCO the threshold error reads 2.87 to 3.43 degrees (CI run of commit
+       a4cf86b), up from 0.53 to 2.49 on the schematic, because the drawn
+       ring nodes carry 10.2 to 15.0 fF of effective wiring each.
    * - L7
      - The long benches run with KLU and reltol 3e-3, and the shift against
        the defaults was not measured.
