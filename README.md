@@ -29,13 +29,20 @@ search the summer's gates are held, so the input cannot move the VCO.
 ```
 
 The output code is the number of ones in d[7:0], 0 to 8, with 4 at zero input
-and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd. The stable
-input range is -0.45 to +0.45 V differential (90% of full scale), over which the
-mean code stays within a quarter code of 4 + 8 Vd (row dc_range). Beyond it the
-loop can slip. When the loop closes with an input near the ends of that range,
-or the input returns from an overload, the loop can slip for up to about 75
-clocks (1.5 us) at tt before it locks (doc/failures/top_range_acquisition.md).
-adc_fixed shows the relock after 25 clocks at +0.7 V (row overload_relock).
+and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd. The input
+range is meant to be -0.45 to +0.45 V differential (90% of full scale), over
+which the mean code must stay within a quarter code of 4 + 8 Vd (row dc_range).
+
+The converter does not meet that yet at tt. On the drawn VCO, once the loop
+slips after it closes (after the calibration, at the ends of the range, or
+after an overload), it keeps slipping: the summer's drive bound of 4.05 k2 at
+tt sits above the NRZ minor DAC's full output of 4 k2, so the minor DACs cannot
+stop the slip once the integrator has wound up
+(doc/failures/top_cal_close_slip.md). adc_cal reads -42.2% gain at tt, and
+adc_fixed misses typical_gain, typical_offset, dc_range and overload_relock
+there. These rows stand on signoff/pending, and a bound below 4 k2 at every
+corner is the next attempt. At ss and ff the loop locks after the calibration
+and gain and offset are met.
 
 ## Results
 
