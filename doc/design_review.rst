@@ -344,10 +344,10 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        doc/loop_coefficients.rst) at every corner and temperature: 147 to
        637 mV and 3.89 to 4.08 k2 on commit d05999b. adc_fixed closes its
        loop from an open loop at both -0.45 and +0.45 V. adc_cal at ss reads
-       +0.64% (CI run of commit a4cf86b). At tt the loop slips without end
-       after the calibration closes it, because the bound sits above the NRZ
-       DAC's full output there (doc/failures/top_cal_close_slip.md), so gain
-       and offset are pending again at tt.
+       +0.64% (CI run of commit a4cf86b). At tt on the drawn VCO the loop
+       slips without end after each close, for a cause not yet found
+       (doc/failures/top_cal_close_slip.md), so gain, offset and the typical
+       rows of adc_fixed are pending at tt.
    * - C3
      - The extracted ring ran at 0.66 of the schematic at code 16, tt,
        because of ring-node wiring (about -29%, couplings to the partner

@@ -43,9 +43,11 @@ The summer's tails sat in triode at ss -20 C, which doubled Gsum and k1
 third keeps the tails saturated at every corner and meets gain at ss, but in
 the clean-clone CI run of commit a4cf86b adc_cal at tt slips without end after
 the calibration closes the loop at -0.25 V (gain -42.2%, offset 12.4% FS),
-because the summer's bound of 4.05 k2 at tt sits above the NRZ minor DAC's
-full output (doc/failures/top_cal_close_slip.md). Gain and offset stand on
-signoff/pending again.
+and adc_fixed at tt slips in the same way after its closes. The cause is not
+found. A bound below 4 k2 was tried in short decks and still slipped
+(doc/failures/top_cal_close_slip.md). Gain and offset stand on
+signoff/pending again, with typical_gain, typical_offset, dc_range and
+overload_relock.
 
 ==  ==========================================  ===============================
 #   Attempt                                     Result
@@ -64,8 +66,8 @@ signoff/pending again.
 The slow lock of attempts 2 and 3 at -0.45 V in adc_fixed is the same effect
 in a milder form: the loop slips for up to about 75 clocks after it closes at
 90% of full scale (doc/failures/top_range_acquisition.md), and adc_fixed now
-counts those windows from 120 clocks after the close. The next attempt is a
-bound below 4 k2 at every corner.
+counts those windows from 120 clocks after the close. On the drawn VCO at tt
+the slip does not end at all.
 
 Coarse unit matching
 --------------------

@@ -35,14 +35,11 @@ which the mean code must stay within a quarter code of 4 + 8 Vd (row dc_range).
 
 The converter does not meet that yet at tt. On the drawn VCO, once the loop
 slips after it closes (after the calibration, at the ends of the range, or
-after an overload), it keeps slipping: the summer's drive bound of 4.05 k2 at
-tt sits above the NRZ minor DAC's full output of 4 k2, so the minor DACs cannot
-stop the slip once the integrator has wound up
-(doc/failures/top_cal_close_slip.md). adc_cal reads -42.2% gain at tt, and
-adc_fixed misses typical_gain, typical_offset, dc_range and overload_relock
-there. These rows stand on signoff/pending, and a bound below 4 k2 at every
-corner is the next attempt. At ss and ff the loop locks after the calibration
-and gain and offset are met.
+after an overload), it keeps slipping at tt, while at ss and ff it locks.
+adc_cal reads -42.2% gain at tt, and adc_fixed misses typical_gain,
+typical_offset, dc_range and overload_relock there. The cause is not found yet
+(doc/failures/top_cal_close_slip.md), and these rows stand on
+signoff/pending.
 
 ## Results
 

@@ -8,4 +8,4 @@ The sampled codes after that close show the cause. The loop slips for about 70 c
 
 adc_fixed now opens and closes the loop again as the input steps to +0.45 V, so both ends of dc_range start from an open loop, and every window that follows a close of the loop or an overload (-0.45 V, +0.45 V and the relock after the overload) starts 120 clocks after it instead of 24. The windows after a step in lock keep 24 clocks. The acquisition time at 90% of full scale is a property of the converter and is stated in the README.
 
-The longer wait did not save the row. On the drawn VCO, in the clean-clone CI run of commit a4cf86b, the loop at tt slipped through the whole -0.45 V window and on into the -0.25 V window, and it locked only after the step to 0 V (dc_range 2.78 codes, typical_gain -28.7%). The slow lock on the schematic and the endless slip on the drawn VCO have one cause, the drive bound above the NRZ minor DAC's full output (doc/failures/top_cal_close_slip.md).
+The longer wait did not save the row. On the drawn VCO, in the clean-clone CI run of commit a4cf86b, the loop at tt slipped through the whole -0.45 V window and on into the -0.25 V window, and it locked only after the step to 0 V (dc_range 2.78 codes, typical_gain -28.7%). The endless slip on the drawn VCO is described in doc/failures/top_cal_close_slip.md, where its cause is still open.
