@@ -6,7 +6,7 @@ The loop model (scripts/loop_coefficients.py) locks within 6 clocks from every s
 
 ## Trial that rejected it
 
-Tails of 17 instead of 18 fingers (working tree on commit a4cf86b, not committed) read 3.82 to 3.84 k2 at tt and 3.74 to 3.79 k2 at ss in summer_dc. Short decks of adc_fixed's start with the input held at one level and the loop closed at 3 us, run for 6 us (`signoff sim` of a configuration with those decks added), gave at tt a slip through all 150 clocks at -0.45 V (mean of the last 64 clocks 3.09 against 0.41) and at -0.25 V (2.91 against 1.99), while at ss and ff the -0.25 V close locked within about 10 clocks. The bound alone is therefore not the cause. The same decks with the committed 18-finger tails were started as a control.
+Tails of 17 instead of 18 fingers (working tree on commit a4cf86b, not committed) read 3.82 to 3.84 k2 at tt and 3.74 to 3.79 k2 at ss in summer_dc. Short decks of adc_fixed's start with the input held at one level and the loop closed at 3 us, run for 6 us (`signoff sim` of a configuration with those decks added), gave at tt a slip through all 150 clocks at -0.45 V (mean of the last 64 clocks 3.09 against 0.41) and at -0.25 V (2.91 against 1.99), while at ss and ff the -0.25 V close locked within about 10 clocks. The same decks with the committed 18-finger tails slip in the same way at tt (3.11 against 1.99 at -0.25 V, 3.33 against 0.38 at -0.45 V). The bound alone is therefore not the cause.
 
 ## Still open
 
