@@ -26,7 +26,7 @@ build/layout/vco.gds: layout/vco.py spice/vco.spice
 # the drawn vco for simulation: magic's netlist with its parallel fingers merged
 extracted: build/extracted/vco_merged.spice
 
-build/extracted/vco_merged.spice: build/layout/vco.gds scripts/merge_extracted.py
+build/extracted/vco_merged.spice: build/layout/vco.gds layout/extract.toml scripts/merge_extracted.py
 	signoff extract layout/extract.toml vco
 	$(PYTHON) scripts/merge_extracted.py build/extracted/vco.spice $@
 
