@@ -289,6 +289,9 @@ alter vcode4 dc = $&bit4
 alter @vtune_p[pwl] = [ 0 0.3 450n 0.3 455n 0.5 900n 0.5 905n 0.7 1350n 0.7 1355n 0.9 1800n 0.9 1805n 1.1 2250n 1.1 2255n 1.3 2700n 1.3 2705n 1.5 3150n 1.5 ]
 alter @vtune_n[pwl] = [ 0 1.5 450n 1.5 455n 1.3 900n 1.3 905n 1.1 1350n 1.1 1355n 0.9 1800n 0.9 1805n 0.7 2250n 0.7 2255n 0.5 2700n 0.5 2705n 0.3 3150n 0.3 ]
 tran 1n 3150n
+set wr_singlescale
+set wr_vecnames
+wrdata tune_sweep.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
 linearize v(xvco.a0) i(vtune_p) i(vtune_n)
 let points = length(time)
 let before = v(xvco.a0)[0,points-5]

@@ -5,7 +5,7 @@ The plan was reviewed before design work by reading and hand calculation
 against the specification, with a small discrete-time model of the loop. A
 second reading of the plan added the cases S1 to S5, the plan's revision added
 R11 to R15, a review of the first converter runs added L1 to L9, and a
-review of the corners work added C1 to C5, each confirmed on an operating point
+review of the corners work added C1 to C5 and the slip after it C6, each confirmed on an operating point
 of the block concerned. Each row
 gives the failing case, its severity, the fix and the test or run that covers
 it. A test marked pending is not built yet and stands in signoff/pending.
@@ -344,10 +344,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        doc/loop_coefficients.rst) at every corner and temperature: 147 to
        637 mV and 3.89 to 4.08 k2 on commit d05999b. adc_fixed closes its
        loop from an open loop at both -0.45 and +0.45 V. adc_cal at ss reads
-       +0.64% (CI run of commit a4cf86b). At tt on the drawn VCO the loop
-       slips without end after each close, for a cause not yet found
-       (doc/failures/top_cal_close_slip.md), so gain, offset and the typical
-       rows of adc_fixed are pending at tt.
+       +0.64% (CI run of commit a4cf86b). The slip at tt on the drawn VCO
+       that followed is C6.
    * - C3
      - The extracted ring ran at 0.66 of the schematic at code 16, tt,
        because of ring-node wiring (about -29%, couplings to the partner
@@ -381,4 +379,17 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - The includes were removed. signoff supplies the kit's cells to every
        deck.
      - Every bench in the clean-clone CI run.
-
+   * - C6
+     - At tt on the drawn VCO a close whose first code was 8 wound the
+       integrator to its rail, and the loop then slipped backwards without
+       end (mean code 3.04 at -0.25 V). The VCO answered a tune step about
+       10 ns late because nbias, fed at an eighth of the master current,
+       settled with about 10 ns, and with that lag the NRZ DAC at code 0
+       could not hold the phase against the summer's bound.
+     - blocks gain, offset and the typical rows at tt
+     - nbias is fed by eight ring-source copies into eight diodes, which
+       cuts the delay to about 4 ns, and the RZ unit is 5 uA, so k0 is 0.40
+       and damps the slip (doc/failures/top_cal_close_slip.md).
+     - vco_tune (row vco_tune_delay, at most 6 ns) at every corner and
+       temperature; scripts/slip_recovery.py for the loop with the lag;
+       adc_fixed and adc_cal in the CI run.

@@ -44,7 +44,7 @@ Quantity                   Value       With Kvi 0.0227/uA
 =========================  ==========  ===================
 Iu (main DAC)              12.5 uA
 Im2 (NRZ minor DAC)        4.375 uA    k2 = 0.79
-Im0 (RZ minor DAC)         3.125 uA    k0 = 0.28
+Im0 (RZ minor DAC)         5 uA        k0 = 0.45
 Gsum                       27.8 uA/V
 Cint per side              4.5 pF      k1 = 0.28
 Summer tails (bound)       36 uA       4.05 k2
@@ -65,3 +65,10 @@ On the drawn VCO, vco_tune reads Kvi = 0.0202 per uA at tt and 27 C and 0.018
 to 0.0216 per uA over the nine points (extracted netlist of commit 6497887,
 doc/vco_layout.rst), about 11% under the value in the table, so k1, k2 and k0
 sit about 11% under it too, inside the 30% box of the coefficient search.
+
+The RZ unit was later raised from 3.125 to 5 uA (eight bias units), so k0 is
+0.40 at the drawn VCO's Kvi of 0.0202 per uA. The VCO answers a tune step with
+an effective delay of about 4 ns, and without the stronger RZ pulse a loop that
+slips at the drive bound does not recover (doc/failures/top_cal_close_slip.md,
+scripts/slip_recovery.py). The model's worst SQNR over the 27 coefficient
+combinations stays between 68.6 and 68.9 dB for k0 from 0.25 to 0.40.

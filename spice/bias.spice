@@ -73,9 +73,9 @@ xmc_vco ib_vco pcas p_vco vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1
 xmp_m2 p_m2 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7 mult=7
 xmc_m2 ib_m2 pcas p_m2 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=7 mult=7
 
-* ib_m0, 5 units, so the rz minor dac unit is 3.125 ua (k0 0.29 at kvi 0.0232 per ua)
-xmp_m0 p_m0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
-xmc_m0 ib_m0 pcas p_m0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=5 mult=5
+* ib_m0, 8 units, so the rz minor dac unit is 5 ua (k0 0.40 at kvi 0.0202 per ua)
+xmp_m0 p_m0 pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=2 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
+xmc_m0 ib_m0 pcas p_m0 vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=8 mult=8
 
 * ib_dacp, 4 units
 xmn_dacp n_dacp nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=2 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=4 mult=4

@@ -1,13 +1,13 @@
 .subckt summer vdd vss inp inn outp outn ib loop_en
 
 * local mirror
-xmdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=10 mult=10 ; 10 ua from the bias sink, 1 ua a finger, vdsat near 0.1 v at ss -20 c
-xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=18 mult=18 ; 18 ua, 8.2 nrz minor-dac units, so the drive stops near 4.0 k2 after the 2% that full steering loses
-xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=18 mult=18
-xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=40 mult=40 ; 40 ua, returns the fold current so the tune nodes keep the tails' common mode
-xmsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=40 mult=40
-xmcopy nref ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=10 mult=10
-xmcopycas ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=2 mult=2
+xmdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20 ; 10 ua from the bias sink, 0.5 ua a finger, vdsat near 0.1 v at ss -20 c
+xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=35 mult=35 ; 17.5 ua, 8 nrz minor-dac units, so the drive stops near 3.9 k2, where a slip ends with the vco's tune delay
+xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=35 mult=35
+xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80 ; 40 ua, returns the fold current so the tune nodes keep the tails' common mode
+xmsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80
+xmcopy nref ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20
+xmcopycas ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=4 mult=4
 
 * folding sinks and cascodes
 * the pair drains sit near 0.3 v instead of on the tune nodes (0.7 to 0.76 v), so the
@@ -42,7 +42,7 @@ xmholdn gaten hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 pd
 * degenerated pair, crossed so that inp above inn pushes current into outp
 xmpairp foldn gatep sp sp sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=2 mult=2 ; gm/id near 10, own well, about 30 ff on the divider
 xmpairn foldp gaten sn sn sky130_fd_pr__pfet_01v8_lvt w=5 l=0.5 ad=1.45 as=1.45 pd=10.6 ps=10.6 m=2 mult=2
-xrdeg1 sp sm vss sky130_fd_pr__res_high_po w=0.69 l=36 ; 36 kohm in all, so 18 ua drops 0.65 v at full steering and gsum is 28 ua/v with the dividers
+xrdeg1 sp sm vss sky130_fd_pr__res_high_po w=0.69 l=36 ; 36 kohm in all, so 17.5 ua drops 0.63 v at full steering and gsum is 28 ua/v with the dividers
 xrdeg2 sm sn vss sky130_fd_pr__res_high_po w=0.69 l=36
 
 cw_sp sp vss 5f ; wire estimate

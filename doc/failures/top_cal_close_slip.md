@@ -1,13 +1,25 @@
 # Loop slips without end after a close at tt
 
-In the clean-clone CI run of commit a4cf86b (folded summer, extracted VCO), adc_cal at tt found code 15, as vco_cal does, but read a gain error of -42.2% and an offset of 12.4% FS. The loop closes after the search with -0.25 V at the pins, and over the whole 120 clocks of the first window the code runs 1, 1, 2, 3, 4, 6, 8, 5, 1, ... with a mean of 3.70 instead of 2.0. The loop slips about one level a clock and never locks. It locks at once after the step to 0 V (4.02) and holds at +0.25 V (6.00). adc_fixed at tt in the same run slipped for all 218 clocks after its first close at -0.45 V and on through the -0.25 V window, and read typical_gain -28.7%, dc_range 2.78 codes and overload_relock 1.41 codes. adc_cal at ss (+0.64%, code 15) and at ff (+0.06%, code 23) lock in the same run. With the same summer and the VCO schematic, adc_fixed at tt locked about 70 clocks after the close (doc/failures/top_range_acquisition.md).
+In the clean-clone CI run of commit a4cf86b (folded summer, extracted VCO), adc_cal at tt found code 15, as vco_cal does, but read a gain error of -42.2% and an offset of 12.4% FS. The loop closes after the search with -0.25 V at the pins, and over the whole 120 clocks of the first window the code runs 1, 1, 2, 3, 4, 6, 8, 5, 1, ... with a mean of 3.70 instead of 2.0. adc_fixed at tt in the same run slipped for all 218 clocks after its first close at -0.45 V and on through the -0.25 V window, and read typical_gain -28.7%, dc_range 2.78 codes and overload_relock 1.41 codes. adc_cal at ss and ff locked in the same run.
 
-The loop model (scripts/loop_coefficients.py) locks within 6 clocks from every start phase at -0.25 V for bounds up to 4.5 k2, because it clamps the integrator state at the bound. While the loop slips the mean code is near 4, so the integrator keeps winding and the summer stays at its bound, and the slip can only stop if the minor DACs hold the VCO against that bound. summer_dc reads the bound at 4.05 k2 at tt, above the NRZ minor DAC's full output of 4 k2, so a bound below 4 k2 was the first suspect.
+## What the loop does
 
-## Trial that rejected it
+A design-time deck of adc_fixed's start (commit 8b7aed5, input held at -0.25 V, loop closed at 3 us, integrator outputs, tune nodes and VCO bias lines saved) reproduced the slip at tt. The first code after the close was 8, so the main DAC drove the integrator to its rails within two clocks and the summer to its bound. From then on the VCO ran at 7.5 MHz on average and the code cycled 0, 1, 1, 2, 2, 4, 5, 7, 6, 3 every ten clocks with a mean of 3.04. The integrator never left its rail. At ss the same deck happened to close at code 2 and locked at once, so the start phase, not the corner, decided the CI run.
 
-Tails of 17 instead of 18 fingers (working tree on commit a4cf86b, not committed) read 3.82 to 3.84 k2 at tt and 3.74 to 3.79 k2 at ss in summer_dc. Short decks of adc_fixed's start with the input held at one level and the loop closed at 3 us, run for 6 us (`signoff sim` of a configuration with those decks added), gave at tt a slip through all 150 clocks at -0.45 V (mean of the last 64 clocks 3.09 against 0.41) and at -0.25 V (2.91 against 1.99), while at ss and ff the -0.25 V close locked within about 10 clocks. The same decks with the committed 18-finger tails slip in the same way at tt (3.11 against 1.99 at -0.25 V, 3.33 against 0.38 at -0.45 V). The bound alone is therefore not the cause.
+At the bottom of each cycle the NRZ minor DAC at code 0 should balance the summer's bound (4.05 against 4.0 k2), and in the loop model (scripts/loop_coefficients.py) the phase stops there for a few clocks, the integrator unwinds and the loop locks from every start phase. In the circuit the phase passed code 0 in a single clock and went on backwards. The VCO answered the DAC too late.
 
-## Still open
+## Cause
 
-The cause is not found. Its candidates are what differs between tt on the drawn VCO and the three cases that lock (ss and ff on the drawn VCO, tt on the schematic): the VCO's tune gain and its range near the bound (vco_tune reads tune_low_ratio 0, so the ring stops at the low end of its tune sweep), the NRZ DAC's switched current against its held current, and the OTA's outputs while the integrator winds. An operating point and a short tune transient of the VCO with the summer at its bound, at tt and at ss, are the next step, before another converter run.
+A step of the differential tune current (vco_tune's tune sweep, and a design-time step deck at code 15) moves the ring frequency with an effective delay of 8.5 to 11.3 ns on the extracted VCO at tt, about half a clock on top of the DACs' 0.55 T. pbias settles with a time constant near 2.5 ns, but nbias, fed by a w = 2 copy of the master at an eighth of its current into a diode of w = 1, carries the gates of every ring and output-stage sink (about 0.4 pF) and settles with about 10 ns. scripts/slip_recovery.py adds a first-order lag on the VCO rate and the OTA's windup past the summer's bound to the loop model. With the as-built k1 0.25, k2 0.71 and k0 0.25, a lag of 0.2 T already leaves 47 of 124 starts off target at a bound of 4.05 k2, while 0.1 T leaves 8 and no lag none. The schematic VCO's delay (6 to 8 ns) sat near the edge, which is why tt on the schematic locked only after about 70 clocks (doc/failures/top_range_acquisition.md).
+
+## Fix
+
+- nbias is fed by eight w = 2 copies of the ring source into eight w = 1 diodes, at the old current density, so every sink keeps its current. The extracted VCO's delay falls to 3.7 to 4.6 ns at code 15 at tt, and code 15 runs at 12.36 MHz against 12.41 before. The drawn VCO passes DRC and LVS with 382 MOS (30,550 um²).
+- The RZ minor DAC's unit goes from 3.125 to 5 uA (ib_m0 of 8 bias units instead of 5), so k0 is 0.40 at tt. The RZ pulse follows the phase rate and damps the slip. The model's SQNR does not move (68.6 to 68.9 dB worst over the 27 coefficient combinations for k0 from 0.25 to 0.40), and with k0 0.40 at most 2 of 124 starts are off target for lags up to 0.3 T at 3.8 and 4.05 k2 (`python3 scripts/slip_recovery.py`).
+- vco_tune now prints the effective delay of the five tune steps that its sweep makes at the code nearest 12.5 MHz (scripts/tune_delay.py), and the project row vco_tune_delay holds it at 6 ns or less at every corner.
+
+The same design-time decks with the fix (commit 8b7aed5 plus these changes) closed at code 8 at tt again and locked within four clocks at -0.25 V (mean 2.013) and at -0.45 V (mean 0.427). ss and ff locked at -0.25 V (2.013 both).
+
+## Earlier trial
+
+Tails of 17 instead of 18 fingers (3.82 k2 at tt, 3.74 to 3.79 k2 at ss in summer_dc) still slipped at tt in short decks, at -0.45 V (mean of the last 64 clocks 3.09 against 0.41) and at -0.25 V (2.91 against 1.99). With the delay of the old nbias the model leaves starts off target at that bound too (18 of 124 at 0.3 T), so the bound alone could not mend it.
