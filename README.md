@@ -201,7 +201,7 @@ $PDK_ROOT, and `signoff`.
 |---|---|
 | spice/ | one block a file: bias, ota, integrator, summer, vco, quantizer, dac_main, dac_minor and the top level nipringadc |
 | rtl/ | cal_ctrl (SystemVerilog) and its d_cosim wrapper |
-| benches/ | ngspice testbenches, one a file |
+| benches/ | ngspice testbenches, one a file, and in benches/logic the Icarus testbenches of cal_ctrl (see Calibration logic) |
 | layout/ | the gdstk script that draws the VCO into build/layout/vco.gds, and its plot |
 | scripts/ | gm/ID tables, loop coefficients, post-processing of the converter runs |
 | signoff/ | sign-off configuration, locked limits and the pending list |
