@@ -4,6 +4,9 @@ module cal_ctrl #(
     parameter int SETTLE_CLOCKS = 8,
     parameter int COUNT_CLOCKS = 64,
     parameter int TARGET = 256,
+    // half a coarse step in counts (a step is 1.4 to 2% of 256), so the search ends on the
+    // code nearest the target instead of the highest code below it
+    parameter int ROUNDING = 2,
     parameter int FIRST_MIN = 180,
     parameter int FIRST_MAX = 340
 ) (
@@ -70,11 +73,11 @@ module cal_ctrl #(
                             (total < COUNT_BITS'(FIRST_MIN) || total > COUNT_BITS'(FIRST_MAX)))) begin
                             state <= FAILED;
                         end else begin
-                            if (total > COUNT_BITS'(TARGET)) cb <= cb & ~trial;
+                            if (total > COUNT_BITS'(TARGET + ROUNDING)) cb <= cb & ~trial;
                             if (trial == 5'b00001) begin
                                 state <= DONE;
                             end else begin
-                                cb    <= (total > COUNT_BITS'(TARGET) ? cb & ~trial : cb) | (trial >> 1);
+                                cb    <= (total > COUNT_BITS'(TARGET + ROUNDING) ? cb & ~trial : cb) | (trial >> 1);
                                 trial <= trial >> 1;
                                 state <= SETTLE;
                             end

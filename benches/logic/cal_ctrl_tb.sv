@@ -10,6 +10,7 @@ module cal_ctrl_tb;
     localparam int  SYNC_CLOCKS = 2;
     localparam int  SEARCH_CLOCKS = 362;
     localparam int  TARGET_COUNT = 256;
+    localparam int  ROUNDING = 2;
     localparam int  FIRST_MIN = 180;
     localparam int  FIRST_MAX = 340;
     localparam int  WATCH_CLOCKS = 64;
@@ -136,7 +137,7 @@ module cal_ctrl_tb;
                         expected_error = 1'b1;
                         finished = 1'b1;
                     end else begin
-                        if (count > TARGET_COUNT) code = code & ~trial;
+                        if (count > TARGET_COUNT + ROUNDING) code = code & ~trial;
                         if (trial == 5'b00001) finished = 1'b1;
                     end
                     if (finished) begin
