@@ -7,7 +7,11 @@ The trial bit starts at the MSB, and each step sets it, waits for the ring to
 settle and counts the ones of the frequency word f[7:0] over 64 clocks. Every
 bit of f marks a transition of one sampled ring phase in that clock, so the
 count is the number of sixteenth-turn boundaries that the ring crossed, and
-12.5 MHz gives 256. A count above 256 clears the trial bit again. After the
+12.5 MHz gives 256. A count above 258 clears the trial bit again. The two
+counts above the target are half a coarse step (a step is 1.4 to 2% of 256,
+3.6 to 5 counts), so the search ends on the code nearest 12.5 MHz rather than
+on the highest code below it, as a half-LSB offset makes a successive-
+approximation converter round. After the
 last step loop_en and cal_done are asserted together, and cb is then held
 until the next reset.
 
@@ -148,16 +152,13 @@ runs in about 5 s on one core.
 signoff runs the script as the command bench logic_bench of
 signoff/nipringadc.toml, which feeds rows logic_failures and reset_unknowns.
 The planted fault tests/faults/cal_ctrl_count_reversed.patch reverses the
-comparison with 256, and must fail row logic_failures.
+comparison with the target, and must fail row logic_failures.
 
 Results
 -------
 
-On the committed RTL the script prints ``failures = 17`` and
-``unknown_outputs = 0``. All 17 failures are of the nearest-code check, which
-passes at 97 of the 114 searches that it judges. The rule keeps a trial bit
-whenever its count is at most 256, so the search ends at the highest code whose
-count is at most 256, which lies up to one step below 12.5 MHz. Where 12.5 MHz
-lies above the midpoint between that code and the next, by more than the
-tolerance, the next code is the nearest. Every other check passes. With the
-planted fault the script prints ``failures = 246``.
+On commit 26cf40a, which cleared a trial bit above 256, the script printed
+``failures = 17``, all of the nearest-code check: that rule ends on the highest
+code whose count is at most 256, up to one step below 12.5 MHz. With the
+half-step of rounding the script prints ``failures = 0`` and
+``unknown_outputs = 0``, and with the planted fault ``failures = 246``.
