@@ -6,6 +6,7 @@ always names the run it came from.
 """
 import argparse
 import csv
+import math
 import os
 import sys
 import tomllib
@@ -77,18 +78,45 @@ def extracted_cells(spec_folder):
     return found
 
 
-def table(config, values_csv, pending, source, spec_folder=None):
-    name = os.path.splitext(os.path.basename(config))[0]
+class ValuesError(Exception):
+    pass
+
+
+def read_values(values_csv):
+    """Row to corner to values, and row to the netlist kinds that values.csv names."""
     values = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(values_csv) as handle:
-        for record in csv.DictReader(handle):
+        for line, record in enumerate(csv.DictReader(handle), start=2):
+            if any(not record.get(field) for field in ("row", "where", "value", "netlist")):
+                raise ValuesError(f"{values_csv}: line {line} lacks a row, place, value or netlist")
             corner = record["where"].replace(",", " ").split()[0]
             try:
-                values[record["row"]][corner].append(float(record["value"]))
+                number = float(record["value"])
             except ValueError:
-                raise SystemExit(f"results_table: {values_csv}: value {record['value']!r} of row {record['row']} is not a number")
+                number = math.nan
+            if not math.isfinite(number):
+                raise ValuesError(f"{values_csv}: value {record['value']!r} of row {record['row']} is not a number")
+            values[record["row"]][corner].append(number)
             netlists[record["row"]].add(record["netlist"])
+    return values, netlists
+
+
+def netlist_text(kinds, extracted):
+    """Netlist column: the cells simulated extracted, then the rest."""
+    netlist = ", ".join(sorted(kinds)) or "-"
+    if extracted:
+        others = ", other blocks schematic" if netlist == "schematic" else ""
+        netlist = ", ".join(sorted(extracted)) + " extracted" + others
+    return netlist
+
+
+def table(config, values_csv, pending, source, spec_folder=None):
+    name = os.path.splitext(os.path.basename(config))[0]
+    try:
+        values, netlists = read_values(values_csv)
+    except ValuesError as error:
+        raise SystemExit(f"results_table: {error}")
     open_rows = pending_rows(pending, name)
     extracted = extracted_cells(spec_folder)
     lines = [BEGIN, "", f"Figures of {source}. Each cell gives the least and greatest value over the",
@@ -99,10 +127,7 @@ def table(config, values_csv, pending, source, spec_folder=None):
         bench = spec["figure"].split(".")[0]
         cells = [cell(values[row][corner]) if corner in values[row] else "-" for corner in CORNERS]
         status = " (pending)" if row in open_rows else ""
-        netlist = ", ".join(sorted(netlists[row])) or "-"
-        if extracted.get(bench):
-            others = ", other blocks schematic" if netlist == "schematic" else ""
-            netlist = ", ".join(sorted(extracted[bench])) + " extracted" + others
+        netlist = netlist_text(netlists[row], extracted.get(bench))
         lines.append(f"| {row}{status} | {limit_text(spec)} | " + " | ".join(cells) + f" | {bench} | {netlist} |")
     lines += ["", END]
     return "\n".join(lines)
