@@ -145,6 +145,9 @@ let ci2 = ac4.i(v.xint.xota.vprobe_cm)
 let cm_loop = -1/(1-1/(2*(ci1*cv2-cv1*ci2)+cv1+ci2))
 let cm_db = db(cm_loop)
 let cm_deg = 180/pi*cph(cm_loop)
+set wr_singlescale
+set wr_vecnames
+wrdata ota_loop.dat loop_db loop_deg cm_db cm_deg
 
 * dc_gain_db is the ota's own open-loop gain at 1 hz, where cint is open and rsum is its load.
 * gbw_mhz and pm_deg are read where the differential loop gain last falls through 0 db.
