@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending time-ss window-shift solver-shift clean
+.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending datasheet time-ss window-shift solver-shift clean
 
 all: tables rtl layout extracted
 
@@ -57,6 +57,11 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 check: test signoff pending
+
+# the datasheet and its plots from the last whole signoff run; COMMIT names the run's commit
+COMMIT ?= $(shell git rev-parse --short HEAD)
+datasheet:
+	$(PYTHON) scripts/datasheet.py --run build/signoff --commit $(COMMIT) --write doc/datasheet.rst --plots doc/datasheet
 
 # 1 us of converter transient at ss, timed
 time-ss: rtl extracted

@@ -171,7 +171,9 @@ Other targets: `make extracted` (Magic's netlist of the drawn VCO with its paral
 (1 us of converter transient at ss, recorded in runs/time_ss.txt) and
 `make window-shift` (adc_fixed windows moved by 0, 8 and 16 clocks, recorded in
 runs/window_shift.txt), `make solver-shift` (adc_fixed at tt with the project's
-solver settings and with ngspice's defaults, recorded in runs/solver_shift.txt)
+solver settings and with ngspice's defaults, recorded in runs/solver_shift.txt),
+`make datasheet` (doc/datasheet.rst and its plots in doc/datasheet/ from the
+whole signoff run in build/signoff, with `COMMIT=` naming the run's commit)
 and `scripts/crossings.sh` (each block's shortest bench at the crossings of the
 supply, temperature, MOS and passive ranges, outside the locked corners).
 
@@ -191,7 +193,7 @@ extraction and which signoff matches against the schematic.
 ## Tools
 
 ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (the calibration logic
-runs in ngspice through d_cosim), Python 3.11 with numpy, scipy, numba, gdstk
+runs in ngspice through d_cosim), Python 3.11 with numpy, scipy, matplotlib, numba, gdstk
 and pytest, Magic, Netgen and KLayout (through `signoff`), the sky130A PDK under
 $PDK_ROOT, and `signoff`.
 
@@ -205,6 +207,6 @@ $PDK_ROOT, and `signoff`.
 | layout/ | the gdstk script that draws the VCO into build/layout/vco.gds, and its plot |
 | scripts/ | gm/ID tables, loop coefficients, post-processing of the converter runs |
 | signoff/ | sign-off configuration, locked limits and the pending list |
-| doc/ | design review, loop coefficients, design notes and failure notes |
+| doc/ | datasheet, design review, loop coefficients, design notes and failure notes |
 | runs/ | recorded results of the long make targets |
 | tests/ | pytest tests of the project's own scripts |
