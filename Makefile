@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending time-ss window-shift solver-shift clean
+.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending flow time-ss window-shift solver-shift clean
 
 all: tables rtl layout extracted
 
@@ -57,6 +57,10 @@ pending:
 	@echo "signoff/pending:"; cat signoff/pending
 
 check: test signoff pending
+
+# cal_ctrl through the stock OpenROAD flow, about five minutes on two threads
+flow:
+	scripts/logic_flow.sh
 
 # 1 us of converter transient at ss, timed
 time-ss: rtl extracted

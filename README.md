@@ -171,8 +171,10 @@ Other targets: `make extracted` (Magic's netlist of the drawn VCO with its paral
 (1 us of converter transient at ss, recorded in runs/time_ss.txt) and
 `make window-shift` (adc_fixed windows moved by 0, 8 and 16 clocks, recorded in
 runs/window_shift.txt), `make solver-shift` (adc_fixed at tt with the project's
-solver settings and with ngspice's defaults, recorded in runs/solver_shift.txt)
-and `scripts/crossings.sh` (each block's shortest bench at the crossings of the
+solver settings and with ngspice's defaults, recorded in runs/solver_shift.txt),
+`make flow` (cal_ctrl through the kit's stock OpenROAD flow and its timing at the
+slow and fast corners, as the bench logic_flow runs it; see Calibration logic
+flow) and `scripts/crossings.sh` (each block's shortest bench at the crossings of the
 supply, temperature, MOS and passive ranges, outside the locked corners).
 
 ## Sign-off
@@ -193,7 +195,8 @@ extraction and which signoff matches against the schematic.
 ngspice 45 with XSPICE and d_cosim, Icarus Verilog 13 (the calibration logic
 runs in ngspice through d_cosim), Python 3.11 with numpy, scipy, numba, gdstk
 and pytest, Magic, Netgen and KLayout (through `signoff`), the sky130A PDK under
-$PDK_ROOT, and `signoff`.
+$PDK_ROOT, the OpenROAD flow scripts under $FLOW_HOME with Yosys, OpenROAD and
+KLayout (for logic_flow), and `signoff`.
 
 ## Layout of the repository
 
@@ -201,6 +204,7 @@ $PDK_ROOT, and `signoff`.
 |---|---|
 | spice/ | one block a file: bias, ota, integrator, summer, vco, quantizer, dac_main, dac_minor and the top level nipringadc |
 | rtl/ | cal_ctrl (SystemVerilog) and its d_cosim wrapper |
+| flow/ | configuration, constraints and timing script of cal_ctrl for the OpenROAD flow |
 | benches/ | ngspice testbenches, one a file |
 | layout/ | the gdstk script that draws the VCO into build/layout/vco.gds, and its plot |
 | scripts/ | gm/ID tables, loop coefficients, post-processing of the converter runs |
