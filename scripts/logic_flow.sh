@@ -32,8 +32,8 @@ results=$work/results/sky130hd/cal_ctrl/base
 reports=$work/reports/sky130hd/cal_ctrl/base
 logs=$work/logs/sky130hd/cal_ctrl/base
 
-# flow through the final report and KLayout DRC. the flow's lvs target fails as installed, so
-# LVS is left out.
+# flow through the final report and KLayout DRC. the flow's lvs target fails as installed
+# (KLayout can't read the platform's CDL of conb_1), so LVS is left out.
 for target in finish drc; do
   if ! env -u MAKEFLAGS -u MFLAGS -u MAKELEVEL make -C "$FLOW_HOME" \
       DESIGN_CONFIG="$design/config.mk" WORK_HOME="$work" NUM_CORES=$threads \
