@@ -92,7 +92,7 @@ and 0.1 ns for hold. A derate of 5% applies to every cell and net delay (late
 1.05, early 0.95), in the flow's own repair and at sign-off.
 
 Port budgets count from the mean clock arrival at the block's registers, as
-``at_mean_arrival`` of the sign-off tool's SDC helper gives it. The converter's
+``at_mean_arrival`` of the sign-off tool's SDC procedures gives it. The converter's
 samplers and the block then see one clock edge, whatever the latency of the
 block's own tree.
 

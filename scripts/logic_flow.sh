@@ -12,14 +12,14 @@ for tool in make openroad yosys klayout python3; do
 done
 [ -n "${FLOW_HOME:-}" ] && [ -f "$FLOW_HOME/Makefile" ] || fail "FLOW_HOME does not hold the flow"
 [ -n "${PDK_ROOT:-}" ] || fail "PDK_ROOT is not set"
-sdc_helper=/opt/signoff/sdc.tcl
+clock_arrival=/opt/signoff/sdc.tcl
 lib_dir=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
 rc_dir=$PDK_ROOT/sky130A/libs.tech/openlane
 slow_lib=$lib_dir/sky130_fd_sc_hd__ss_100C_1v60.lib
 fast_lib=$lib_dir/sky130_fd_sc_hd__ff_n40C_1v95.lib
 slow_rc=$rc_dir/rules.openrcx.sky130A.max.calibre
 fast_rc=$rc_dir/rules.openrcx.sky130A.min.calibre
-for file in "$sdc_helper" "$slow_lib" "$fast_lib" "$slow_rc" "$fast_rc"; do
+for file in "$clock_arrival" "$slow_lib" "$fast_lib" "$slow_rc" "$fast_rc"; do
   [ -f "$file" ] || fail "missing file: $file"
 done
 
