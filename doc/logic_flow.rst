@@ -167,9 +167,9 @@ Results
 -------
 
 The figures below come from ``signoff sim signoff/nipringadc.toml logic_flow``
-on commit 936f174. The run took 4 min 29 s on two threads and used 376 s of CPU
-time (140% of one core). The flow's stages took 196 s, of which global routing
-took 58 s and detailed routing 86 s.
+on commit cc71121. The run took 3 min 47 s on two threads and used 307 s of CPU
+time (135% of one core). The flow's stages took 160 s, of which global routing
+took 48 s and detailed routing 72 s.
 
 =========================  =========
 Figure                     Value
