@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending datasheet time-ss window-shift solver-shift clean
+.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending datasheet flow time-ss window-shift solver-shift clean
 
 all: tables rtl layout extracted
 
@@ -62,6 +62,10 @@ check: test signoff pending
 COMMIT ?= $(shell git rev-parse --short HEAD)
 datasheet:
 	$(PYTHON) scripts/datasheet.py --run build/signoff --commit $(COMMIT) --write doc/datasheet.rst --plots doc/datasheet
+
+# cal_ctrl through the stock OpenROAD flow, about five minutes on two threads
+flow:
+	scripts/logic_flow.sh
 
 # 1 us of converter transient at ss, timed
 time-ss: rtl extracted
