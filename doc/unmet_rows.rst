@@ -73,12 +73,27 @@ Coarse unit matching
 --------------------
 
 The coarse units are single w 2, l 8 devices, the longest of the kit's
-continuous models, so a unit's current sigma is about 0.8% and the 01111 to
-10000 carry has a 3-sigma error near 13% of a step against the plan's 3%
-(signoff/pending, vco_unit_matching). Only one attempt is recorded: units of
-l 48, which signoff's model set does not hold (doc/failures/vco_unit_length.md).
-Series stacks of l 8 units are the next attempt, and they change the drawn
-array.
+continuous models. coarse_carry draws 30 mismatch samples of the unit diode and
+the five coarse groups at tt and reads the error of the 01111 to 10000 step
+(signoff/pending, coarse_carry). The attempts below changed only the units, in
+design-time variants of the coarse_carry deck in which every unit is a series
+stack of w 2, l 8 devices at the same current (`signoff sim` with 30 samples
+at tt, commit ddc20f3).
+
+==  ==========================================  ===============================
+#   Attempt                                     Result
+==  ==========================================  ===============================
+1   Units of l 48                               refused by the model set that
+                                                signoff loads
+                                                (doc/failures/vco_unit_length.md)
+2   Stacks of two devices (l 16)                -10.7% to +10.8% at 3 sigma
+3   Stacks of four devices (l 32)               -5.8% to +5.2% at 3 sigma
+==  ==========================================  ===============================
+
+The single units read -19.4% to +15.9% (sigma 5.9%). A stack of eight devices
+reads -2.1% to +1.6% (sigma 0.62%), inside the 3% of the plan, with the unit
+diode at 1.00 V. It takes eight times the array's gate area and a series-stack
+array in layout/vco.py, which is not drawn yet.
 
 Met after several attempts
 --------------------------
