@@ -1,0 +1,1 @@
+from .parameters import ParameterError, load, nominal, validate
