@@ -1,0 +1,118 @@
+"""Bench model_sndr: block simulations at this corner and sample, then the loop model's SNDR."""
+import json
+import math
+import os
+import resource
+import sys
+from pathlib import Path
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    __package__ = "model"
+
+from model import blocks, loop, measure, parameters  # noqa: E402
+
+CLOCKS = 8192
+LEVEL_DBFS = -6.0
+
+# parameters that no block run sets yet, and why
+NOMINAL_NOTES = {
+    "cvg_f": "virtual-ground capacitance per side, wire and dac estimate",
+    "ota_swing_v": "ota output range, from the summer_dc ramp limits",
+    "dac_rise_charge_c": "main-dac rise charge errors, zero until dac_asymmetry runs here",
+    "dac_fall_charge_c": "main-dac fall charge errors, zero until dac_asymmetry runs here",
+    "dac_delay": "retiming delay 0.52 T, the measured value at tt",
+    "tune_lag_s": "vco tune lag 4 ns, from the pbias and nbias step responses at tt",
+    "thresholds_rise_steps": "sampler thresholds on the ideal grid, no sampler runs here yet",
+    "thresholds_fall_steps": "sampler thresholds on the ideal grid, no sampler runs here yet",
+    "vco_phase_noise_dbc": "vco phase noise, an estimate for a ring of this power",
+}
+
+
+def environment(name):
+    value = os.environ.get(name)
+    if value is None:
+        raise blocks.BlockError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def build(folder):
+    """Parameters of this corner and sample, and the lines that say where each came from."""
+    runs = blocks.Blocks(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder)
+    temperature = float(environment("SIGNOFF_TEMP"))
+    chosen = parameters.nominal()
+    figures = {}
+    notes = []
+
+    units = blocks.dac_units(runs)
+    chosen.update(iu_a=units["iu_a"], rin_ohm=units["rin_ohm"], cint_f=units["cint_f"])
+    figures["iu_mean_ua"] = sum(units["iu_a"]) / len(units["iu_a"]) * 1e6
+    figures["iu_spread_pct"] = (max(units["iu_a"]) - min(units["iu_a"])) / (figures["iu_mean_ua"] * 1e-6) * 100
+    figures["rin_kohm"] = units["rin_ohm"] / 1e3
+    figures["cint_pf"] = units["cint_f"] * 1e12
+
+    summer = blocks.summer_minor(runs)
+    chosen.update(gsum_a_per_v=summer["gsum_a_per_v"], summer_bound_a=summer["summer_bound_a"],
+                  im2_a=summer["im2_a"], im0_a=summer["im0_a"])
+    figures["gsum_ua_per_v"] = summer["gsum_a_per_v"] * 1e6
+    figures["drive_bound_k2"] = summer["summer_bound_a"] / (2 * summer["im2_a"])
+    figures["im2_ua"] = summer["im2_a"] * 1e6
+    figures["im0_ua"] = summer["im0_a"] * 1e6
+
+    front = blocks.front_noise(runs, temperature, units["rin_ohm"])
+    chosen.update(ota_gain_db=front["ota_gain_db"], ota_gbw_hz=front["ota_gbw_hz"],
+                  input_noise_v2_per_hz=front["input_noise_v2_per_hz"])
+    figures["ota_gain_db"] = front["ota_gain_db"]
+    figures["ota_gbw_mhz"] = front["ota_gbw_hz"] / 1e6
+    figures["input_noise_nv"] = math.sqrt(front["input_noise_v2_per_hz"]) * 1e9
+    notes.append("input noise is an estimate: .noise of the front end held at one operating point, "
+                 "without the summer, sampler and flicker of the running dac; ngspice has no periodic noise analysis")
+    notes.append(f"input noise with the held dac's logic and shared references kept would be "
+                 f"{math.sqrt(front['held_noise_v2_per_hz']) * 1e9:.1f} nV/rtHz; Rin alone gives "
+                 f"{math.sqrt(front['rin_thermal_v2_per_hz']) * 1e9:.1f} nV/rtHz")
+
+    vco = blocks.vco_kv(runs)
+    chosen.update(kv_current_a=vco["kv_current_a"], kv_frequency_hz=vco["kv_frequency_hz"])
+    notes.append(f"vco at code {vco['vco_code']}, kv table " + ", ".join(
+        f"{current * 1e6:.1f} uA {frequency / 1e6:.3f} MHz"
+        for current, frequency in zip(vco["kv_current_a"], vco["kv_frequency_hz"])))
+
+    for name, reason in NOMINAL_NOTES.items():
+        notes.append(f"{name} is nominal: {reason}")
+    notes.append("vco phase noise is an estimate (white FM only), not a simulation")
+    return parameters.validate(chosen), figures, notes
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    seed_text = os.environ.get("SIGNOFF_SEED", "")
+    seed = int(seed_text) if seed_text.strip() else 1
+    try:
+        chosen, figures, notes = build(folder)
+    except (blocks.BlockError, parameters.ParameterError, OSError, ValueError) as error:
+        print(f"model_sndr: {error}", file=sys.stderr)
+        return 1
+    with open(folder / "model_parameters.json", "w") as handle:
+        json.dump(chosen, handle, indent=1)
+
+    result = measure.run(chosen, CLOCKS, seed, LEVEL_DBFS)
+    coefficients = loop.coefficients(chosen)
+    for line in notes:
+        print(f"note: {line}")
+    print(f"note: noise seed {seed}, {CLOCKS} clocks after {measure.SETTLE_CLOCKS}, tone {result['tone_hz'] / 1e3:.2f} kHz at {LEVEL_DBFS:g} dBFS")
+    for name in ("k1", "k2", "k0", "kvi_per_ua"):
+        print(f"{name} = {coefficients[name]:.5g}")
+    for name, value in figures.items():
+        print(f"{name} = {value:.5g}")
+    for name in ("sndr_db", "sqnr_db", "hd2_db", "hd3_db", "peak_phase_error_steps", "slips"):
+        if math.isfinite(result[name]):
+            print(f"{name} = {result[name]:.5g}")
+        else:
+            print(f"note: {name} has nothing in its bins")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
