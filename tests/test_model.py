@@ -167,3 +167,38 @@ def test_unreadable_file_fails(tmp_path):
     unknown = dict(parameters.NOMINAL, kit="nokit")
     with pytest.raises(parameters.ParameterError, match="kit"):
         parameters.validate(unknown)
+
+
+def test_failed_block_run_fails_the_bench(tmp_path, monkeypatch, capsys):
+    from model import bench_sndr
+
+    header = tmp_path / "header.spice"
+    header.write_text('.include "nokit/models_missing.spice"\n')
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text("* no cells\n")
+    monkeypatch.setenv("SIGNOFF_HEADER", str(header))
+    monkeypatch.setenv("SIGNOFF_NETLIST", str(netlist))
+    monkeypatch.setenv("SIGNOFF_DIR", str(tmp_path))
+    monkeypatch.setenv("SIGNOFF_TEMP", "27")
+    monkeypatch.setenv("SIGNOFF_SEED", "1")
+    assert bench_sndr.main() == 1
+    captured = capsys.readouterr()
+    assert "sndr_db" not in captured.out
+    assert "dac_units" in captured.err
+
+
+def test_kv_edges_and_raw_reader(tmp_path):
+    from model import blocks
+
+    time = np.linspace(0, 1e-6, 20001)
+    signal = 0.9 + 0.9 * np.sin(2 * np.pi * 12.5e6 * time)
+    crossings = blocks._rising(time, signal)
+    assert (crossings.size - 1) / (crossings[-1] - crossings[0]) == pytest.approx(12.5e6, rel=1e-4)
+
+    raw = tmp_path / "noise.raw"
+    raw.write_text("Title: t\nPlotname: p\nFlags: real\nNo. Variables: 2\nNo. Points: 2\nVariables:\n"
+                   "\t0\tfrequency\tfrequency\n\t1\tinoise_spectrum\tvoltage-density\nValues:\n"
+                   " 0\t1e3\n\t2e-8\n\n 1\t1e4\n\t1e-8\n")
+    names, table = blocks.read_raw(raw)
+    assert names == ["frequency", "inoise_spectrum"]
+    assert table.tolist() == [[1e3, 2e-8], [1e4, 1e-8]]

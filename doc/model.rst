@@ -1,0 +1,220 @@
+Behavioural model
+=================
+
+The behavioural model carries the long records that transistor-level runs
+cannot: 8192 clocks of a coherent tone for the SNDR row. It is a Python
+package (model/) whose inner loop is compiled with numba. It follows the loop
+of the Loop design document clock by clock, with the blocks replaced by their
+measured characteristics, and its parameters come from short block
+simulations at the corner and mismatch sample of each run.
+
+Loop equations
+--------------
+
+Time is in seconds and the VCO phase theta is in 22.5 degree steps, 16 a
+cycle. Within each clock every DAC input is constant between events, so the
+clock is cut at the DAC edges and each piece is divided into substeps, 16 a
+clock in all.
+
+First integrator. The OTA has a single pole, with DC gain A0 and unity-gain
+frequency GBW, so wp = 2 pi GBW / A0. In the differential half circuit, with g
+the virtual ground, y the OTA output (the differential output is vo = -2 y) and
+Cvg the capacitance of the virtual ground:
+
+.. math::
+
+   (C_{int} + C_{vg}) \frac{dg}{dt} = \frac{V_d}{2 R_{in}} - \frac{g}{R_{in}}
+     - \sum_k (d_k - \tfrac12) I_{u,k} + C_{int} \frac{dy}{dt}, \qquad
+   \frac{dy}{dt} = \omega_p (-A_0 g - y)
+
+This linear system is stepped exactly over each substep with its input held
+(matrix exponential), so the integrator leaks through the finite gain and has
+its pole at GBW. With A0 and GBW infinite it becomes dy/dt = -i / Cint. The
+output vo is held within plus and minus the OTA swing (ota_swing_v).
+
+Main DAC. Unit k carries its own current Iu,k, steered by bit d_k. When d_k
+changes at the DAC edge, the unit's rise or fall charge error (the extra
+differential charge pulled, in coulombs) is added to the virtual ground at
+that instant. The main and NRZ DACs switch dac_delay T after the sample.
+
+Summer and tune nodes. The summer gives is = Gsum vo, bounded at +-Ib (its
+tail current). The differential tune current is
+
+.. math::
+
+   i_t = i_s - I_{m2} \sum_k (2 d_k - 1) - r(t)\, I_{m0} \sum_k (2 f_k - 1)
+
+where r(t) is 1 from rz_start to rz_end of the clock (the low half) and 0
+otherwise. The VCO follows a first-order lag, tau di/dt = it - i, solved
+exactly for an input that is linear over the substep.
+
+VCO. The frequency is the Kv table F(i), interpolated linearly and held at its
+end points, and dtheta/dt = 16 F(i). The phase is integrated with Simpson's
+rule on the lagged current over each substep.
+
+Quantizer. Sampler k (0 to 7) has a rising threshold a_k and a falling
+threshold b_k, the sixteen thresholds of quant_sweep, nominally k and k + 8
+steps. At sample n
+
+.. math::
+
+   q_k = [(\theta - a_k) \;\mathrm{mod}\; 16 < (b_k - a_k) \;\mathrm{mod}\; 16], \qquad
+   x_k = q_k \oplus [(4 (n - j_k) + 2) \;\mathrm{mod}\; 16 < 8]
+
+with j = (0, 1, 1, 1, 1, 2, 2, 2), the reference of each bit (ra, rb or ran of
+the Johnson counter) in clocks of delay. The code is the sum of x_k, and
+f_k = q_k(n) XOR q_k(n - 1), so F is the number of thresholds passed in the
+clock. With these references the code is triangle(floor(e + 0.5) + 4) of the
+phase error e = theta - 4 n - 4.5, as in the coefficient model. The model
+counts a slip when e leaves the half cycle around its lock point, and reports
+the peak distance of e from the nearest lock point.
+
+Noise. Input-referred thermal noise is a white sequence of variance
+Sv fs / 2 added to the input, held over the clock. VCO phase noise is white
+FM, a random walk of variance L(df) df^2 T cycles squared a clock, added to
+theta before each sample. Both are drawn from the run's seed with numpy's
+default generator, so a run is deterministic for its seed.
+
+The input is held over each clock, as in the coefficient model. With an ideal
+OTA, a linear Kv held at 0.3 and 1.7 of 12.5 MHz, no lag and equal units, the
+model gives the codes of scripts/loop_coefficients.py exactly for the same k1,
+k2 and k0 (tests/test_model.py).
+
+Parameters
+----------
+
+The parameters are one dict, read from JSON by model.parameters.load and
+checked by validate: every field must be present, be a number of the right
+kind and lie in its range, or a ParameterError is raised. The nominal set
+(model.parameters.NOMINAL) runs the model alone (python3 -m model). The last
+column says where the bench model_sndr takes each value.
+
+=========================  ===============  ========  =========================================
+Parameter                  Nominal          Unit      Source in model_sndr
+=========================  ===============  ========  =========================================
+fs_hz                      50e6             Hz        specification
+rin_ohm                    5000             ohm       dac_units, op of one input resistor
+cint_f                     4.5e-12          F         dac_units, .ac of the nine MIM units
+cvg_f                      0.25e-12         F         nominal, wire and DAC estimate
+ota_gain_db                66               dB        front_noise, .ac forward gain at 1 Hz
+ota_gbw_hz                 100e6            Hz        front_noise, .ac forward gain crossing
+ota_swing_v                1.5              V         nominal, differential
+gsum_a_per_v               27.8e-6          A/V       summer_minor, op at +-50 mV
+summer_bound_a             35.4e-6          A         summer_minor, op at full input
+iu_a                       8 x 12.5e-6      A         dac_units, transient, this sample's units
+dac_rise_charge_c          8 x 0            C         nominal
+dac_fall_charge_c          8 x 0            C         nominal
+dac_delay                  0.52             T         nominal, measured retiming delay at tt
+im2_a                      4.375e-6         A         summer_minor, op of the NRZ minor DAC
+im0_a                      3.125e-6         A         summer_minor, op of the RZ minor DAC
+rz_start, rz_end           0.5, 1.0         T         clock duty
+kv_current_a               15 points        A         vco_kv, seven tune levels
+kv_frequency_hz            15 points        Hz        vco_kv, seven tune levels
+tune_lag_s                 4e-9             s         nominal, pbias and nbias step responses
+thresholds_rise_steps      0 to 7           steps     nominal, ideal grid
+thresholds_fall_steps      8 to 15          steps     nominal, ideal grid
+input_noise_v2_per_hz      3.3e-16          V2/Hz     front_noise, .noise (estimate)
+vco_phase_noise_dbc        -120             dBc/Hz    nominal (estimate)
+vco_phase_noise_offset_hz  1e6              Hz        offset of the phase-noise figure
+substeps                   16                         model setting
+=========================  ===============  ========  =========================================
+
+The nominal Kv table is a straight line at Kvi = 0.0202 per uA, held at 0.3
+and 1.7 of 12.5 MHz. Im0 follows the netlist (the bias cell's ib_m0 of five
+2.5 uA units, divided by four in dac_minor); summer_minor reads 3.10 uA at tt.
+
+Block simulations of model_sndr
+-------------------------------
+
+model/bench_sndr.py is the command of bench model_sndr. At its corner and seed
+it runs four decks of model/decks/ through $SIGNOFF_HEADER and
+$SIGNOFF_NETLIST, builds the parameters, writes them to model_parameters.json
+in its run folder, and runs the model. Any ngspice error, missing figure or
+implausible value ends the bench with exit code 1 and no figure.
+
+============  =====================================================  ========
+Deck          What it runs                                           CPU (tt)
+============  =====================================================  ========
+dac_units     bias and main DAC, one more unit switched each clock   31 s
+              (220 ns transient), one Rin (op), Cint (.ac)
+summer_minor  bias, summer, both minor DACs and the extracted VCO's   8 s
+              tune inputs, five operating points
+front_noise   bias, integrator, main DAC, summer: OTA forward gain   9 s
+              (.ac), input-referred .noise over 1 kHz to 500 kHz,
+              and one res_high_po alone in .noise
+vco_kv        extracted VCO alone: five-bit search for 12.5 MHz,     35 s
+              then seven tune levels of 350 to 800 ns
+============  =====================================================  ========
+
+The main DAC's latches have no static state that an operating point can
+find (one stage of each unit floats while the clock is held), so the unit
+currents come from a short transient, and the .noise run holds the clock
+low, where all eight units steer to one side and a DC servo balances the
+integrator. The bench then drops the noise of the DAC's logic devices, which
+sit half on in that state, and of what all units share (the bias cell and the
+DAC references), which cancels while four units steer each way. The dropped
+part is printed in a note: at tt it would raise the estimate from 31 to 89
+nV/rtHz. The res_high_po resistor alone must give 4kTR within 20% in .noise,
+or the bench fails. The noise of the summer, the samplers and the VCO's tune
+path is not in the estimate.
+
+The Kv table spans about +-32 uA of differential tune current, 0.31 to 1.68
+of 12.5 MHz at tt, and is held at its ends beyond that, as the coefficient
+model holds the VCO rate at 0.3 and 1.7.
+
+SNDR measurement
+----------------
+
+model.measure runs 512 clocks of settling and then 8192 clocks of a tone at
+bin 17 (103.76 kHz) at -6 dBFS (0.25 V, where full scale is 0.5 V and the mean
+code is 4 + 8 Vd). The record is Hann-windowed. The tone takes its bin and
+one on each side, the second and third harmonics likewise. The noise is the
+mean power of the remaining in-band bins (2 to 81) times the 81.92 bins of
+500 kHz, which fills the bins of DC, the tone and its harmonics at the same
+density. sndr_db is taken with both noises on, sqnr_db, hd2_db and hd3_db on
+a second run with both off. For white noise the estimate has no bias, but one
+record has a spread of about 0.6 dB at 8192 points (0.23 dB at 65536).
+
+Figures
+-------
+
+Runs of ``signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 2``
+for each corner C on commit 8198560, one corner at a time, with the extracted
+VCO and the other blocks as schematics. Each cell gives samples 1 and 2 (seeds
+1 and 2, which also seed the noise). The CPU time counts ngspice and the
+model together.
+
+==========================  ==============  ==============  ==============
+Figure                      tt              ss              ff
+==========================  ==============  ==============  ==============
+sndr_db                     70.56, 69.03    67.80, 69.03    68.93, 68.71
+sqnr_db (noise off)         71.07, 68.15    69.03, 67.88    70.14, 68.43
+hd2_db                      -86.8, -76.0    -88.3, -75.7    -80.2, -74.7
+hd3_db                      -83.8, -84.0    -86.5, -76.1    -89.7, -80.4
+peak phase error (steps)    2.85, 2.74      2.68, 2.65      2.93, 2.80
+slips                       0, 0            0, 0            0, 0
+k1                          0.261, 0.250    0.215, 0.205    0.305, 0.292
+k2                          0.744, 0.706    0.724, 0.685    0.733, 0.698
+Kvi (per uA)                0.0213, 0.0202  0.0229, 0.0217  0.0188, 0.0179
+VCO code                    14, 17          14, 18          24, 26
+drive bound (k2)            3.97, 3.92      3.89, 3.84      3.96, 3.93
+OTA gain (dB)               66.3, 66.3      65.6, 65.5      66.1, 66.1
+OTA GBW (MHz)               106, 109        105, 109        107, 109
+input noise (nV/rtHz)       31.3, 31.2      30.6, 30.5      32.6, 32.5
+CPU per run (s)             111, 106        132, 117        117, 108
+==========================  ==============  ==============  ==============
+
+Measured in these runs: the unit currents, Rin, Cint, Gsum, the drive bound,
+Im2, Im0, the OTA gain and bandwidth, the input noise (an estimate) and the
+Kv table. Nominal: cvg_f, ota_swing_v, the DAC charge errors, dac_delay,
+tune_lag_s, the sampler thresholds and the VCO phase noise (an estimate).
+
+Not built yet
+-------------
+
+The following parameters are nominal because their block run is not part of
+the bench yet: the main DAC's rise and fall charge errors (dac_asymmetry costs
+about 1.7 CPU-minutes a run), the sixteen sampler thresholds with this
+sample's mismatch, the tune lag and the retiming delay at each corner, and the
+VCO phase noise, which needs a transient-noise or periodic-noise estimate that
+ngspice does not give directly.
