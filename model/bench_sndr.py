@@ -12,15 +12,15 @@ if __package__ in (None, ""):
 
 from model import blocks, loop, measure, parameters  # noqa: E402
 
-CLOCKS = 8192
+CLOCKS = 65536
 LEVEL_DBFS = -6.0
 
 # parameters that no block run sets yet, and why
 NOMINAL_NOTES = {
     "cvg_f": "virtual-ground capacitance per side, wire and dac estimate",
     "ota_swing_v": "ota output range, from the summer_dc ramp limits",
-    "dac_rise_charge_c": "main-dac rise charge errors, zero until dac_asymmetry runs here",
-    "dac_fall_charge_c": "main-dac fall charge errors, zero until dac_asymmetry runs here",
+    "dac_rise_charge_c": "main-dac rise charge errors of dac_asymmetry at tt 27 C, no mismatch",
+    "dac_fall_charge_c": "main-dac fall charge errors of dac_asymmetry at tt 27 C, no mismatch",
     "dac_delay": "retiming delay 0.52 T, the measured value at tt",
     "tune_lag_s": "vco tune lag 4 ns, from the pbias and nbias step responses at tt",
     "thresholds_rise_steps": "sampler thresholds on the ideal grid, no sampler runs here yet",
