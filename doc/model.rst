@@ -2,7 +2,7 @@ Behavioural model
 =================
 
 The behavioural model carries the long records that transistor-level runs
-cannot: 8192 clocks of a coherent tone for the SNDR row. It is a Python
+cannot: 65536 clocks of a coherent tone for the SNDR row. It is a Python
 package (model/) whose inner loop is compiled with numba. It follows the loop
 of the Loop design document clock by clock, with the blocks replaced by their
 measured characteristics, and its parameters come from short block
@@ -102,8 +102,8 @@ ota_swing_v                1.5              V         nominal, differential
 gsum_a_per_v               27.8e-6          A/V       summer_minor, op at +-50 mV
 summer_bound_a             35.4e-6          A         summer_minor, op at full input
 iu_a                       8 x 12.5e-6      A         dac_units, transient, this sample's units
-dac_rise_charge_c          8 x 0            C         nominal
-dac_fall_charge_c          8 x 0            C         nominal
+dac_rise_charge_c          8 values         C         nominal, dac_asymmetry at tt
+dac_fall_charge_c          8 values         C         nominal, dac_asymmetry at tt
 dac_delay                  0.52             T         nominal, measured retiming delay at tt
 im2_a                      4.375e-6         A         summer_minor, op of the NRZ minor DAC
 im0_a                      3.125e-6         A         summer_minor, op of the RZ minor DAC
@@ -118,6 +118,11 @@ vco_phase_noise_dbc        -120             dBc/Hz    nominal (estimate)
 vco_phase_noise_offset_hz  1e6              Hz        offset of the phase-noise figure
 substeps                   16                         model setting
 =========================  ===============  ========  =========================================
+
+The nominal charge errors come from one dac_asymmetry run at tt and 27 C
+without mismatch, taken about the units' mean edge (0.524 T after the sample),
+so only the asymmetric part of each unit is left: 1.2e-17 to 3.5e-17 C a
+transition against the 2.5e-13 C a unit delivers in a clock.
 
 The nominal Kv table is a straight line at Kvi = 0.0202 per uA, held at 0.3
 and 1.7 of 12.5 MHz. Im0 follows the netlist (the bias cell's ib_m0 of five
@@ -165,43 +170,49 @@ model holds the VCO rate at 0.3 and 1.7.
 SNDR measurement
 ----------------
 
-model.measure runs 512 clocks of settling and then 8192 clocks of a tone at
-bin 17 (103.76 kHz) at -6 dBFS (0.25 V, where full scale is 0.5 V and the mean
+model.measure runs 512 clocks of settling and then a record of a tone at
+-6 dBFS in an odd bin near 100 kHz (bin 131 of 65536 clocks, 99.94 kHz, in
+model_sndr) (0.25 V, where full scale is 0.5 V and the mean
 code is 4 + 8 Vd). The record is Hann-windowed. The tone takes its bin and
 one on each side, the second and third harmonics likewise. The noise is the
-mean power of the remaining in-band bins (2 to 81) times the 81.92 bins of
+mean power of the remaining in-band bins (2 to 655) times the 655.36 bins of
 500 kHz, which fills the bins of DC, the tone and its harmonics at the same
 density. sndr_db is taken with both noises on, sqnr_db, hd2_db and hd3_db on
-a second run with both off. For white noise the estimate has no bias, but one
-record has a spread of about 0.6 dB at 8192 points (0.23 dB at 65536).
+a second run with both off. For white noise the estimate has no bias, and one
+record of 65536 points spreads by 0.23 dB. The loop's own spread is larger:
+with the nominal parameters the SNDR of one record has a standard deviation
+of 0.89 dB over ten noise seeds at 8192 clocks and 0.56 dB over six at
+65536, and the SQNR of 8192 clocks moves by 1 dB with the starting phase.
 
 Figures
 -------
 
 Runs of ``signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 2``
-for each corner C on commit 8198560, one corner at a time, with the extracted
+for each corner C on commit 3e39470, one corner at a time, with the extracted
 VCO and the other blocks as schematics. Each cell gives samples 1 and 2 (seeds
 1 and 2, which also seed the noise). The CPU time counts ngspice and the
-model together.
+model together, with two runs side by side.
 
 ==========================  ==============  ==============  ==============
 Figure                      tt              ss              ff
 ==========================  ==============  ==============  ==============
-sndr_db                     70.56, 69.03    67.80, 69.03    68.93, 68.71
-sqnr_db (noise off)         71.07, 68.15    69.03, 67.88    70.14, 68.43
-hd2_db                      -86.8, -76.0    -88.3, -75.7    -80.2, -74.7
-hd3_db                      -83.8, -84.0    -86.5, -76.1    -89.7, -80.4
-peak phase error (steps)    2.85, 2.74      2.68, 2.65      2.93, 2.80
+sndr_db                     70.43, 68.02    69.24, 67.47    70.05, 68.35
+sqnr_db (noise off)         71.26, 68.73    69.98, 67.20    71.09, 68.77
+hd2_db                      -104.5, -73.4   -87.7, -74.2    -83.9, -73.1
+hd3_db                      -85.4, -82.1    -90.7, -79.6    -84.3, -84.5
+peak phase error (steps)    2.82, 2.78      2.69, 2.65      2.95, 2.85
 slips                       0, 0            0, 0            0, 0
 k1                          0.261, 0.250    0.215, 0.205    0.305, 0.292
 k2                          0.744, 0.706    0.724, 0.685    0.733, 0.698
+k0                          0.266, 0.246    0.259, 0.238    0.260, 0.245
 Kvi (per uA)                0.0213, 0.0202  0.0229, 0.0217  0.0188, 0.0179
 VCO code                    14, 17          14, 18          24, 26
+unit spread (%)             0.21, 0.22      0.14, 0.19      0.36, 0.30
 drive bound (k2)            3.97, 3.92      3.89, 3.84      3.96, 3.93
 OTA gain (dB)               66.3, 66.3      65.6, 65.5      66.1, 66.1
 OTA GBW (MHz)               106, 109        105, 109        107, 109
 input noise (nV/rtHz)       31.3, 31.2      30.6, 30.5      32.6, 32.5
-CPU per run (s)             111, 106        132, 117        117, 108
+CPU per run (s)             85, 111         115, 112        96, 89
 ==========================  ==============  ==============  ==============
 
 Measured in these runs: the unit currents, Rin, Cint, Gsum, the drive bound,
@@ -209,12 +220,20 @@ Im2, Im0, the OTA gain and bandwidth, the input noise (an estimate) and the
 Kv table. Nominal: cvg_f, ota_swing_v, the DAC charge errors, dac_delay,
 tune_lag_s, the sampler thresholds and the VCO phase noise (an estimate).
 
+Sample 2 reads HD2 near -73 dBc at every corner, and it is the main DAC's
+mismatch that sets it. With the parameters of the tt run of sample 2 and the
+eight units set to their mean, HD2 falls to -88 dBc and the SNDR rises from
+68.0 to 70.0 dB, while a straight-line Kv or zero charge errors leave it
+within 1 dB. The units of that sample lie within 0.22% of each other, inside
+the dac_sigma row, so the ten samples of row sndr can be expected to reach
+lower than these two.
+
 Not built yet
 -------------
 
 The following parameters are nominal because their block run is not part of
-the bench yet: the main DAC's rise and fall charge errors (dac_asymmetry costs
-about 1.7 CPU-minutes a run), the sixteen sampler thresholds with this
+the bench yet: the main DAC's rise and fall charge errors at each corner and
+sample (dac_asymmetry costs about 1.6 CPU-minutes a run), the sixteen sampler thresholds with this
 sample's mismatch, the tune lag and the retiming delay at each corner, and the
 VCO phase noise, which needs a transient-noise or periodic-noise estimate that
 ngspice does not give directly.
