@@ -125,8 +125,10 @@ so only the asymmetric part of each unit is left: 1.2e-17 to 3.5e-17 C a
 transition against the 2.5e-13 C a unit delivers in a clock.
 
 The nominal Kv table is a straight line at Kvi = 0.0202 per uA, held at 0.3
-and 1.7 of 12.5 MHz. Im0 follows the netlist (the bias cell's ib_m0 of five
-2.5 uA units, divided by four in dac_minor); summer_minor reads 3.10 uA at tt.
+and 1.7 of 12.5 MHz. Im0 follows the netlist (the bias cell's ib_m0 of eight
+2.5 uA units, divided by four in dac_minor), which summer_minor measures in
+every run; the figures below were run when ib_m0 was five units (3.10 uA at
+tt).
 
 Block simulations of model_sndr
 -------------------------------
@@ -237,3 +239,12 @@ sample (dac_asymmetry costs about 1.6 CPU-minutes a run), the sixteen sampler th
 sample's mismatch, the tune lag and the retiming delay at each corner, and the
 VCO phase noise, which needs a transient-noise or periodic-noise estimate that
 ngspice does not give directly.
+
+Listed test miss
+----------------
+
+tests/test_model.py::test_sndr_of_tone_in_white_noise checks one 65536-point
+record of a known tone in white noise (seed 7) against theory within 0.5 dB.
+It reads 73.41 dB against 73.98 dB, about 2.5 sigma of the single-record
+spread, and is kept as an expected failure. The mean over 16 seeds, checked
+beside it, lies within 0.1 dB.
