@@ -6,11 +6,13 @@ import resource
 import sys
 from pathlib import Path
 
+import numpy as np
+
 if __package__ in (None, ""):
     sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
     __package__ = "model"
 
-from model import blocks, loop, measure, parameters  # noqa: E402
+from model import blocks, loop, measure, parameters, spectrum  # noqa: E402
 
 CLOCKS = 65536
 LEVEL_DBFS = -6.0
@@ -95,7 +97,7 @@ def main():
     with open(folder / "model_parameters.json", "w") as handle:
         json.dump(chosen, handle, indent=1)
 
-    result = measure.run(chosen, CLOCKS, seed, LEVEL_DBFS)
+    result = measure.run(chosen, CLOCKS, seed, LEVEL_DBFS, keep_codes=True)
     coefficients = loop.coefficients(chosen)
     for line in notes:
         print(f"note: {line}")
@@ -109,6 +111,10 @@ def main():
             print(f"{name} = {result[name]:.5g}")
         else:
             print(f"note: {name} has nothing in its bins")
+    frequency, level = spectrum.density(result["codes"], chosen["fs_hz"])
+    keep = (frequency > 0) & (frequency <= 2 * measure.BAND_HZ)
+    np.savetxt(folder / "spectrum.dat", np.column_stack([frequency[keep], level[keep]]),
+               header="frequency level_dbfs", comments="", fmt="%.6g")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
     return 0

@@ -19,7 +19,7 @@ def tone(parameters, clocks, level_dbfs=-6.0, frequency=TONE_HZ):
     return amplitude * np.sin(2 * np.pi * tone_bin * index / clocks), tone_bin
 
 
-def run(parameters, clocks=8192, seed=1, level_dbfs=-6.0):
+def run(parameters, clocks=8192, seed=1, level_dbfs=-6.0, keep_codes=False):
     """Figures of one record: sndr with noise from `seed`, sqnr and distortion without noise."""
     vin, tone_bin = tone(parameters, clocks, level_dbfs)
     noisy = loop.simulate(parameters, vin, seed=seed)
@@ -27,7 +27,7 @@ def run(parameters, clocks=8192, seed=1, level_dbfs=-6.0):
     fs = parameters["fs_hz"]
     with_noise = spectrum.figures(noisy["codes"][SETTLE_CLOCKS:], tone_bin, fs, BAND_HZ)
     without = spectrum.figures(quiet["codes"][SETTLE_CLOCKS:], tone_bin, fs, BAND_HZ)
-    return {
+    figures = {
         "sndr_db": with_noise["sndr_db"],
         "sqnr_db": without["sndr_db"],
         "hd2_db": without["hd2_db"],
@@ -36,6 +36,9 @@ def run(parameters, clocks=8192, seed=1, level_dbfs=-6.0):
         "slips": noisy["slips"] + quiet["slips"],
         "tone_hz": tone_bin * fs / clocks,
     }
+    if keep_codes:
+        figures["codes"] = noisy["codes"][SETTLE_CLOCKS:]
+    return figures
 
 
 def worst(parameters, seeds, clocks=8192, level_dbfs=-6.0):

@@ -55,3 +55,13 @@ def figures(samples, tone_bin, fs, band):
         "hd2_db": ratio(harmonics[2]),
         "hd3_db": ratio(harmonics[3]),
     }
+
+
+def density(samples, fs):
+    """Frequency in Hz and level in dBFS of each bin up to fs / 2, Hann window, full scale a sine of 4 codes."""
+    samples = np.asarray(samples, dtype=float)
+    points = samples.size
+    window = np.hanning(points)
+    magnitude = np.abs(np.fft.rfft((samples - samples.mean()) * window)) / window.sum()
+    level = 20 * np.log10(np.maximum(2 * magnitude / 4.0, 1e-12))
+    return np.arange(magnitude.size) * fs / points, level

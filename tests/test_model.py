@@ -204,3 +204,12 @@ def test_kv_edges_and_raw_reader(tmp_path):
     names, table = blocks.read_raw(raw)
     assert names == ["frequency", "inoise_spectrum"]
     assert table.tolist() == [[1e3, 2e-8], [1e4, 1e-8]]
+
+
+def test_spectrum_density_reads_dbfs():
+    points = 4096
+    samples = 4 + 2.0 * np.sin(2 * np.pi * 101 * np.arange(points) / points)
+    frequency, level = spectrum.density(samples, 50e6)
+    assert frequency[101] == pytest.approx(101 * 50e6 / points)
+    assert level[101] == pytest.approx(-6.02, abs=0.1)
+    assert level[101] - np.median(level) > 100
