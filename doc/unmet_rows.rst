@@ -40,14 +40,13 @@ Gain and offset after calibration
 
 The summer's tails sat in triode at ss -20 C, which doubled Gsum and k1
 (doc/failures/top_ss_calibration.md). Three attempts are recorded below. The
-third keeps the tails saturated at every corner and meets gain at ss, but in
-the clean-clone CI run of commit a4cf86b adc_cal at tt slips without end after
-the calibration closes the loop at -0.25 V (gain -42.2%, offset 12.4% FS),
-and adc_fixed at tt slips in the same way after its closes. The cause is not
-found. A bound below 4 k2 was tried in short decks and still slipped
-(doc/failures/top_cal_close_slip.md). Gain and offset stand on
-signoff/pending again, with typical_gain, typical_offset, dc_range and
-overload_relock.
+third kept the tails saturated at every corner and met gain at ss, but on the
+drawn VCO the loop at tt then slipped without end after a close. The VCO's
+tune response was too slow for the loop to stop a slip at the summer's bound
+(doc/failures/top_cal_close_slip.md). With nbias fed at the ring current, the
+RZ unit at 5 uA and tails of 17.5 uA, adc_cal reads +0.21% at tt, +0.38% at
+ss and +0.33% at ff (`signoff sim signoff/nipringadc.toml adc_cal --corner C`
+on commit ddc20f3).
 
 ==  ==========================================  ===============================
 #   Attempt                                     Result
@@ -61,13 +60,9 @@ overload_relock.
     of 18 uA, gates held while the loop is      but at tt -42.2% after a slip
     open (commit d05999b)                       that never ends (CI run of
                                                 commit a4cf86b)
+4   As 3, with nbias fed at the ring current,   +0.21% at tt, +0.38% at ss,
+    RZ unit of 5 uA and tails of 17.5 uA        +0.33% at ff (commit ddc20f3)
 ==  ==========================================  ===============================
-
-The slow lock of attempts 2 and 3 at -0.45 V in adc_fixed is the same effect
-in a milder form: the loop slips for up to about 75 clocks after it closes at
-90% of full scale (doc/failures/top_range_acquisition.md), and adc_fixed now
-counts those windows from 120 clocks after the close. On the drawn VCO at tt
-the slip does not end at all.
 
 Coarse unit matching
 --------------------

@@ -68,8 +68,11 @@ and the ports are labelled at the top of their columns.
      - 0
      - 29.2 x 187.6
 
-The cell measures 159.0 by 189.0 um, and LVS reports an area of 30,041 um²
-(``signoff run signoff/vco.toml --only drc,lvs,pex`` on commit 6497887).
+The cell measured 159.0 by 189.0 um, and LVS reported an area of 30,041 um²
+(``signoff run signoff/vco.toml --only drc,lvs,pex`` on commit 6497887). The
+nbias feed of eight ring-source copies into eight diodes (commit 86031a5) adds
+14 fingers to the bias row, and LVS then reports 30,550 um² with DRC clean
+(``signoff run signoff/vco.toml --only drc,lvs``, working tree of that commit).
 
 Wiring
 ------
