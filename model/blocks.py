@@ -3,9 +3,13 @@ import math
 import os
 import re
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
+
+sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
+from quant_sweep import rising_crossings  # noqa: E402
 
 DECKS = Path(__file__).parent / "decks"
 ROOT = Path(__file__).parent.parent
@@ -165,20 +169,6 @@ def front_noise(blocks, temperature, rin):
     return figures
 
 
-def _rising(time, signal, level=0.9, rearm=0.6):
-    crossings = []
-    armed = signal[0] < rearm
-    for index in range(1, signal.size):
-        if not armed:
-            armed = signal[index] < rearm
-            continue
-        if signal[index - 1] < level <= signal[index]:
-            fraction = (level - signal[index - 1]) / (signal[index] - signal[index - 1])
-            crossings.append(time[index - 1] + fraction * (time[index] - time[index - 1]))
-            armed = False
-    return np.array(crossings)
-
-
 # tune levels of model/decks/vco_kv.sp: start and end of each, in seconds
 KV_LEVELS = ((0, 800e-9), (805e-9, 1350e-9), (1355e-9, 1800e-9), (1805e-9, 2200e-9),
              (2205e-9, 2600e-9), (2605e-9, 3000e-9), (3005e-9, 3400e-9))
@@ -192,7 +182,7 @@ def vco_kv(blocks):
     time = data[:, 0]
     phase = data[:, names.index("v(xvco.a0)") if "v(xvco.a0)" in names else names.index("xvco.a0")]
     difference = data[:, names.index("i(vtune_n)")] - data[:, names.index("i(vtune_p)")]
-    crossings = _rising(time, phase)
+    crossings = rising_crossings(time, phase, 0.9, 0.6)
     table = []
     for start, end in KV_LEVELS:
         edges = crossings[(crossings >= start + KV_SETTLE) & (crossings <= end)]

@@ -194,7 +194,7 @@ def test_kv_edges_and_raw_reader(tmp_path):
 
     time = np.linspace(0, 1e-6, 20001)
     signal = 0.9 + 0.9 * np.sin(2 * np.pi * 12.5e6 * time)
-    crossings = blocks._rising(time, signal)
+    crossings = blocks.rising_crossings(time, signal, 0.9, 0.6)
     assert (crossings.size - 1) / (crossings[-1] - crossings[0]) == pytest.approx(12.5e6, rel=1e-4)
 
     raw = tmp_path / "noise.raw"
