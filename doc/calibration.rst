@@ -4,7 +4,9 @@ Calibration
 After rst_n is released, cal_ctrl (rtl/cal_ctrl.sv) sets the five coarse bits
 of the VCO by a successive-approximation search with the loop open. Each step
 sets one more bit, waits 8 clocks and counts the ones of the frequency word f
-over 64 clocks. A count above 256 (12.5 MHz) clears the bit again. After a
+over 64 clocks. A count above 258 clears the bit again: 256 is 12.5 MHz, and
+the two counts above it are half a coarse step, so the search ends on the
+nearest code rather than the highest code below 12.5 MHz (doc/logic.rst). After a
 two-clock reset synchroniser and the five steps, 362 clocks or 7.24 us from the
 release, cal_ctrl raises loop_en and cal_done. A count of zero, or a first
 count (code 16) outside 180 to 340, raises cal_error instead and leaves the loop
