@@ -157,7 +157,7 @@ comparison with the target, and must fail row logic_failures.
 Results
 -------
 
-On commit 26cf40a, which cleared a trial bit above 256, the script printed
+On commit 7ce5b35, which cleared a trial bit above 256, the script printed
 ``failures = 17``, all of the nearest-code check: that rule ends on the highest
 code whose count is at most 256, up to one step below 12.5 MHz. With the
 half-step of rounding the script prints ``failures = 0`` and
