@@ -29,16 +29,21 @@ The converter's own search (adc_cal, -0.25 V at the pins during the search)
 against the VCO's search without the integrator (vco_cal, the summer held in
 its search state) gives the codes below. Each pair must lie within one code.
 
-The codes below come from the clean-clone CI run of commit a4cf86b, on the
-extracted VCO.
+The codes below come from the clean-clone CI run of commit 14ca16e, on the
+extracted VCO, with the search rounding to the nearest code.
 
 =========  ============  ===============  ===============
 Corner     Temperature   adc_cal code     vco_cal code
 =========  ============  ===============  ===============
-tt         27 C          15               15
+tt         27 C          16               15
 ss         -20 C         15               15
-ff         100 C         23               22
+ff         100 C         23               23
 =========  ============  ===============  ===============
+
+In the clean-clone CI run of commit a4cf86b, which truncated, the pairs were
+15 and 15, 15 and 15, and 23 and 22. With the rounding vco_cal leaves the VCO
+between -0.81% and +1.32% of 12.5 MHz over the nine corner points, against
+-1.07% to +0.007% before.
 
 Before the summer's gates were held, adc_cal found 18 at tt and 31 at ss
 -20 C where vco_cal found 14 (whole run of commit a7fd5b6).

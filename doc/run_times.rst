@@ -65,40 +65,47 @@ Whole signoff run
 -----------------
 
 Every bench runs in CI at every corner of its rows. The clean-clone CI run of
-commit a4cf86b (.ci/run) took 74 minutes of wall time on the 8-core machine,
-with signoff/nipringadc.toml and signoff/vco.toml side by side and up to three
-other simulations beside it in its first 15 minutes. Its runs add up to 567
-minutes (549 for the converter configuration, 19 for the VCO's), which is close
-to its CPU time because every ngspice run uses one thread.
-doc/bench_times.rst gives each bench's runs, written by scripts/run_times.py
-from that run.
+commit 14ca16e (.ci/run) took 73 minutes of wall time on the 8-core machine,
+with signoff/nipringadc.toml and signoff/vco.toml side by side and one other
+simulation (adc_fixed at tt) beside it for its first 20 minutes. Its deck runs
+add up to 482 minutes, model_sndr's 30 runs to 61 CPU-minutes (cpu_s as each
+run prints it) and logic_flow to about 4 minutes, which is close to the run's
+CPU time because every ngspice run uses one thread. doc/bench_times.rst gives
+each deck bench's runs, written by scripts/run_times.py from that run; it does
+not list the command benches.
 
 ==============  =====  ==========================  ================
 Bench           Runs   Simulated                   Longest run
 ==============  =====  ==========================  ================
-adc_fixed       1      24.1 us of converter        72.6 min
-adc_cal         3      14.98 us of converter       50.8 min
-vco_cal         9      9.4 us of VCO, quantizer,   25.3 min
+adc_fixed       1      24.1 us of converter        64.9 min
+adc_cal         3      14.98 us of converter       44.1 min
+vco_cal         9      9.4 us of VCO, quantizer,   20.0 min
                        summer and cal_ctrl, minor
                        DACs as held currents
-startup         9      8.8 us of bias and three    7.1 min
+startup         9      8.8 us of bias and three    7.4 min
                        VCOs
-vco_tune        10+3   VCO with its samplers'      3.8 min (6.4 in
-                       input stage as load         signoff/vco.toml)
-quant_sweep     3      3.7 us of VCO and           5.7 min
+quant_sweep     3      3.7 us of VCO and           6.2 min
                        quantizer
-front_offset    33     front end, one sample each  1.2 min
-others          81     block benches               under 2 min
+vco_tune        10+3   VCO with its samplers'      3.1 min
+                       input stage as load
+model_sndr      30     block decks and 65536       2.3 min
+                       clocks of the model
+logic_flow      1      cal_ctrl through OpenROAD   4.1 min
+front_offset    33     front end, one sample each  1.0 min
+others          99     block benches and           under 2 min
+                       logic_bench
 ==============  =====  ==========================  ================
 
 adc_fixed is the longest single run and sets the wall time's floor. Its
 schedule grew from 16.6 to 24.1 us, because both ends of the input range now
 start from an open loop with 120 clocks to lock and the relock after an
-overload is shown.
+overload is shown. The device counts above are unchanged by commit 14ca16e:
+the VCO's new nbias devices are fingers of existing instances in the merged
+netlist.
 
 The 30 mismatch samples of quant_sweep, which the plan asks for, would add
-about 160 CPU-minutes (5.3 minutes a run in this run), about 730 in all, which
-at this run's packing of about 7.7 busy cores would take about 95 minutes. That
-does not fit the 90 minutes, so they are not in the configuration
-(signoff/pending, sampler_thresholds). The model's bench is to take the
-thresholds with mismatch from short ramps of each sampler instead.
+about 170 CPU-minutes (5.6 minutes a run in this run), about 720 in all, which
+at this run's packing would take about 95 minutes. That does not fit the 90
+minutes, so they are not in the configuration (signoff/pending,
+sampler_thresholds). The model's bench is to take the thresholds with mismatch
+from short ramps of each sampler instead.

@@ -16,7 +16,7 @@ kit's Magic technology file and its KLayout deck.
    :width: 60%
 
 The picture is drawn by ``python3 layout/plot.py build/layout/vco.gds
-doc/vco_layout.png`` from the layout of commit 6497887.
+doc/vco_layout.png`` from the layout of commit 86031a5.
 
 Floorplan
 ---------

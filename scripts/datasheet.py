@@ -208,7 +208,7 @@ def characteristics(config, values, netlists, pending, spec_folder):
         if spec.get("stretch"):
             status = "stretch, " + status
         label = f"{row} (pending)" if row in open_rows else row
-        netlist = results_table.netlist_text(netlists[row], extracted.get(bench)) if row in values else "-"
+        netlist = results_table.netlist_text(netlists[row], extracted.get(bench), spec.get("about", "")) if row in values else "-"
         table.append([label, results_table.limit_text(spec), *cells, status, netlist])
         if "not " in status:
             verdicts = {corner: judge(spec, {corner: values[row][corner]}) for corner in CORNERS if corner in values[row]}
@@ -372,7 +372,10 @@ def spectrum_run(spec):
         path = os.path.join(folder, name, "spectrum.dat")
         if not os.path.exists(path):
             continue
-        sndr = printed(os.path.join(folder, name, "run.log")).get("sndr_db", math.inf)
+        # a command bench logs to command.log, a deck to run.log
+        logs = [os.path.join(folder, name, log) for log in ("command.log", "run.log")]
+        log = next((path for path in logs if os.path.exists(path)), logs[-1])
+        sndr = printed(log).get("sndr_db", math.inf)
         if best is None or sndr < best[1]:
             best = (name, sndr, path)
     return best
@@ -390,7 +393,8 @@ def plot_spectrum(found, path, source):
     name = save(figure, path)
     level = f", SNDR {sndr:.1f} dB" if math.isfinite(sndr) else ""
     text = (f"Output spectrum of the behavioural model at its worst point ({point.replace('_', ' ')}{level}), "
-            f"from model_sndr, {source}. The grey line is the 500 kHz band edge.")
+            f"from model_sndr, {source}. Its thermal and phase noise are estimates (doc/model.rst). "
+            f"The grey line is the 500 kHz band edge.")
     return name, text
 
 

@@ -102,12 +102,19 @@ def read_values(values_csv):
     return values, netlists
 
 
-def netlist_text(kinds, extracted):
+def netlist_text(kinds, extracted, about=""):
     """Netlist column: the cells simulated extracted, then the rest."""
     netlist = ", ".join(sorted(kinds)) or "-"
     if extracted:
         others = ", other blocks schematic" if netlist == "schematic" else ""
         netlist = ", ".join(sorted(extracted)) + " extracted" + others
+    # a model row's figures come from the model, fed by block runs on these netlists
+    if netlist == "-":
+        return netlist
+    if about.startswith("Model"):
+        return f"model, from block runs ({netlist})"
+    if about.startswith("Calibration logic"):
+        return "logic"
     return netlist
 
 
@@ -127,7 +134,7 @@ def table(config, values_csv, pending, source, spec_folder=None):
         bench = spec["figure"].split(".")[0]
         cells = [cell(values[row][corner]) if corner in values[row] else "-" for corner in CORNERS]
         status = " (pending)" if row in open_rows else ""
-        netlist = netlist_text(netlists[row], extracted.get(bench))
+        netlist = netlist_text(netlists[row], extracted.get(bench), spec.get("about", ""))
         lines.append(f"| {row}{status} | {limit_text(spec)} | " + " | ".join(cells) + f" | {bench} | {netlist} |")
     lines += ["", END]
     return "\n".join(lines)

@@ -62,3 +62,11 @@ def test_extracted_cells_named(tmp_path):
     text = results_table.table(config, csv_path, pending, "a run", str(tmp_path / "spec"))
     assert "| adc | vco extracted, other blocks schematic |" in text
     assert "| tune | vco extracted |" in text
+
+
+def test_model_and_logic_rows_say_so():
+    assert results_table.netlist_text({"schematic"}, {"vco"}, "Model, worst seed") == \
+        "model, from block runs (vco extracted, other blocks schematic)"
+    assert results_table.netlist_text({"configured"}, None, "Calibration logic: failed checks") == "logic"
+    assert results_table.netlist_text(set(), None, "Model against transistors") == "-"
+    assert results_table.netlist_text({"schematic"}, None) == "schematic"
