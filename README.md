@@ -119,16 +119,22 @@ temperatures and samples of that corner; a row marked pending is on signoff/pend
 
 <!-- end of results table -->
 
-The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit a4cf86b:
+The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit 14ca16e:
 
 | Check | Result |
 |---|---|
 | DRC, KLayout deck and Magic's full rules | no errors |
 | LVS, Magic and Netgen | 180 devices and 19 ports match |
-| Area | 30,041 um² (159.0 by 189.0 um) |
-| Wiring on each ring node | 7.7 to 11.2 fF, 10.2 to 15.0 fF with opposite-swing couplings counted double (doc/vco_layout.rst) |
-| vco_step, extracted, VCO alone with its samplers' input stage | 1.68% (tt), 1.81% (ss), 1.40% (ff) |
-| Planted open drain in the coarse array | caught by LVS (`signoff run signoff/vco.toml --only faults` on commit 9248259) |
+| Area | 30,550 um² (doc/vco_layout.rst) |
+| Wiring | 2,115 fF in all; 7.7 to 11.2 fF on each ring node, 10.2 to 15.0 fF with opposite-swing couplings counted double (doc/vco_layout.rst, commit 6497887) |
+| vco_step, extracted, VCO alone with its samplers' input stage | 1.69% (tt), 1.69% (ss), 1.46% (ff) |
+| Planted open drain in the coarse array | caught by LVS |
+
+Planted faults of the converter configuration, each caught in the same run
+unless stated: the OTA's compensation on the wrong output (row ota_pm) and
+cal_ctrl's count compared the wrong way round (row logic_failures). One
+main-DAC unit a tenth short (row sndr through the model, doc/model.rst) was
+added after that run.
 
 ## Ports
 
