@@ -240,16 +240,6 @@ sample's mismatch, the tune lag and the retiming delay at each corner, and the
 VCO phase noise, which needs a transient-noise or periodic-noise estimate that
 ngspice does not give directly.
 
-Planted fault
--------------
-
-tests/faults/dac_unit_short.patch sizes main-DAC unit 0 a tenth short (sink
-width 25.2 instead of 28 um and degeneration 390.9 instead of 351.81 um), so its
-current is 10% below the others'. model_sndr reads the unit currents from the
-netlist, and the row sndr must fail. On a patched copy of commit 25b1aa9,
-`signoff sim signoff/nipringadc.toml model_sndr --corner tt --samples 2` read
-unit 0 at 0.90 of the other units and SNDR of 44.7 and 45.0 dB.
-
 Listed test miss
 ----------------
 
