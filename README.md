@@ -132,9 +132,8 @@ The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit 14ca16e:
 
 Planted faults of the converter configuration, each caught in the same run
 unless stated: the OTA's compensation on the wrong output (row ota_pm) and
-cal_ctrl's count compared the wrong way round (row logic_failures). One
-main-DAC unit a tenth short (row sndr through the model, doc/model.rst) was
-added after that run.
+cal_ctrl's count compared the wrong way round (row logic_failures). The
+model's fault is not in the configuration yet (signoff/pending).
 
 ## Ports
 
