@@ -100,13 +100,13 @@ ota_gain_db                66               dB        front_noise, .ac forward g
 ota_gbw_hz                 100e6            Hz        front_noise, .ac forward gain crossing
 ota_swing_v                1.5              V         nominal, differential
 gsum_a_per_v               27.8e-6          A/V       summer_minor, op at +-50 mV
-summer_bound_a             35.4e-6          A         summer_minor, op at full input
+summer_bound_a             34.6e-6          A         summer_minor, op at full input
 iu_a                       8 x 12.5e-6      A         dac_units, transient, this sample's units
 dac_rise_charge_c          8 values         C         nominal, dac_asymmetry at tt
 dac_fall_charge_c          8 values         C         nominal, dac_asymmetry at tt
 dac_delay                  0.52             T         nominal, measured retiming delay at tt
 im2_a                      4.375e-6         A         summer_minor, op of the NRZ minor DAC
-im0_a                      3.125e-6         A         summer_minor, op of the RZ minor DAC
+im0_a                      5e-6             A         summer_minor, op of the RZ minor DAC
 rz_start, rz_end           0.5, 1.0         T         clock duty
 kv_current_a               15 points        A         vco_kv, seven tune levels
 kv_frequency_hz            15 points        Hz        vco_kv, seven tune levels
