@@ -15,7 +15,7 @@ xmgndn gaten b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885
 xmgndump gaten dump vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 ad=0.1885 as=0.1885 pd=1.88 ps=1.88
 
 * steering and dump switches
-xmswp outp gatep steer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, 2.5 ua
+xmswp outp gatep steer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58 ; minimum, 4.375 ua (nrz) or 5 ua (rz)
 xmswn outn gaten steer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 xmswd vdd dump steer vss sky130_fd_pr__nfet_01v8 w=0.5 l=0.15 ad=0.145 as=0.145 pd=1.58 ps=1.58
 
@@ -43,7 +43,7 @@ cenable enable vss 20f ; wire estimate
 * reference, 10 ua in, four unit sinks
 * the four sinks only matter as a sum, so they are one instance with mult
 * equal to m, which draws a single mismatch term for the sum
-xrshift ib ng vss sky130_fd_pr__res_high_po w=1.41 l=85.6 ; 20 kohm, 0.2 v for the sink vds
+xrshift ib ng vss sky130_fd_pr__res_high_po w=1.41 l=85.6 ; 20 kohm, 0.35 v (nrz, 17.5 ua) or 0.4 v (rz, 20 ua) for the sink vds
 xmcasd ng ib tapd vss sky130_fd_pr__nfet_01v8 w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; four unit cascodes
 xmsinkd tapd ng vss vss sky130_fd_pr__nfet_01v8 w=3 l=4 ad=0.87 as=0.87 pd=6.58 ps=6.58 m=4 mult=4 ; im = ib / 4
 cng ng vss 15f ; wire estimate

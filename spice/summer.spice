@@ -2,7 +2,7 @@
 
 * local mirror
 xmdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20 ; 10 ua from the bias sink, 0.5 ua a finger, vdsat near 0.1 v at ss -20 c
-xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=35 mult=35 ; 17.5 ua, 8 nrz minor-dac units, so the drive stops near 3.9 k2, where a slip ends with the vco's tune delay
+xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=35 mult=35 ; 17.5 ua, both tails 8 nrz minor-dac units, so the drive stops near 3.9 k2 after the 2% that full steering loses, where a slip ends with the vco's tune delay
 xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=35 mult=35
 xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80 ; 40 ua, returns the fold current so the tune nodes keep the tails' common mode
 xmsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80
