@@ -16,7 +16,8 @@ A step of the differential tune current (vco_tune's tune sweep, and a design-tim
 
 - nbias is fed by eight w = 2 copies of the ring source into eight w = 1 diodes, at the old current density, so every sink keeps its current. The extracted VCO's delay falls to 3.7 to 4.6 ns at code 15 at tt, and code 15 runs at 12.36 MHz against 12.41 before. The drawn VCO passes DRC and LVS with 382 MOS (30,550 um²).
 - The RZ minor DAC's unit goes from 3.125 to 5 uA (ib_m0 of 8 bias units instead of 5), so k0 is 0.40 at tt. The RZ pulse follows the phase rate and damps the slip. The model's SQNR does not move (68.6 to 68.9 dB worst over the 27 coefficient combinations for k0 from 0.25 to 0.40), and with k0 0.40 at most 2 of 124 starts are off target for lags up to 0.3 T at 3.8 and 4.05 k2 (`python3 scripts/slip_recovery.py`).
-- vco_tune now prints the effective delay of the five tune steps that its sweep makes at the code nearest 12.5 MHz (scripts/tune_delay.py), and the project row vco_tune_delay holds it at 6 ns or less at every corner.
+- vco_tune now prints the effective delay of the five tune steps that its sweep makes at the code nearest 12.5 MHz (scripts/tune_delay.py). All five raise the frequency, so a falling step is not measured there. The design-time step deck read 4.6 ns falling against 3.7 and 3.9 ns rising at tt.
+- A first limit of 6 ns on that row missed at the hot points (6.38 ns at tt 100 C, 7.25 ns at ss 100 C, `signoff sim signoff/nipringadc.toml vco_tune --corner C` on commit 86031a5). The loop model with k0 0.40 recovers from every start with a lag up to 0.4 T only with the drive bound at 4.0 k2 or less (`python3 scripts/slip_recovery.py --k0 0.4 --tau 0.2 0.3 0.4 0.45 --bound 3.65 3.7 3.75 3.85 3.9 3.95 4.0`), while the summer's 18 uA tails gave up to 4.08 k2. The tails went to 17.5 uA (35 fingers of w 2.2 against a diode of 20, the same density), which reads 3.83 to 3.98 k2 in summer_dc, and the rows became vco_tune_delay at most 8 ns (0.4 T) and summer_drive_bound 3.7 to 4.0 k2.
 
 The same design-time decks with the fix (commit 8b7aed5 plus these changes) closed at code 8 at tt again and locked within four clocks at -0.25 V (mean 2.013) and at -0.45 V (mean 0.427). ss and ff locked at -0.25 V (2.013 both).
 
