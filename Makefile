@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending datasheet flow time-ss window-shift solver-shift clean
+.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending datasheet flow time-ss window-shift solver-shift model-sweep clean
 
 all: tables rtl layout extracted
 
@@ -81,6 +81,12 @@ window-shift: rtl extracted
 solver-shift: rtl extracted
 	mkdir -p runs
 	scripts/solver_shift.sh > runs/solver_shift.txt 2>&1; status=$$?; cat runs/solver_shift.txt; exit $$status
+
+# the loop model over dc input, tone level and overload, at sample 1 of each corner of a model_sndr run
+MODEL_RUN ?= build/signoff/nipringadc/spec/model_sndr
+model-sweep:
+	mkdir -p runs
+	$(PYTHON) -m model.sweep $(foreach corner,tt ss ff,--corner $(corner)=$(MODEL_RUN)/$(corner)_sample_1/model_parameters.json) > runs/model_sweep.txt 2>&1; status=$$?; cat runs/model_sweep.txt; exit $$status
 
 clean:
 	rm -rf build

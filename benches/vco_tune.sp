@@ -333,6 +333,14 @@ end
 let tune_current_ua = tune_current*1e6
 
 echo "note: calibrated code $&nearest at $&f_cal_mhz mhz"
+let index = 0
+while index < 32
+  if frequency[index] > 0
+    let f_code_mhz = frequency[index]/1e6
+    echo "note: code $&index runs at $&f_code_mhz mhz"
+  end
+  let index = index + 1
+end
 echo "note: tune ratios $&tune_ratio"
 echo "note: tune current difference in ua $&tune_current_ua"
 echo "note: tune sensitivity $&sensitivity per ua"

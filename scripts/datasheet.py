@@ -133,6 +133,20 @@ def points(spec, bench, corner_temps):
             sorted(found.items(), key=lambda item: (order.get(item[0][0], 9), item[0][1] or 0))]
 
 
+def measured_rin(spec):
+    """Rin in kOhm of every model_sndr run, by corner."""
+    folder = os.path.join(spec, "model_sndr")
+    found = {}
+    if not os.path.isdir(folder):
+        return found
+    for name in sorted(os.listdir(folder)):
+        match = POINT.match(name)
+        figures = printed(os.path.join(folder, name, "command.log"))
+        if match and "rin_kohm" in figures:
+            found.setdefault(match["corner"], []).append(figures["rin_kohm"])
+    return found
+
+
 def printed(path):
     """The figures a run printed as 'name = number'."""
     result = {}
@@ -236,18 +250,17 @@ def save(figure, path):
 
 
 def vco_codes(spec, corner_temps):
-    """Frequency at codes 0 and 31 and at the code nearest 12.5 MHz, from vco_tune's log."""
+    """Frequency of every code that vco_tune ran, from its log."""
     curves = []
     for corner, temp, folder in points(spec, "vco_tune", corner_temps):
         log = os.path.join(folder, "run.log")
-        figures = printed(log)
-        match = re.search(r"note: calibrated code (\d+) at (\S+) mhz", read_text(log)) if os.path.exists(log) else None
-        if "f_min_mhz" not in figures or "f_max_mhz" not in figures:
+        if not os.path.exists(log):
             continue
-        codes = [(0, figures["f_min_mhz"]), (31, figures["f_max_mhz"])]
-        if match:
-            codes.insert(1, (int(match[1]), float(match[2])))
-        curves.append((corner, temp, sorted(codes)))
+        codes = {int(code): float(mhz) for code, mhz in
+                 re.findall(r"note: code (\d+) runs at (\S+) mhz", read_text(log))}
+        if not codes:
+            raise SheetError(f"{log}: vco_tune printed no frequency of a code")
+        curves.append((corner, temp, sorted(codes.items())))
     return curves
 
 
@@ -265,8 +278,9 @@ def plot_vco(curves, path, source, netlist):
     name = save(figure, path)
     text = (f"Free-running VCO frequency against the coarse code, from vco_tune on the {netlist} "
             f"loaded by its samplers' input stage, "
-            f"{source}. The bench prints the frequency at codes 0 and 31 and at the code nearest "
-            f"12.5 MHz only, so each line joins three points. The grey line is 12.5 MHz.")
+            f"{source}. Each point is a code that the bench's search ran (codes 0 and 31, the five "
+            f"search trials and the codes beside 12.5 MHz), so the points lie closest together near "
+            f"12.5 MHz. The grey line is 12.5 MHz.")
     return name, text
 
 
@@ -631,9 +645,17 @@ def write_sheet(args):
               f"resistor is {width:g} um wide and {length:g} um long ({args.integrator_name}). With the kit's",
               f"typical body sheet resistance of {RES_BODY_SHEET:.1f} ohm per square over {squares:.2f} squares and",
               "the contact heads, Rin is as below at each corner's temperature, the resistor corner",
-              "moving it by 12.5%. No bench measures Rin, so these values come from the kit's",
-              "model parameters.", ""]
+              "moving it by 12.5%. These values are computed from the kit's model parameters.", ""]
     lines += list_table(["Corner", "Temperature (C)", "Resistors", "Rin (kOhm)"], rows)
+    measured = measured_rin(spec)
+    if measured:
+        lines += ["model_sndr measures Rin in each run by an operating point of one input resistor",
+                  f"with its contacts, {source}:", ""]
+        lines += list_table(["Corner", "Runs", "Rin (kOhm)"],
+                            [[corner, str(len(values)), f"{min(values):.3f} to {max(values):.3f}"]
+                             for corner, values in measured.items()])
+    else:
+        lines += [f"model_sndr did not run in the {source}, so no measured Rin is shown.", ""]
 
     # integrator
     lines += ["Integrator", "----------", ""]

@@ -121,3 +121,12 @@ def test_input_resistor_of_the_netlist():
 def test_buses_folded():
     assert datasheet.bus_groups(["vdd", "d0", "d1", "d2", "loop_en", "cb0", "cb1"]) == [
         ("vdd", "vdd"), ("d[2:0]", "d"), ("loop_en", "loop_en"), ("cb[1:0]", "cb")]
+
+
+def test_vco_log_without_code_frequencies_fails(tmp_path, capsys):
+    run = copy_run(tmp_path)
+    log = run / "nipringadc" / "spec" / "vco_tune" / "tt_temp_27" / "run.log"
+    log.write_text("f_min_mhz = 9.6\nf_max_mhz = 16.1\n")
+    status, _ = generate(tmp_path, run)
+    assert status != 0
+    assert "no frequency of a code" in capsys.readouterr().err
