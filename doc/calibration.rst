@@ -8,9 +8,9 @@ over 64 clocks. A count above 258 clears the bit again: 256 is 12.5 MHz, and
 the two counts above it are half a coarse step, so the search ends on the
 nearest code rather than the highest code below 12.5 MHz (doc/logic.rst). After a
 two-clock reset synchroniser and the five steps, 362 clocks or 7.24 us from the
-release, cal_ctrl raises loop_en and cal_done. A count of zero, or a first
-count (code 16) outside 180 to 340, raises cal_error instead and leaves the loop
-open.
+release, cal_ctrl raises loop_en and cal_done. A count of zero, a bit of f
+that keeps one value over a count (a stuck sampler), or a first count (code 16)
+outside 180 to 340 raises cal_error instead and leaves the loop open.
 
 Search with the input present
 -----------------------------

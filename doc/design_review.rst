@@ -67,10 +67,10 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - startup (rows vco_runs_code0, vco_runs_code16, vco_runs_code31),
        at every corner in CI: the ring runs at all nine points at each code
        (7.70 MHz or more) in the signoff run of commit dc24caf. logic_bench
-       (row logic_failures) ends a frozen ring in cal_error. A sampler bit
-       stuck at 0 or 1 is not detected near typical speed: the search ends
-       about eight codes off (doc/logic.rst), and no check of the design
-       covers it.
+       (row logic_failures) ends a frozen ring in cal_error, and a sampler
+       bit stuck at 0 or 1 in cal_error after the first step, because
+       cal_ctrl fails a count over which a bit of f never changes
+       (doc/logic.rst).
    * - R6
      - At a corner 1.20 times fast the step at the calibrated code exceeds 2%.
      - costs margin

@@ -17,8 +17,11 @@ until the next reset.
 
 rst_n clears every register asynchronously and is released through a
 two-flop synchroniser. The search fails, and cal_error is asserted in place of
-cal_done, on a count of zero at any step or on a first count (trial 10000)
-outside 180 to 340. loop_en stays low after a failure.
+cal_done, on a count of zero at any step, on a bit of f that keeps one value
+over a whole count, or on a first count (trial 10000) outside 180 to 340.
+loop_en stays low after a failure. A running ring crosses every sampler's
+threshold at least twice in 64 clocks, so a bit that never changes marks a
+stuck sampler or XOR.
 
 Ports
 -----
@@ -91,7 +94,7 @@ loop_en with cal_done             every search ending in          both flags ris
                                   cal_done
 Flags stay, cb holds              64 clocks after cal_done        no change after the search
 cal_error alone, at the expected  failing searches                first-count window, zero count,
-edge, and held                                                    loop_en kept low
+edge, and held                                                    stuck bit, loop_en kept low
 Outputs at reset values 1 ns      resets in mid-cycle             asynchronous reset of every
 after rst_n falls                                                 output
 ================================  ==============================  ==============================
@@ -107,8 +110,9 @@ The searches are these:
   assert cal_done or loop_en.
 - A ring that stops below code 12, started at 14.5 MHz, must end in cal_error
   at the zero count of step 2 (edge 146).
-- Each bit of f is held at 0 and at 1 in turn, at 12.396 MHz at code 16.
-  Further searches hold f[3] at 0 at 9.5 MHz and at 1 at 16.2 MHz.
+- Each bit of f is held at 0 and at 1 in turn, at 12.396 MHz at code 16, and
+  must end in cal_error after step 1 (edge 74). Further searches hold f[3] at 0
+  at 9.5 MHz and at 1 at 16.2 MHz.
 - Reset is asserted in mid-cycle after edges 40, 150, 300 and 361, 20 clocks
   after cal_done and 20 clocks after cal_error, and the search that follows is
   judged from its own release.
@@ -119,13 +123,12 @@ within one count of 256. A measured count lies within one count of the ideal
 one whatever the starting phase, so no search on one count per code can
 separate such a pair.
 
-A held bit of f is not detected as such. A bit held at 0 makes every count
-7/8 of the ring's, and a bit held at 1 makes it 7/8 plus 64. Near typical speed
-both stay inside the first-count window, and the search ends in cal_done at
-code 25 (held at 0) or 7 to 8 (held at 1), where codes 16 and 17 are equally
-near. cal_error comes only where the first count leaves 180 to 340, as in the
-two searches at 9.5 and 16.2 MHz. The testbench checks that the RTL follows
-its rule in both cases.
+A bit held at 0 makes every count 7/8 of the ring's, and a bit held at 1 makes
+it 7/8 plus 64. Near typical speed both stay inside the first-count window, so
+the count alone would end the search in cal_done about eight codes from the
+nearest (code 25 or 7 to 8 where 16 and 17 are equally near). Each count
+therefore also records which bits took both values, and a bit that did not
+fails the step.
 
 Reset test
 ----------

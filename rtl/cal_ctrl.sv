@@ -32,6 +32,9 @@ module cal_ctrl #(
     logic [4:0] trial;
     logic [3:0] ones;
     logic [COUNT_BITS-1:0] total;
+    logic [7:0] seen_one;
+    logic [7:0] seen_zero;
+    logic       every_bit_moved;
 
     // reset synchroniser
     always_ff @(posedge clk or negedge rst_n) begin
@@ -46,12 +49,18 @@ module cal_ctrl #(
         total = count + COUNT_BITS'(ones);
     end
 
+    // a sampler bit that never changes over a count is stuck, because a running ring crosses
+    // every threshold at least twice in 64 clocks
+    assign every_bit_moved = &((seen_one | f) & (seen_zero | ~f));
+
     // successive approximation, MSB first
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             state <= SETTLE;
             timer <= '0;
             count <= '0;
+            seen_one  <= '0;
+            seen_zero <= '0;
             cb    <= 5'b10000;
             trial <= 5'b10000;
         end else if (run) begin
@@ -60,6 +69,8 @@ module cal_ctrl #(
                     if (timer == TIMER_BITS'(SETTLE_CLOCKS - 1)) begin
                         timer <= '0;
                         count <= '0;
+                        seen_one  <= '0;
+                        seen_zero <= '0;
                         state <= COUNT;
                     end else begin
                         timer <= timer + 1'b1;
@@ -67,9 +78,11 @@ module cal_ctrl #(
                 end
                 COUNT: begin
                     count <= total;
+                    seen_one  <= seen_one | f;
+                    seen_zero <= seen_zero | ~f;
                     if (timer == TIMER_BITS'(COUNT_CLOCKS - 1)) begin
                         timer <= '0;
-                        if (total == '0 || (trial == 5'b10000 &&
+                        if (total == '0 || !every_bit_moved || (trial == 5'b10000 &&
                             (total < COUNT_BITS'(FIRST_MIN) || total > COUNT_BITS'(FIRST_MAX)))) begin
                             state <= FAILED;
                         end else begin

@@ -109,7 +109,7 @@ module cal_ctrl_tb;
 
     task automatic replay();
         longint     phase, next;
-        logic [7:0] word, sampled;
+        logic [7:0] word, sampled, seen_one, seen_zero;
         logic [4:0] code, trial;
         int         count, position, step;
         bit         finished;
@@ -119,6 +119,8 @@ module cal_ctrl_tb;
         code = 5'b10000;
         trial = 5'b10000;
         count = 0;
+        seen_one = '0;
+        seen_zero = '0;
         expected_error = 1'b0;
         expected_edge = 0;
         finished = 1'b0;
@@ -131,9 +133,14 @@ module cal_ctrl_tb;
             if (clock > SYNC_CLOCKS) begin
                 position = (clock - SYNC_CLOCKS - 1) % STEP_CLOCKS;
                 step = (clock - SYNC_CLOCKS - 1) / STEP_CLOCKS;
-                if (position >= SETTLE_CLOCKS) count += $countones(sampled);
+                if (position >= SETTLE_CLOCKS) begin
+                    count += $countones(sampled);
+                    seen_one |= sampled;
+                    seen_zero |= ~sampled;
+                end
                 if (position == STEP_CLOCKS - 1) begin
-                    if (count == 0 || (step == 0 && (count < FIRST_MIN || count > FIRST_MAX))) begin
+                    if (count == 0 || (seen_one & seen_zero) != 8'hff ||
+                        (step == 0 && (count < FIRST_MIN || count > FIRST_MAX))) begin
                         expected_error = 1'b1;
                         finished = 1'b1;
                     end else begin
@@ -147,6 +154,8 @@ module cal_ctrl_tb;
                         trial = trial >> 1;
                         code = code | trial;
                         count = 0;
+                        seen_one = '0;
+                        seen_zero = '0;
                     end
                 end
             end
@@ -297,19 +306,17 @@ module cal_ctrl_tb;
               "ring stopped below code 12: the rule does not end in cal_error after the second step");
 
         // stuck sampler bits
-        // a bit held at 0 makes every count 7/8 of the ring's, and a bit held at 1 makes it
-        // 7/8 plus 64. near typical speed both pass the first-count window, so the design
-        // ends in cal_done about eight codes above or below the nearest code, and cal_error
-        // comes only where the first count leaves 180 to 340. both outcomes are checked
+        // a bit held at 0 makes every count 7/8 of the ring's and one held at 1 makes it 7/8
+        // plus 64, so near typical speed both pass the first-count window. the bit that never
+        // changes over the first count must end the search in cal_error there
         for (int bit_index = 0; bit_index < 8; bit_index++) begin
             for (int value = 0; value < 2; value++) begin
                 set_ring(TARGET_HZ - 0.5 * TYPICAL_STEP_HZ, TYPICAL_STEP_HZ, 0,
                          8'h01 << bit_index, value ? 8'hff : 8'h00);
                 name = $sformatf("f[%0d] held at %0d", bit_index, value);
                 search(name, 1'b0);
-                check(!expected_error && (value ? expected_code <= 5'd10 : expected_code >= 5'd21),
-                      $sformatf("%s: the rule gives code %0d, not about eight codes %s the nearest",
-                                name, expected_code, value ? "below" : "above"));
+                check(expected_error && expected_edge == SYNC_CLOCKS + STEP_CLOCKS,
+                      $sformatf("%s: the rule does not end in cal_error after the first step", name));
             end
         end
         set_ring(9.5e6, TYPICAL_STEP_HZ, 0, 8'h08, 8'h00);

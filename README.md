@@ -155,8 +155,9 @@ it, and in simulation runs through d_cosim in the benches.
 
 rst_n must stay low until 5 us after the supply is in range. After its release
 cal_ctrl searches the five coarse bits (362 clocks, 7.24 us), then raises
-loop_en and cal_done. A count of zero, or a count at code 16 outside 180 to 340,
-raises cal_error instead and leaves the loop open.
+loop_en and cal_done. A count of zero, a bit of f that never changes over a
+count, or a count at code 16 outside 180 to 340 raises cal_error instead and
+leaves the loop open.
 
 ## Commands
 
