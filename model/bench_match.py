@@ -1,0 +1,163 @@
+"""Bench model_match: the transistor converter against the loop model at three DC inputs."""
+import math
+import os
+import re
+import resource
+import sys
+from pathlib import Path
+
+import numpy as np
+
+if __package__ in (None, ""):
+    sys.path.insert(0, str(Path(__file__).resolve().parent.parent))
+    __package__ = "model"
+
+from model import bench_sndr, blocks, loop, parameters  # noqa: E402
+
+import adc_codes  # noqa: E402  (scripts/, on the path through model.blocks)
+from wrdata import DataError  # noqa: E402
+
+CLOCK = 20e-9
+WINDOW = 96
+# the output word is read 17 ns after the window's clock edge, 5 ns after the main dac retimes it
+SAMPLE_OFFSET = 17e-9
+FIRST_EDGE = 1e-9
+
+# schedule in clocks after the reset release
+CLOSE = 15
+ACQUIRE = 32
+SETTLE = 24
+SPARE = 2
+
+MODEL_SETTLE = 2048
+MODEL_CLOCKS = 16384
+
+INPUTS = (("m025", -0.25), ("0", 0.0), ("p025", 0.25))
+KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
+_NO_OPERATING_POINT = re.compile(r"source stepping failed|transient op", re.I)
+
+
+def schedule():
+    """Times of model/decks/adc_match.sp and the start of each counted window, in seconds."""
+    close = CLOSE
+    window_0 = close + ACQUIRE
+    step_up = window_0 + WINDOW + SPARE
+    window_p025 = step_up + SETTLE
+    step_back = window_p025 + WINDOW + SPARE
+    # +0.25 to -0.25 V goes through 0 V, so the loop is never stepped by more than 0.25 V
+    step_down = step_back + SETTLE
+    window_m025 = step_down + SETTLE
+    stop = window_m025 + WINDOW + SPARE
+    times = {"tclose": close, "tstep1": step_up, "tstep2": step_back, "tstep3": step_down, "tstop": stop}
+    starts = {"0": window_0, "p025": window_p025, "m025": window_m025}
+    return ({name: clocks * CLOCK for name, clocks in times.items()},
+            {name: clocks * CLOCK + FIRST_EDGE for name, clocks in starts.items()})
+
+
+def kit_cells(texts):
+    """The kit's standard-cell subcircuits that these netlists call, as one text."""
+    root = os.environ.get("PDK_ROOT")
+    if not root:
+        raise blocks.BlockError("PDK_ROOT is not set, so the kit's standard cells cannot be read")
+    library = (Path(root) / KIT_CELLS).read_text()
+    wanted = sorted({name.lower() for text in texts for name in re.findall(r"\bsky130_fd_sc_hd__\w+", text)})
+    found = []
+    for name in wanted:
+        cell = re.search(rf"^\.subckt\s+{name}\s.*?^\.ends\b[^\n]*", library, re.M | re.S | re.I)
+        if cell is None:
+            raise blocks.BlockError(f"{name} is not in {KIT_CELLS}")
+        found.append(cell.group(0))
+    return "\n".join(found) + "\n"
+
+
+def converter(runs, code):
+    """Run the transistor converter at `code`; returns the path of its output table."""
+    folder = runs.folder
+    times, _ = schedule()
+    lines = [f".param match_code={code}"]
+    lines += [f".param {name}={value:.6g}" for name, value in times.items()]
+    lines += [".csparam tstop={tstop}"]
+    (folder / "match_schedule.spice").write_text("\n".join(lines) + "\n")
+    parents = ["spice/integrator.spice", "spice/nipringadc.spice"]
+    texts = [(blocks.ROOT / name).read_text() for name in parents] + [(blocks.DECKS / "adc_match.sp").read_text()]
+    (folder / "kit_cells.spice").write_text(kit_cells(texts))
+
+    output = runs.run("adc_match", includes=[folder / "kit_cells.spice", *parents, folder / "match_schedule.spice"])
+    failed = _NO_OPERATING_POINT.search(output)
+    if failed:
+        raise blocks.BlockError(f"adc_match: no operating point ({failed.group(0)}); see {folder / 'adc_match.log'}")
+    return folder / "match_codes.dat"
+
+
+def window_means(path, starts, vdd):
+    """Mean code, mean of each half and mean differential input of every window."""
+    columns = adc_codes.load(str(path))
+    result = {}
+    for name, start in starts.items():
+        codes = adc_codes.sample_codes(columns, start, WINDOW, CLOCK, SAMPLE_OFFSET, vdd)
+        if codes.size != WINDOW:
+            raise DataError(f"window {name}: {codes.size} codes")
+        half = WINDOW // 2
+        result[name] = {
+            "code": float(codes.mean()),
+            "first_half": float(codes[:half].mean()),
+            "second_half": float(codes[half:].mean()),
+            "vin": adc_codes.mean_input(columns, start, start + WINDOW * CLOCK),
+        }
+    return result
+
+
+def model_means(chosen, inputs):
+    """Noiseless mean code of the model at each held input."""
+    means = {}
+    for name, volts in inputs.items():
+        codes = loop.simulate(chosen, np.full(MODEL_SETTLE + MODEL_CLOCKS, volts))["codes"]
+        means[name] = float(np.mean(codes[MODEL_SETTLE:]))
+    return means
+
+
+def code_error(transistor, model):
+    """Largest absolute difference of the mean codes, in LSB (one output code)."""
+    if not transistor or set(transistor) != set(model):
+        raise ValueError(f"windows {sorted(transistor)} against model inputs {sorted(model)}")
+    differences = [abs(transistor[name] - model[name]) for name in transistor]
+    if not all(math.isfinite(value) for value in differences):
+        raise ValueError(f"mean codes that are not numbers: {transistor}, {model}")
+    return max(differences)
+
+
+def main():
+    folder = Path(os.environ.get("SIGNOFF_DIR", "."))
+    try:
+        vdd = float(bench_sndr.environment("SIGNOFF_VDD"))
+        chosen, _, _ = bench_sndr.build(folder)
+        runs = blocks.Blocks(bench_sndr.environment("SIGNOFF_HEADER"), bench_sndr.environment("SIGNOFF_NETLIST"), folder)
+        code = int(blocks.one((folder / "vco_kv.log").read_text(errors="replace"), "vco_code", "vco_kv"))
+        if not 0 <= code <= 31:
+            raise blocks.BlockError(f"vco_kv: code {code}")
+
+        windows = window_means(converter(runs, code), schedule()[1], vdd)
+        transistor = {name: window["code"] for name, window in windows.items()}
+        model = model_means(chosen, {name: window["vin"] for name, window in windows.items()})
+        error = code_error(transistor, model)
+    except (blocks.BlockError, parameters.ParameterError, DataError, OSError, ValueError) as failure:
+        print(f"model_match: {failure}", file=sys.stderr)
+        return 1
+
+    print(f"note: coarse code {code} from the vco-alone search, held in the converter")
+    print(f"note: model noiseless, {MODEL_CLOCKS} clocks after {MODEL_SETTLE} at each window's mean input")
+    print(f"vco_code = {code}")
+    for name, _ in INPUTS:
+        window = windows[name]
+        print(f"vin_{name}_mv = {window['vin'] * 1e3:.5g}")
+        print(f"transistor_code_{name} = {window['code']:.5g}")
+        print(f"model_code_{name} = {model[name]:.5g}")
+        print(f"half_difference_{name} = {window['second_half'] - window['first_half']:.4g}")
+    print(f"code_error_lsb = {error:.4g}")
+    used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
+    print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
