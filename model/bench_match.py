@@ -15,7 +15,7 @@ if __package__ in (None, ""):
 from model import bench_sndr, blocks, loop, parameters  # noqa: E402
 
 import adc_codes  # noqa: E402  (scripts/, on the path through model.blocks)
-from wrdata import DataError  # noqa: E402
+from wrdata import DataError, read_table  # noqa: E402
 
 CLOCK = 20e-9
 WINDOW = 96
@@ -34,7 +34,12 @@ MODEL_CLOCKS = 16384
 
 INPUTS = (("m025", -0.25), ("0", 0.0), ("p025", 0.25))
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
-_NO_OPERATING_POINT = re.compile(r"source stepping failed|transient op", re.I)
+_STEPPING = re.compile(r"(gmin|source) stepping|transient op", re.I)
+_CONVERGED = re.compile(r"source stepping completed|gmin stepping completed|transient op finished successfully", re.I)
+# largest distance of the main-dac gate line at the operating point from its mean over the last
+# window, 2% of the unit current at gm/id 8
+GATE_LINE_V = 2.5e-3
+GATE_LINE = "v(xadc.xdac.ng)"
 
 
 def schedule():
@@ -83,10 +88,21 @@ def converter(runs, code):
     (folder / "kit_cells.spice").write_text(kit_cells(texts))
 
     output = runs.run("adc_match", includes=[folder / "kit_cells.spice", *parents, folder / "match_schedule.spice"])
-    failed = _NO_OPERATING_POINT.search(output)
-    if failed:
-        raise blocks.BlockError(f"adc_match: no operating point ({failed.group(0)}); see {folder / 'adc_match.log'}")
+    if _STEPPING.search(output) and not _CONVERGED.search(output):
+        raise blocks.BlockError(f"adc_match: the operating point did not converge; see {folder / 'adc_match.log'}")
     return folder / "match_codes.dat"
+
+
+def gate_line_shift(path, start, stop):
+    """Mean of the main-dac gate line from start to stop less its value at the operating point."""
+    names, data = read_table(path)
+    if GATE_LINE not in names:
+        raise DataError(f"{path}: column {GATE_LINE} not in header {names}")
+    time, line = data[:, 0], data[:, names.index(GATE_LINE)]
+    inside = (time >= start) & (time <= stop)
+    if not inside.any() or time[0] != 0:
+        raise DataError(f"{path}: no gate line at the operating point or from {start:.4g} to {stop:.4g} s")
+    return float(line[inside].mean() - line[0])
 
 
 def window_means(path, starts, vdd):
@@ -103,6 +119,7 @@ def window_means(path, starts, vdd):
             "first_half": float(codes[:half].mean()),
             "second_half": float(codes[half:].mean()),
             "vin": adc_codes.mean_input(columns, start, start + WINDOW * CLOCK),
+            "start": start,
         }
     return result
 
@@ -136,7 +153,14 @@ def main():
         if not 0 <= code <= 31:
             raise blocks.BlockError(f"vco_kv: code {code}")
 
-        windows = window_means(converter(runs, code), schedule()[1], vdd)
+        table = converter(runs, code)
+        windows = window_means(table, schedule()[1], vdd)
+        last = windows["m025"]["start"]
+        # the operating point stands in for 2 us of start-up, so its gate line must be the running one
+        shift = gate_line_shift(table, last, last + WINDOW * CLOCK)
+        if abs(shift) > GATE_LINE_V:
+            raise blocks.BlockError(f"adc_match: the main-dac gate line moved {shift * 1e3:.2f} mV from the "
+                                    f"operating point, more than {GATE_LINE_V * 1e3:g} mV")
         transistor = {name: window["code"] for name, window in windows.items()}
         model = model_means(chosen, {name: window["vin"] for name, window in windows.items()})
         error = code_error(transistor, model)
@@ -153,6 +177,7 @@ def main():
         print(f"transistor_code_{name} = {window['code']:.5g}")
         print(f"model_code_{name} = {model[name]:.5g}")
         print(f"half_difference_{name} = {window['second_half'] - window['first_half']:.4g}")
+    print(f"gate_line_shift_mv = {shift * 1e3:.3g}")
     print(f"code_error_lsb = {error:.4g}")
     used = [resource.getrusage(who) for who in (resource.RUSAGE_SELF, resource.RUSAGE_CHILDREN)]
     print(f"cpu_s = {sum(usage.ru_utime + usage.ru_stime for usage in used):.4g}")

@@ -66,11 +66,11 @@ cf7 f7 0 10f
 set num_threads=1
 * the solver settings of adc_fixed
 option klu reltol=3e-3
-save d0 d1 d2 d3 d4 d5 d6 d7 inp inn
+save d0 d1 d2 d3 d4 d5 d6 d7 inp inn xadc.xdac.ng
 * the operating point holds the main-dac gate line at its value, which a supply ramp takes 2 us to reach
 tran 1n $&tstop
 set wr_singlescale
 set wr_vecnames
-wrdata match_codes.dat v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(inp) v(inn)
+wrdata match_codes.dat v(d0) v(d1) v(d2) v(d3) v(d4) v(d5) v(d6) v(d7) v(inp) v(inn) v(xadc.xdac.ng)
 rusage trantime
 .endc
