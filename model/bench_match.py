@@ -23,10 +23,11 @@ WINDOW = 96
 SAMPLE_OFFSET = 17e-9
 FIRST_EDGE = 1e-9
 
-# schedule in clocks after the reset release
-CLOSE = 15
+# schedule in clocks. a step of 0.25 V in lock settled within 8 clocks and the close at 0 V within
+# 16 at tt and ff, so each wait is twice that
+CLOSE = 10
 ACQUIRE = 32
-SETTLE = 24
+SETTLE = 16
 SPARE = 2
 
 MODEL_SETTLE = 2048

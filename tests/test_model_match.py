@@ -81,3 +81,16 @@ def test_bench_fails_without_a_figure(tmp_path, monkeypatch, capsys, table):
     monkeypatch.setattr(bench_match, "converter", lambda runs, code: result)
     assert bench_match.main() == 1
     assert "code_error_lsb" not in capsys.readouterr().out
+
+
+def test_gate_line_shift(tmp_path):
+    path = tmp_path / "match_codes.dat"
+    time = np.linspace(0, 4e-6, 401)
+    line = 1.06 + 2e-3 * (time > 1e-6)
+    np.savetxt(path, np.column_stack([time, line]), header="time v(xadc.xdac.ng)", comments="")
+    assert bench_match.gate_line_shift(path, 2e-6, 3e-6) == pytest.approx(2e-3)
+    np.savetxt(path, np.column_stack([time, line]), header="time v(xadc.xdac.pg)", comments="")
+    with pytest.raises(DataError):
+        bench_match.gate_line_shift(path, 2e-6, 3e-6)
+    with pytest.raises(DataError):
+        bench_match.gate_line_shift(path.with_name("missing.dat"), 2e-6, 3e-6)
