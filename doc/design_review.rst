@@ -93,7 +93,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        gain terms of the transistors.
      - costs margin
      - The model takes its terms from block simulations at the same corner.
-     - model_match, pending.
+     - model_match, met at tt, ss and ff (Behavioural model, Model against
+       transistors).
    * - R9
      - The CI estimate counted too few converter runs.
      - costs margin

@@ -230,6 +230,89 @@ within 1 dB. The units of that sample lie within 0.22% of each other, inside
 the dac_sigma row, so the ten samples of row sndr can be expected to reach
 lower than these two.
 
+Model against transistors
+-------------------------
+
+model/bench_match.py is the command of bench model_match, whose figure
+code_error_lsb is judged by row model_agreement at tt, ss and ff. It first
+runs the block decks of model_sndr at its corner, which give the model's
+parameters and, through the VCO-alone search of vco_kv, the coarse code. It
+then runs model/decks/adc_match.sp, the whole converter (the integrator and
+nipringadc levels over the listed cells, the VCO extracted) with the coarse
+bits held at that code and the input stepped through three DC levels. The
+output word is read 17 ns after each rising clock edge, as adc_fixed reads it,
+and averaged over a window of 96 clocks at each level. The model then runs
+without noise at the mean differential input of each window, 2048 clocks to
+settle and 16384 counted. code_error_lsb is the largest absolute difference
+of the three pairs of mean codes, one LSB being one output code. Any ngspice
+error, an operating point that does not converge, a window that runs past the
+data or an output bit between levels ends the bench with exit code 1 and no
+figure.
+
+The converter starts from an operating point with the supply and vref at
+their values and rst_n and loop_en low. The operating point puts the main
+DAC's gate line where it runs, which a supply ramp from zero takes about 2 us
+to reach. The latches have no single DC state, but they are clocked from the
+first edge while the VCO is still in reset. At ss, gmin and source stepping
+fail and ngspice's transient operating point converges. The bench takes a
+converged one, and the gate line at time zero must then lie within 2.5 mV of
+its mean over the last window.
+
+The schedule is counted in clocks of 20 ns, whose rising edges fall at
+1 ns + k T.
+
+=======================  ======  =========
+Event                    Clock   Time (us)
+=======================  ======  =========
+rst_n released                   0.02
+loop closed at 0 V       10      0.20
+window at 0 V            42      0.841
+step to +0.25 V          140     2.80
+window at +0.25 V        156     3.121
+step to 0 V              254     5.08
+step to -0.25 V          270     5.40
+window at -0.25 V        286     5.721
+end of the transient     384     7.68
+=======================  ======  =========
+
+The loop closes at 0 V rather than near full scale, where adc_fixed needs 120
+clocks to acquire, and every later step is 0.25 V, so the input passes through
+0 V on its way from +0.25 to -0.25 V. In the first runs of the bench at tt and
+ff (commit 076d781, 24 clocks after each step, 32 after a close at 0.3 us,
+8.26 us in all) the code settled within 8 clocks of a step and within 16 of the
+close, so the waits became 16 and 32 clocks and the transient 7.68 us. The
+runs below show the same at every corner. The code settles within 16 clocks
+of the close and 8 of each step, and the two halves of every window differ by
+at most one count of a half (1/48 code).
+
+Runs of ``signoff sim signoff/nipringadc.toml model_match --corner C --out
+build/signoff/match2_C`` for C = tt, ss and ff on commit deb1fae, the three
+side by side on a machine with a load average near 6.6. The mean codes are
+given at -0.25, 0 and +0.25 V, and the input is the mean differential voltage
+at the pins in the -0.25 V window (the others are symmetric). One count of a
+window is 1/96 code.
+
+===========================  =====================  =====================  =====================
+Figure                       tt                     ss                     ff
+===========================  =====================  =====================  =====================
+VCO code                     16                     15                     25
+input at -0.25 V (mV)        -247.53                -247.76                -247.24
+transistor mean codes        2.0208, 3.9896,        2.0104, 4.0000,        2.0208, 4.0104,
+                             5.9792                 5.9896                 5.9688
+model mean codes             2.0159, 3.9996,        2.0110, 3.9996,        2.0198, 3.9996,
+                             5.9839                 5.9885                 5.9798
+code_error_lsb               0.0101                 0.0011                 0.0110
+gate-line shift (mV)         -0.001                 0.002                  0.0005
+transient analysis (s)       1343                   1426                   1323
+CPU of the bench (s)         1437                   1544                   1427
+===========================  =====================  =====================  =====================
+
+The first runs at tt and ff (8.26 us, at a load average near 4) read
+code_error_lsb 0.0058 and 0.0110 with 1242 and 1225 s of transient analysis.
+The CPU time follows the load of the machine more than the 7% shorter
+schedule. Every difference lies within about one count of a window, so the
+row measures the agreement no more finely than 0.01 code.
+
 Not built yet
 -------------
 

@@ -19,12 +19,13 @@ from wrdata import DataError, read_table  # noqa: E402
 
 CLOCK = 20e-9
 WINDOW = 96
-# the output word is read 17 ns after the window's clock edge, 5 ns after the main dac retimes it
+# the output word is read 17 ns after the window's clock edge, once the main dac has retimed it
+# on the falling edge
 SAMPLE_OFFSET = 17e-9
 FIRST_EDGE = 1e-9
 
 # schedule in clocks. a step of 0.25 V in lock settled within 8 clocks and the close at 0 V within
-# 16 at tt and ff, so each wait is twice that
+# 16 at tt, ss and ff, so each wait is twice that
 CLOSE = 10
 ACQUIRE = 32
 SETTLE = 16
@@ -33,7 +34,7 @@ SPARE = 2
 MODEL_SETTLE = 2048
 MODEL_CLOCKS = 16384
 
-INPUTS = (("m025", -0.25), ("0", 0.0), ("p025", 0.25))
+WINDOWS = ("m025", "0", "p025")
 KIT_CELLS = "sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice"
 _STEPPING = re.compile(r"(gmin|source) stepping|transient op", re.I)
 _CONVERGED = re.compile(r"source stepping completed|gmin stepping completed|transient op finished successfully", re.I)
@@ -172,7 +173,7 @@ def main():
     print(f"note: coarse code {code} from the vco-alone search, held in the converter")
     print(f"note: model noiseless, {MODEL_CLOCKS} clocks after {MODEL_SETTLE} at each window's mean input")
     print(f"vco_code = {code}")
-    for name, _ in INPUTS:
+    for name in WINDOWS:
         window = windows[name]
         print(f"vin_{name}_mv = {window['vin'] * 1e3:.5g}")
         print(f"transistor_code_{name} = {window['code']:.5g}")
