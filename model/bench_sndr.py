@@ -21,10 +21,6 @@ LEVEL_DBFS = -6.0
 NOMINAL_NOTES = {
     "cvg_f": "virtual-ground capacitance per side, wire and dac estimate",
     "ota_swing_v": "ota output range, from the summer_dc ramp limits",
-    "dac_rise_charge_c": "main-dac rise charge errors of dac_asymmetry at tt 27 C, no mismatch",
-    "dac_fall_charge_c": "main-dac fall charge errors of dac_asymmetry at tt 27 C, no mismatch",
-    "dac_delay": "retiming delay 0.52 T, the measured value at tt",
-    "tune_lag_s": "vco tune lag 4 ns, from the pbias and nbias step responses at tt",
     "thresholds_rise_steps": "sampler thresholds on the ideal grid, no sampler runs here yet",
     "thresholds_fall_steps": "sampler thresholds on the ideal grid, no sampler runs here yet",
     "vco_phase_noise_dbc": "vco phase noise, an estimate for a ring of this power",
@@ -47,11 +43,18 @@ def build(folder):
     notes = []
 
     units = blocks.dac_units(runs)
-    chosen.update(iu_a=units["iu_a"], rin_ohm=units["rin_ohm"], cint_f=units["cint_f"])
+    chosen.update(iu_a=units["iu_a"], rin_ohm=units["rin_ohm"], cint_f=units["cint_f"], dac_delay=units["dac_delay"],
+                  dac_rise_charge_c=units["dac_rise_charge_c"], dac_fall_charge_c=units["dac_fall_charge_c"])
     figures["iu_mean_ua"] = sum(units["iu_a"]) / len(units["iu_a"]) * 1e6
     figures["iu_spread_pct"] = (max(units["iu_a"]) - min(units["iu_a"])) / (figures["iu_mean_ua"] * 1e-6) * 100
     figures["rin_kohm"] = units["rin_ohm"] / 1e3
     figures["cint_pf"] = units["cint_f"] * 1e12
+    figures["dac_delay_t"] = units["dac_delay"]
+    # referred to the input at zero input, where each unit rises and falls once every two clocks
+    asymmetry = [rise + fall for rise, fall in zip(units["dac_rise_charge_c"], units["dac_fall_charge_c"])]
+    figures["dac_asymmetry_mv"] = 8 * max(abs(value) for value in asymmetry) * units["rin_ohm"] * chosen["fs_hz"] / 2 * 1e3
+    notes.append("main-dac charge errors in 1e-18 C, rise then fall: " + ", ".join(
+        f"{rise * 1e18:.0f} {fall * 1e18:.0f}" for rise, fall in zip(units["dac_rise_charge_c"], units["dac_fall_charge_c"])))
 
     summer = blocks.summer_minor(runs)
     chosen.update(gsum_a_per_v=summer["gsum_a_per_v"], summer_bound_a=summer["summer_bound_a"],
@@ -74,7 +77,9 @@ def build(folder):
                  f"{math.sqrt(front['rin_thermal_v2_per_hz']) * 1e9:.1f} nV/rtHz")
 
     vco = blocks.vco_kv(runs)
-    chosen.update(kv_current_a=vco["kv_current_a"], kv_frequency_hz=vco["kv_frequency_hz"])
+    chosen.update(kv_current_a=vco["kv_current_a"], kv_frequency_hz=vco["kv_frequency_hz"], tune_lag_s=vco["tune_lag_s"])
+    figures["tune_lag_ns"] = vco["tune_lag_s"] * 1e9
+    notes.append("tune step delays in ns, rising then falling: " + " ".join(f"{delay * 1e9:.2f}" for delay in vco["tune_delays_s"]))
     notes.append(f"vco at code {vco['vco_code']}, kv table " + ", ".join(
         f"{current * 1e6:.1f} uA {frequency / 1e6:.3f} MHz"
         for current, frequency in zip(vco["kv_current_a"], vco["kv_frequency_hz"])))

@@ -80,22 +80,109 @@ def one(output, name, deck):
     return found[0][0]
 
 
-def dac_units(blocks):
-    output = blocks.run("dac_units")
-    levels = values(output, "dac_level")
-    if [int(level[0]) for level in levels] != list(range(9)):
-        raise BlockError(f"dac_units: levels {levels}")
-    currents = []
-    for unit in range(8):
-        # one more unit leaves vgn for vgp, so the two holding sources move by one unit in opposite senses
-        step_p = levels[unit + 1][1] - levels[unit][1]
-        step_n = levels[unit + 1][2] - levels[unit][2]
+# schedule of model/decks/dac_units.sp: clock edges rise at 5 ns and every 20 ns, unit k rises
+# at the dac edge of clock 2 + k and falls at that of clock 18 - k, clock 10 switches nothing
+DAC_PERIOD = 20e-9
+DAC_SAMPLE = 5.05e-9
+DAC_TRIAL_DELAY = 0.52
+DAC_RISES = tuple(2 + unit for unit in range(8))
+DAC_FALLS = tuple(18 - unit for unit in range(8))
+DAC_BASE = 1
+DAC_QUIET = 10
+DAC_FLAT = (5e-9, 9.5e-9)
+
+
+def charge(time, current, start, stop):
+    """Integral of a current from start to stop, trapezoids on the simulator's own time points."""
+    if start < time[0] or stop > time[-1]:
+        raise BlockError(f"dac_units: window {start * 1e9:.2f} to {stop * 1e9:.2f} ns runs past the data")
+    inside = (time > start) & (time < stop)
+    points = np.concatenate(([start], time[inside], [stop]))
+    values = np.interp(points, time, current)
+    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+
+
+def dac_transitions(time, side_p, side_n):
+    """Unit currents, rise and fall charge errors and the mean edge of the dac_units transient.
+
+    The holding sources deliver what the dac pulls from each virtual ground, so the pull is
+    i(vholdn) - i(vholdp). A clock's window is one period centred on its dac edge. The quiet
+    clocks give the level of all units down and all up, and the flat part of each plateau the
+    steps between them, scaled so that the steps of each half meet the quiet levels. A
+    transition's charge error is its window's charge less that of an ideal step at the edge,
+    as in dac_asymmetry. The edge is then moved to where the mean rise and fall errors are
+    equal, so that the errors keep only each unit's asymmetry, and that edge is the delay.
+    """
+    pull = side_n - side_p
+    period = DAC_PERIOD
+    trial = DAC_SAMPLE + DAC_TRIAL_DELAY * period
+    last = max(DAC_FALLS)
+
+    def window(current, clock):
+        centre = trial + clock * period
+        return charge(time, current, centre - period / 2, centre + period / 2)
+
+    def flat(current, clock):
+        edge = trial + clock * period
+        return charge(time, current, edge + DAC_FLAT[0], edge + DAC_FLAT[1]) / (DAC_FLAT[1] - DAC_FLAT[0])
+
+    flats = {clock: flat(pull, clock) for clock in range(DAC_BASE, last + 1)}
+    quiet = {DAC_BASE: window(pull, DAC_BASE) / period, DAC_QUIET: window(pull, DAC_QUIET) / period}
+    levels = {DAC_BASE: quiet[DAC_BASE], DAC_QUIET: quiet[DAC_QUIET]}
+    for first, stop, start_level, end_level in ((DAC_BASE + 1, DAC_QUIET, quiet[DAC_BASE], quiet[DAC_QUIET]),
+                                                (DAC_QUIET + 1, last + 1, quiet[DAC_QUIET], quiet[DAC_BASE])):
+        steps = [flats[clock] - flats[clock - 1] for clock in range(first, stop)]
+        scale = (end_level - start_level) / sum(steps)
+        if abs(scale - 1) > 1e-3:
+            raise BlockError(f"dac_units: plateau steps of clocks {first} to {stop - 1} sum to {1 / scale:.5f} "
+                             f"of the quiet levels' difference")
+        level = start_level
+        for clock, step in zip(range(first, stop), steps):
+            level += scale * step
+            levels[clock] = level
+
+    # each unit must move the two holding sources by one unit in opposite senses
+    for clock in DAC_RISES + DAC_FALLS:
+        step_p = flat(side_p, clock) - flat(side_p, clock - 1)
+        step_n = flat(side_n, clock) - flat(side_n, clock - 1)
         if step_p * step_n >= 0 or abs(abs(step_p) - abs(step_n)) > 0.02 * abs(step_n):
-            raise BlockError(f"dac_units: unit {unit} moved vgp by {step_p:.4g} A and vgn by {step_n:.4g} A")
-        currents.append((abs(step_p) + abs(step_n)) / 2)
+            raise BlockError(f"dac_units: clock {clock} moved vgp by {step_p:.4g} A and vgn by {step_n:.4g} A")
+
+    rise, fall, currents = [], [], []
+    for unit in range(8):
+        up, down = DAC_RISES[unit], DAC_FALLS[unit]
+        step_up = levels[up] - levels[up - 1]
+        step_down = levels[down - 1] - levels[down]
+        if step_up <= 0 or step_down <= 0 or abs(step_up - step_down) > 0.02 * step_up:
+            raise BlockError(f"dac_units: unit {unit} steps the pull by {step_up:.4g} A rising and {step_down:.4g} A falling")
+        currents.append((step_up + step_down) / 4)
+        rise.append(window(pull, up) - period * (levels[up - 1] + levels[up]) / 2)
+        fall.append(window(pull, down) - period * (levels[down - 1] + levels[down]) / 2)
     if not all(5e-6 < current < 25e-6 for current in currents):
         raise BlockError(f"dac_units: unit currents {currents} A")
-    return {"iu_a": currents, "rin_ohm": one(output, "rin_ohm", "dac_units"), "cint_f": one(output, "cint_f", "dac_units")}
+
+    # an edge later by d adds 2 iu d to every rise error and takes it from every fall error
+    shift = (sum(fall) - sum(rise)) / (4 * sum(currents))
+    delay = DAC_TRIAL_DELAY + shift / period
+    rise = [error + 2 * current * shift for error, current in zip(rise, currents)]
+    fall = [error - 2 * current * shift for error, current in zip(fall, currents)]
+    if not 0.3 < delay < 0.8:
+        raise BlockError(f"dac_units: mean dac edge {delay:.4f} T after the sample")
+    if max(abs(value) for value in rise + fall) > 2e-15:
+        raise BlockError(f"dac_units: charge errors {rise} and {fall} C")
+    return {"iu_a": currents, "dac_rise_charge_c": rise, "dac_fall_charge_c": fall, "dac_delay": delay,
+            "plateau_drift_a": abs(flats[last] - flats[DAC_BASE])}
+
+
+def dac_units(blocks):
+    output = blocks.run("dac_units")
+    names, data = _table(blocks.folder / "dac_units.dat")
+    for name in ("i(vholdp)", "i(vholdn)"):
+        if name not in names:
+            raise BlockError(f"dac_units: column {name} missing")
+    found = dac_transitions(data[:, 0], data[:, names.index("i(vholdp)")], data[:, names.index("i(vholdn)")])
+    found.update(rin_ohm=one(output, "rin_ohm", "dac_units"), cint_f=one(output, "cint_f", "dac_units"))
+    return found
 
 
 def summer_minor(blocks):
@@ -169,10 +256,63 @@ def front_noise(blocks, temperature, rin):
     return figures
 
 
-# tune levels of model/decks/vco_kv.sp: start and end of each, in seconds
-KV_LEVELS = ((0, 800e-9), (805e-9, 1350e-9), (1355e-9, 1800e-9), (1805e-9, 2200e-9),
-             (2205e-9, 2600e-9), (2605e-9, 3000e-9), (3005e-9, 3400e-9))
-KV_SETTLE = 100e-9
+# tune levels of model/decks/vco_kv.sp: start and end of each, in seconds, and the two steps
+# about zero drive whose delay gives the tune lag (the drive ramps over 5 ns from each start)
+KV_LEVELS = ((20e-9, 230e-9), (230e-9, 360e-9), (360e-9, 540e-9), (540e-9, 780e-9),
+             (780e-9, 1160e-9), (1160e-9, 1300e-9), (1300e-9, 1410e-9))
+KV_SETTLE = 40e-9
+KV_FIRST_SETTLE = 100e-9
+KV_RAMP = 5e-9
+LAG_STEPS = (1, 2)
+TAPS = 8
+
+
+def tap_edges(time, data, names):
+    """Rising 0.9 V crossings of each of the eight phase outputs."""
+    edges = []
+    for tap in range(TAPS):
+        name = f"v(ph{tap})"
+        if name not in names:
+            raise BlockError(f"vco_kv: column {name} missing")
+        edges.append(rising_crossings(time, data[:, names.index(name)], 0.9, 0.6))
+    return edges
+
+
+def tap_frequency(edges, start, end):
+    """Frequency from every tap's own edges in the window, so that the taps' uneven spacing drops out."""
+    turns = 0
+    span = 0.0
+    for tap in edges:
+        inside = tap[(tap >= start) & (tap <= end)]
+        if inside.size >= 2:
+            turns += inside.size - 1
+            span += inside[-1] - inside[0]
+    if turns < 1:
+        raise BlockError(f"vco_kv: {turns} periods of the taps between {start * 1e9:.0f} and {end * 1e9:.0f} ns")
+    return turns / span
+
+
+def step_delay(edges, step, before, after, rate_before, rate_after):
+    """Effective delay of a frequency step, from each tap's phase lines before and after it.
+
+    Each tap's edges are numbered through the step, a line of the measured rate is laid through
+    its edges on either side, and the lines cross where an ideal VCO would have stepped.
+    """
+    if abs(rate_after - rate_before) < 0.02 * rate_before:
+        raise BlockError(f"vco_kv: the step at {step * 1e9:.1f} ns moved the frequency by less than 2%")
+    crossings = []
+    for tap in edges:
+        pre = (tap >= before[0]) & (tap <= before[1])
+        post = (tap >= after[0]) & (tap <= after[1])
+        if not pre.any() or not post.any():
+            continue
+        index = np.arange(tap.size)
+        offset_pre = np.mean(index[pre] - rate_before * tap[pre])
+        offset_post = np.mean(index[post] - rate_after * tap[post])
+        crossings.append((offset_pre - offset_post) / (rate_after - rate_before))
+    if len(crossings) < TAPS // 2:
+        raise BlockError(f"vco_kv: only {len(crossings)} taps have edges on both sides of the step at {step * 1e9:.1f} ns")
+    return float(np.mean(crossings)) - step
 
 
 def vco_kv(blocks):
@@ -180,19 +320,31 @@ def vco_kv(blocks):
     code = one(output, "vco_code", "vco_kv")
     names, data = _table(blocks.folder / "vco_kv.dat")
     time = data[:, 0]
-    phase = data[:, names.index("v(xvco.a0)") if "v(xvco.a0)" in names else names.index("xvco.a0")]
+    if time[-1] < KV_LEVELS[-1][1] - 1e-9:
+        raise BlockError(f"vco_kv: the sweep ends at {time[-1] * 1e9:.0f} ns")
     difference = data[:, names.index("i(vtune_n)")] - data[:, names.index("i(vtune_p)")]
-    crossings = rising_crossings(time, phase, 0.9, 0.6)
-    table = []
-    for start, end in KV_LEVELS:
-        edges = crossings[(crossings >= start + KV_SETTLE) & (crossings <= end)]
-        if edges.size < 2:
-            raise BlockError(f"vco_kv: {edges.size} edges in the level from {start * 1e9:.0f} ns")
-        inside = (time >= start + KV_SETTLE) & (time <= end)
-        table.append((float(np.mean(difference[inside])), (edges.size - 1) / (edges[-1] - edges[0])))
-    table.sort()
+    edges = tap_edges(time, data, names)
+    windows = [(start + (KV_FIRST_SETTLE if index == 0 else KV_SETTLE), end)
+               for index, (start, end) in enumerate(KV_LEVELS)]
+    rates = [tap_frequency(edges, start, end) for start, end in windows]
+    currents = [float(np.mean(difference[(time >= start) & (time <= end)])) for start, end in windows]
+
+    delays = []
+    for level in LAG_STEPS:
+        step = KV_LEVELS[level][0] + KV_RAMP / 2
+        delays.append(step_delay(edges, step, windows[level - 1], windows[level], rates[level - 1], rates[level]))
+    if not all(0 < delay < 40e-9 for delay in delays):
+        raise BlockError(f"vco_kv: tune step delays {[f'{delay * 1e9:.2f}' for delay in delays]} ns")
+
+    # the search must have landed within about half a coarse step of 12.5 mhz
+    if abs(rates[0] / 12.5e6 - 1) > 0.03:
+        raise BlockError(f"vco_kv: code {code:.0f} runs at {rates[0] / 1e6:.3f} MHz with no tune drive")
+
+    table = sorted(zip(currents, rates))
+    if not all(b[1] > a[1] for a, b in zip(table, table[1:])):
+        raise BlockError(f"vco_kv: frequency does not rise with tune current: {table}")
     return {"kv_current_a": [point[0] for point in table], "kv_frequency_hz": [point[1] for point in table],
-            "vco_code": int(code)}
+            "vco_code": int(code), "tune_delays_s": delays, "tune_lag_s": float(np.mean(delays))}
 
 
 def _table(path):

@@ -1,4 +1,4 @@
-dac_units: main-dac unit currents of this sample, input resistor and integrating capacitor
+dac_units: main-dac unit currents, charge errors and retiming delay of this sample, input resistor and integrating capacitor
 
 * supplies and reference
 vsupply supply_src 0 {vdd}
@@ -14,26 +14,50 @@ xd_vco ib_vco ib_vco 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.
 xd_m2 ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_m0 ib_m0 ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_sum ib_sum ib_sum vdd vdd sky130_fd_pr__pfet_01v8 w=4.4 l=2 ad=1.28 as=1.28 pd=9.38 ps=9.38 m=10 mult=10
+cw_ib_dacn ib_dacn 0 10f ; wire estimate
+cw_ib_dacp ib_dacp 0 10f ; wire estimate
 
-* clock, and one more unit of x raised 3 ns after each rising edge from clock 2 on
-* the latches of the units have no static state that the operating point can find, so a
-* short transient settles them and each clock's held current is read between dac edges
-vclock clock_src 0 pulse(0 {vdd} 5n 150p 150p 9.85n 20n)
+* clock and unit inputs, timed as in dac_asymmetry: x changes 3 ns after the rising edge
+* units 0 to 7 rise one a clock from clock 2, all stay up through clock 10, and fall in the
+* reverse order from clock 11, so each unit rises and falls between the same two codes.
+* the latches have no static state that the operating point can find, so the transient
+* settles them in the first two clocks
+vclock clock_src 0 pulse(0 {vdd} 5n 100p 100p 9.9n 20n)
 rclock clock_src clk 50
-vx0 x0 0 pwl(0 0 48n 0 48.1n {vdd})
-vx1 x1 0 pwl(0 0 68n 0 68.1n {vdd})
-vx2 x2 0 pwl(0 0 88n 0 88.1n {vdd})
-vx3 x3 0 pwl(0 0 108n 0 108.1n {vdd})
-vx4 x4 0 pwl(0 0 128n 0 128.1n {vdd})
-vx5 x5 0 pwl(0 0 148n 0 148.1n {vdd})
-vx6 x6 0 pwl(0 0 168n 0 168.1n {vdd})
-vx7 x7 0 pwl(0 0 188n 0 188.1n {vdd})
+vx0 x_src0 0 pwl(0 0 48n 0 48.1n {vdd} 368n {vdd} 368.1n 0)
+vx1 x_src1 0 pwl(0 0 68n 0 68.1n {vdd} 348n {vdd} 348.1n 0)
+vx2 x_src2 0 pwl(0 0 88n 0 88.1n {vdd} 328n {vdd} 328.1n 0)
+vx3 x_src3 0 pwl(0 0 108n 0 108.1n {vdd} 308n {vdd} 308.1n 0)
+vx4 x_src4 0 pwl(0 0 128n 0 128.1n {vdd} 288n {vdd} 288.1n 0)
+vx5 x_src5 0 pwl(0 0 148n 0 148.1n {vdd} 268n {vdd} 268.1n 0)
+vx6 x_src6 0 pwl(0 0 168n 0 168.1n {vdd} 248n {vdd} 248.1n 0)
+vx7 x_src7 0 pwl(0 0 188n 0 188.1n {vdd} 228n {vdd} 228.1n 0)
+rx0 x_src0 x0 1k
+rx1 x_src1 x1 1k
+rx2 x_src2 x2 1k
+rx3 x_src3 x3 1k
+rx4 x_src4 x4 1k
+rx5 x_src5 x5 1k
+rx6 x_src6 x6 1k
+rx7 x_src7 x7 1k
 
 xdac vdd 0 clk x0 x1 x2 x3 x4 x5 x6 x7 d0 d1 d2 d3 d4 d5 d6 d7 vgp vgn ib_dacn ib_dacp dac_main
 
-* virtual grounds held at 0.9 v
-vholdp vgp 0 0.9
-vholdn vgn 0 0.9
+* virtual grounds held at 0.9 v, output word loaded as in dac_asymmetry
+vholdp holdp 0 0.9
+rholdp holdp vgp 1
+vholdn holdn 0 0.9
+rholdn holdn vgn 1
+cw_vgp vgp 0 20f ; wire estimate
+cw_vgn vgn 0 20f ; wire estimate
+cd0 d0 0 10f
+cd1 d1 0 10f
+cd2 d2 0 10f
+cd3 d3 0 10f
+cd4 d4 0 10f
+cd5 d5 0 10f
+cd6 d6 0 10f
+cd7 d7 0 10f
 
 * one input resistor with 0.1 v across it, and one side of the integrating capacitor
 vrtop rtop 0 1.0
@@ -60,33 +84,12 @@ ac lin 1 1meg 1meg
 let cint = abs(i(vcap))/(2*pi*1e6)
 echo "cint_f = $&cint"
 
-* a 50 ps step limit avoids a timestep collapse at the falling clock edges, as in dac_mc
-tran 20p 215n 0 50p
-meas tran level_p0 avg i(vholdp) from=40n to=55n
-meas tran level_n0 avg i(vholdn) from=40n to=55n
-meas tran level_p1 avg i(vholdp) from=60n to=75n
-meas tran level_n1 avg i(vholdn) from=60n to=75n
-meas tran level_p2 avg i(vholdp) from=80n to=95n
-meas tran level_n2 avg i(vholdn) from=80n to=95n
-meas tran level_p3 avg i(vholdp) from=100n to=115n
-meas tran level_n3 avg i(vholdn) from=100n to=115n
-meas tran level_p4 avg i(vholdp) from=120n to=135n
-meas tran level_n4 avg i(vholdn) from=120n to=135n
-meas tran level_p5 avg i(vholdp) from=140n to=155n
-meas tran level_n5 avg i(vholdn) from=140n to=155n
-meas tran level_p6 avg i(vholdp) from=160n to=175n
-meas tran level_n6 avg i(vholdn) from=160n to=175n
-meas tran level_p7 avg i(vholdp) from=180n to=195n
-meas tran level_n7 avg i(vholdn) from=180n to=195n
-meas tran level_p8 avg i(vholdp) from=200n to=215n
-meas tran level_n8 avg i(vholdn) from=200n to=215n
-echo "dac_level = 0 $&level_p0 $&level_n0"
-echo "dac_level = 1 $&level_p1 $&level_n1"
-echo "dac_level = 2 $&level_p2 $&level_n2"
-echo "dac_level = 3 $&level_p3 $&level_n3"
-echo "dac_level = 4 $&level_p4 $&level_n4"
-echo "dac_level = 5 $&level_p5 $&level_n5"
-echo "dac_level = 6 $&level_p6 $&level_n6"
-echo "dac_level = 7 $&level_p7 $&level_n7"
-echo "dac_level = 8 $&level_p8 $&level_n8"
+* gear, because trapezoidal integration rings on the held nodes. the charge errors move by up
+* to 2e-17 c against a run at trtol 0.3 and reltol 1e-4, and by up to 2.4e-16 c at the default
+* tolerances, which is as large as the errors themselves
+option method=gear trtol=1 reltol=3e-4 klu
+tran 1n 386n
+set wr_singlescale
+set wr_vecnames
+wrdata dac_units.dat i(vholdp) i(vholdn)
 .endc

@@ -1,4 +1,4 @@
-vco_kv: frequency against differential tune current at the code nearest 12.5 mhz
+vco_kv: frequency against differential tune current and tune step delay at the code nearest 12.5 mhz
 
 * supply
 vsupply supply_src 0 {vdd}
@@ -49,7 +49,8 @@ cph7 ph7 0 0.35p
 
 .control
 set num_threads=1
-save v(xvco.a0) v(supply_src) i(vtune_p) i(vtune_n)
+option klu
+save v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) v(supply_src) i(vtune_p) i(vtune_n)
 op
 let supply_level = v(supply_src)
 setplot const
@@ -59,8 +60,13 @@ let frequency = vector(32)*0 - 1
 let search = 0
 let pass = 0
 let result = 0
+let counted = 0
+let spanned = 0
 
-* five search transients, each counting rising a0 edges from 150 ns
+* five search transients of 230 ns. every phase output's own rising edges from 90 ns are
+* counted, so the window needs only a little over one period of the slowest code. the phases
+* carry no sampler kickback here, and at ss their edges take more than the 3 ns that a
+* rearm test on the 1 ns grid allows, so a plain crossing is counted
 while pass < 6
   if pass < 5
     let code = search + 2^(4 - pass)
@@ -88,20 +94,27 @@ while pass < 6
     alter vcode2 dc = $&bit2
     alter vcode3 dc = $&bit3
     alter vcode4 dc = $&bit4
-    tran 1n 450n
-    linearize v(xvco.a0)
+    tran 1n 230n
+    linearize v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
     let points = length(time)
-    let before = v(xvco.a0)[0,points-5]
-    let v0 = v(xvco.a0)[3,points-2]
-    let v1 = v(xvco.a0)[4,points-1]
     let t0 = time[3,points-2]
     let t1 = time[4,points-1]
-    let up = (before lt 0.6) and (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 150n)
-    let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
-    let edges = mean(up)*length(up)
+    let const.counted = 0
+    let const.spanned = 0
+    foreach tap 0 1 2 3 4 5 6 7
+      let v0 = v(ph$tap)[3,points-2]
+      let v1 = v(ph$tap)[4,points-1]
+      let up = (v0 lt 0.9) and (v1 ge 0.9) and (t0 gt 90n)
+      let crossing = t0 + (t1 - t0)*(0.9 - v0)/(v1 - v0 + (1 - up))
+      let edges = mean(up)*length(up)
+      if edges > 1.5
+        let const.counted = const.counted + edges - 1
+        let const.spanned = const.spanned + vecmax(crossing*up) - vecmin(crossing*up + (1 - up))
+      end
+    end
     let const.result = 0
-    if edges > 1.5
-      let const.result = (edges - 1)/(vecmax(crossing*up) - vecmin(crossing*up + (1 - up)))
+    if const.spanned > 0
+      let const.result = const.counted/const.spanned
     end
     setplot const
     let frequency[code] = result
@@ -125,7 +138,10 @@ let f_nearest = frequency[nearest]
 echo "vco_code = $&nearest"
 echo "vco_code_hz = $&f_nearest"
 
-* tune sweep at the nearest code, seven levels of differential drive, the slow ones held longest
+* tune sweep at the nearest code: zero drive, then a small rising and a falling step about it
+* for the tune delay, then the outer levels. each level settles for 40 ns and is then held a
+* little over one period at the slowest corner. the slowest level is reached by a small step,
+* because after the full swing from +0.5 v it was still 0.1% slow 40 ns later
 let bit0 = supply*(nearest - 2*floor(nearest/2))
 let bit1 = supply*(floor(nearest/2) - 2*floor(nearest/4))
 let bit2 = supply*(floor(nearest/4) - 2*floor(nearest/8))
@@ -136,10 +152,10 @@ alter vcode1 dc = $&bit1
 alter vcode2 dc = $&bit2
 alter vcode3 dc = $&bit3
 alter vcode4 dc = $&bit4
-alter @vtune_p[pwl] = [ 0 0.4 800n 0.4 805n 0.57 1350n 0.57 1355n 0.73 1800n 0.73 1805n 0.9 2200n 0.9 2205n 1.07 2600n 1.07 2605n 1.23 3000n 1.23 3005n 1.4 3400n 1.4 ]
-alter @vtune_n[pwl] = [ 0 1.4 800n 1.4 805n 1.23 1350n 1.23 1355n 1.07 1800n 1.07 1805n 0.9 2200n 0.9 2205n 0.73 2600n 0.73 2605n 0.57 3000n 0.57 3005n 0.4 3400n 0.4 ]
-tran 0.5n 3400n
+alter @vtune_p[pwl] = [ 0 0.9 230n 0.9 235n 1.07 360n 1.07 365n 0.73 540n 0.73 545n 0.57 780n 0.57 785n 0.4 1160n 0.4 1165n 1.23 1300n 1.23 1305n 1.4 1410n 1.4 ]
+alter @vtune_n[pwl] = [ 0 0.9 230n 0.9 235n 0.73 360n 0.73 365n 1.07 540n 1.07 545n 1.23 780n 1.23 785n 1.4 1160n 1.4 1165n 0.57 1300n 0.57 1305n 0.4 1410n 0.4 ]
+tran 0.5n 1410n
 set wr_singlescale
 set wr_vecnames
-wrdata vco_kv.dat v(xvco.a0) i(vtune_p) i(vtune_n)
+wrdata vco_kv.dat v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7) i(vtune_p) i(vtune_n)
 .endc
