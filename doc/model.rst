@@ -102,15 +102,15 @@ ota_swing_v                1.5              V         nominal, differential
 gsum_a_per_v               27.8e-6          A/V       summer_minor, op at +-50 mV
 summer_bound_a             34.6e-6          A         summer_minor, op at full input
 iu_a                       8 x 12.5e-6      A         dac_units, transient, this sample's units
-dac_rise_charge_c          8 values         C         nominal, dac_asymmetry at tt
-dac_fall_charge_c          8 values         C         nominal, dac_asymmetry at tt
-dac_delay                  0.52             T         nominal, measured retiming delay at tt
+dac_rise_charge_c          8 values         C         dac_units, transient, this sample's units
+dac_fall_charge_c          8 values         C         dac_units, transient, this sample's units
+dac_delay                  0.52             T         dac_units, transient, mean edge
 im2_a                      4.375e-6         A         summer_minor, op of the NRZ minor DAC
 im0_a                      5e-6             A         summer_minor, op of the RZ minor DAC
 rz_start, rz_end           0.5, 1.0         T         clock duty
 kv_current_a               15 points        A         vco_kv, seven tune levels
 kv_frequency_hz            15 points        Hz        vco_kv, seven tune levels
-tune_lag_s                 4e-9             s         nominal, pbias and nbias step responses
+tune_lag_s                 4e-9             s         vco_kv, two tune steps
 thresholds_rise_steps      0 to 7           steps     nominal, ideal grid
 thresholds_fall_steps      8 to 15          steps     nominal, ideal grid
 input_noise_v2_per_hz      3.3e-16          V2/Hz     front_noise, .noise (estimate)
@@ -120,9 +120,11 @@ substeps                   16                         model setting
 =========================  ===============  ========  =========================================
 
 The nominal charge errors come from one dac_asymmetry run at tt and 27 C
-without mismatch, taken about the units' mean edge (0.524 T after the sample),
-so only the asymmetric part of each unit is left: 1.2e-17 to 3.5e-17 C a
-transition against the 2.5e-13 C a unit delivers in a clock.
+without mismatch, taken about the units' mean edge (0.521 T after the middle
+of the clock's rising edge), so only the asymmetric part of each unit is left:
+1.2e-17 to 3.5e-17 C a transition against the 2.5e-13 C a unit delivers in a
+clock. model_sndr replaces them, the delay and the lag with the figures of its
+own block runs.
 
 The nominal Kv table is a straight line at Kvi = 0.0202 per uA, held at 0.3
 and 1.7 of 12.5 MHz. Im0 follows the netlist (the bias cell's ib_m0 of eight
@@ -142,21 +144,31 @@ implausible value ends the bench with exit code 1 and no figure.
 ============  =====================================================  ========
 Deck          What it runs                                           CPU (tt)
 ============  =====================================================  ========
-dac_units     bias and main DAC, one more unit switched each clock   31 s
-              (220 ns transient), one Rin (op), Cint (.ac)
+dac_units     bias and main DAC, the units switched up one a clock    22 s
+              and back down (386 ns transient), one Rin (op), Cint
+              (.ac)
 summer_minor  bias, summer, both minor DACs and the extracted VCO's   8 s
               tune inputs, five operating points
-front_noise   bias, integrator, main DAC, summer: OTA forward gain   9 s
+front_noise   bias, integrator, main DAC, summer: OTA forward gain   13 s
               (.ac), input-referred .noise over 1 kHz to 500 kHz,
               and one res_high_po alone in .noise
-vco_kv        extracted VCO alone: five-bit search for 12.5 MHz,     35 s
-              then seven tune levels of 350 to 800 ns
+vco_kv        extracted VCO alone: five-bit search for 12.5 MHz      15 s
+              (230 ns transients), then seven tune levels of 110 to
+              380 ns in one 1410 ns transient
+model         65536 clocks, with and without noise                   3 s
 ============  =====================================================  ========
+
+The CPU column was taken at tt sample 1 of commit d6210d9, each deck run
+through model.blocks on that run's netlist while other simulations used five
+to six of the eight cores. The decks of commit 474f5c0 took 28 s (dac_units)
+and 57 s (vco_kv) on the same netlist and machine. A whole run now takes 60 to
+65 CPU-seconds at tt, 70 to 75 at ss and 59 to 61 at ff (Figures below),
+against 112 and 113 at tt on commit 474f5c0.
 
 The main DAC's latches have no static state that an operating point can
 find (one stage of each unit floats while the clock is held), so the unit
-currents come from a short transient, and the .noise run holds the clock
-low, where all eight units steer to one side and a DC servo balances the
+currents come from a short transient (Main DAC below), and the .noise run
+holds the clock low, where all eight units steer to one side and a DC servo balances the
 integrator. The bench then drops the noise of the DAC's logic devices, which
 sit half on in that state, and of what all units share (the bias cell and the
 DAC references), which cancels while four units steer each way. The dropped
@@ -168,6 +180,151 @@ path is not in the estimate.
 The Kv table spans about +-32 uA of differential tune current, 0.31 to 1.68
 of 12.5 MHz at tt, and is held at its ends beyond that, as the coefficient
 model holds the VCO rate at 0.3 and 1.7.
+
+Main DAC
+~~~~~~~~
+
+dac_units drives the DAC as dac_asymmetry does (clock edges of 100 ps, x
+through 1 kOhm, 3 ns after the rising edge, virtual grounds held at 0.9 V
+through 1 Ohm, 10 fF on each output bit), so that both decks see the same
+transitions. All units start low. Unit k rises at the DAC edge of clock 2 + k,
+clock 10 switches nothing, and unit k falls at clock 18 - k, so every unit
+rises and falls between the same two codes. Each clock's window is one period
+centred on its DAC edge, taken first at 0.52 T after the middle of the
+clock's rising edge. The pull is i(vholdn) - i(vholdp).
+
+=============================  ==============================================
+Figure                         How it is taken
+=============================  ==============================================
+quiet levels                   pull averaged over the windows of clock 1 (all
+                               units low) and clock 10 (all high)
+plateau steps                  pull averaged from 5 to 9.5 ns after each DAC
+                               edge, the steps of each half scaled to meet
+                               the two quiet levels (the scale stays within
+                               1e-3 of one, or the bench fails)
+iu_a                           a quarter of the unit's rising and falling
+                               steps, which must agree within 2%
+charge error                   window charge less that of an ideal step at the
+                               window's edge between the levels on either side
+dac_delay                      the edge at which the mean rise error equals
+                               the mean fall error. Moving the edge by d adds
+                               2 iu d to every rise error and takes it from
+                               every fall error
+=============================  ==============================================
+
+The errors are then taken about that edge, so each unit keeps only its own
+asymmetry, as in the nominal set. The quiet levels include the clock
+feedthrough that dac_asymmetry's held windows include, and the flat parts of
+the plateaus leave it out. The transient runs gear with trtol 1 and reltol
+3e-4 (failure note "Charge errors of dac_units at the default tolerances").
+The bench fails if a unit moves the two holding sources other than by one unit
+in opposite senses, if a unit lies outside 5 to 25 uA, if the edge lies
+outside 0.3 to 0.8 T, or if an error exceeds 2e-15 C.
+
+A unit's error also depends on the code at which it switches: the rise error
+falls and the fall error rises by about 2e-17 C for each unit already
+steered to vgp, because a switching unit disturbs the references that all
+units share, and that disturbance divides between the virtual grounds with
+the code. In the walk each unit rises and falls at the same code, so the sum of
+its two errors, which is its asymmetry, carries no code term. The split
+between rise and fall does: there the code term acts as a timing skew of up to
+3 ps between the units, which a loop clocked at 20 ns does not notice.
+
+Design-time runs of both decks on the netlist of commit d6210d9 at tt
+without mismatch compare as follows, the dac_asymmetry data taken about its
+own mean edge by the same rule.
+
+=============================  ==================  ==================
+Figure                         dac_units           dac_asymmetry
+=============================  ==================  ==================
+mean edge (T)                  0.52121             0.52114
+unit current (uA)              12.4630 to 12.4634  12.4631 (mean)
+rise + fall, units 0 to 3      2.8 to 3.9e-17 C    3.5 to 3.6e-17 C
+rise + fall, units 4 to 7      3.6 to 5.4e-17 C    6.0 to 6.4e-17 C
+rise, units 0 to 7             9.4 to -4.4e-17 C   1.3 to 3.6e-17 C
+eight times the worst unit     0.054 mV            0.064 mV
+=============================  ==================  ==================
+
+The asymmetries agree within 2.5e-17 C a unit, 0.003 mV referred to the
+input. dac_asymmetry switches units 0 to 3 between codes 4 and 5 and units 4
+to 7 between codes 3 and 4, which is why its two groups differ. With the
+mismatch of tt sample 1 both decks read the asymmetry of each unit between
+-6e-17 and 4.8e-16 C, and they differ by 1.4e-16 C at most. bench_sndr
+prints eight times the worst unit as dac_asymmetry_mv, with this run's Rin, as
+the row dac_pulse_asymmetry does without mismatch.
+
+VCO sweep
+~~~~~~~~~
+
+vco_kv counts the rising 0.9 V crossings of all eight phase outputs, each
+output against its own edges, so the uneven spacing of the taps (0.10 to 0.15
+of a turn at tt) drops out and a window needs only a little more than one
+period.
+The search transients count from 90 ns to 230 ns. The sweep holds the
+differential drive at 0, +0.17, -0.17, -0.33, -0.5, +0.33 and +0.5 V about
+0.9 V, each level 40 ns to settle (100 ns for the first, which starts the
+ring) and then about 1.3 periods at the slowest corner. The bench fails if
+the zero-drive level lies more than 3% from 12.5 MHz.
+
+The first two steps are a rising and a falling step of the tune current
+about zero. For each tap a line at the measured rate of the level before is
+laid through its edges before the step, and one at the rate after through its
+edges from 40 ns after the step, and the two lines cross where an ideal VCO
+would have stepped. The mean of the taps' crossings, less the middle of the
+drive's 5 ns ramp, is the step's effective delay (the method of
+scripts/tune_delay.py, with the taps kept apart). For a first-order lag that
+delay is the time constant, so tune_lag_s is the mean of the two steps. It
+counts the 30 kOhm drive resistors and the tune node as vco_tune does, but the
+phases carry lumped 0.35 pF loads instead of the samplers' input stages, and
+at tt vco_kv reads 3.8 to 4.0 ns, where vco_tune reads 4.4 to 6.4 ns (the
+worst of five rising steps, at -20, 27 and 100 C).
+
+Against commit 474f5c0
+~~~~~~~~~~~~~~~~~~~~~~
+
+Runs of ``signoff sim signoff/nipringadc.toml model_sndr --corner tt --samples 2``
+on commit 474f5c0 (old) and d6210d9 (new), the same mismatch draws in both.
+
+=========================  ===========================  ===========================
+Figure                     sample 1, old / new          sample 2, old / new
+=========================  ===========================  ===========================
+Kv frequencies             within 0.012%                within 0.010%
+unit currents              within 0.7 nA                within 1.4 nA
+k1                         0.25069 / 0.25072            0.25075 / 0.25077
+k2                         0.71778 / 0.71788            0.71274 / 0.71281
+k0                         0.41193 / 0.41198            0.40014 / 0.40018
+dac_delay (T)              0.52 / 0.5213                0.52 / 0.5210
+tune_lag_s (ns)            4 / 3.94                     4 / 3.77
+sndr_db                    70.49 / 69.71                68.13 / 69.30
+hd2_db                     -98.0 / -82.1                -73.5 / -79.4
+CPU per run (s)            112.9 / 64.1                 111.5 / 64.9
+=========================  ===========================  ===========================
+
+The Kv currents agree within 0.01 uA. The old lowest level was read over
+700 ns and the new one over 340 ns, and they agree within 0.5 kHz at 4.34 and
+4.39 MHz (failure note "Lowest Kv level read slow after the full swing").
+
+The SNDR moves for two reasons. The measured charge errors carry each unit's
+mismatch, about ten times the nominal asymmetry, and move HD2 either way. And
+one record moves by more than the loop's own spread for very small changes:
+the old parameters of sample 1 with only the new unit currents and Kv table
+read 69.64 dB instead of 70.49 dB. model.measure.run on the parameter files of
+the new runs, with their seeds and 65536 clocks, separates the terms.
+
+=================================  ==============  ==============
+Parameters of the new tt runs      sample 1        sample 2
+=================================  ==============  ==============
+as measured                        69.71, -82.1    69.30, -79.4
+nominal charge errors              69.64, -94.8    68.15, -73.5
+zero charge errors                 69.97, -88.5    68.28, -75.4
+nominal delay and lag              70.45, -82.5    69.50, -79.8
+eight units at their mean          69.53, -79.1    69.87, -84.2
+=================================  ==============  ==============
+
+Each cell gives sndr_db and hd2_db. Measured rather than nominal charge
+errors raise sample 2 by 1.2 dB and leave sample 1 within 0.1 dB. The
+measured delay and lag move the two samples by 0.74 and 0.20 dB, about the
+spread of a single record (0.56 dB standard deviation).
 
 SNDR measurement
 ----------------
@@ -190,55 +347,57 @@ Figures
 -------
 
 Runs of ``signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 2``
-for each corner C on commit 3e39470, one corner at a time, with the extracted
+for each corner C on commit d6210d9, one corner at a time, with the extracted
 VCO and the other blocks as schematics. Each cell gives samples 1 and 2 (seeds
 1 and 2, which also seed the noise). The CPU time counts ngspice and the
-model together, with two runs side by side.
+model together, with two runs side by side and other simulations on four to
+six of the eight cores.
 
 ==========================  ==============  ==============  ==============
 Figure                      tt              ss              ff
 ==========================  ==============  ==============  ==============
-sndr_db                     70.43, 68.02    69.24, 67.47    70.05, 68.35
-sqnr_db (noise off)         71.26, 68.73    69.98, 67.20    71.09, 68.77
-hd2_db                      -104.5, -73.4   -87.7, -74.2    -83.9, -73.1
-hd3_db                      -85.4, -82.1    -90.7, -79.6    -84.3, -84.5
-peak phase error (steps)    2.82, 2.78      2.69, 2.65      2.95, 2.85
+sndr_db                     69.71, 69.30    68.53, 68.89    70.35, 68.90
+sqnr_db (noise off)         70.43, 69.70    69.81, 69.05    71.46, 69.79
+hd2_db                      -82.1, -79.4    -87.9, -101.8   -86.3, -76.1
+hd3_db                      -86.8, -83.1    -94.3, -78.2    -89.4, -82.7
+peak phase error (steps)    2.71, 2.68      2.69, 2.65      2.73, 2.71
 slips                       0, 0            0, 0            0, 0
-k1                          0.261, 0.250    0.215, 0.205    0.305, 0.292
-k2                          0.744, 0.706    0.724, 0.685    0.733, 0.698
-k0                          0.266, 0.246    0.259, 0.238    0.260, 0.245
-Kvi (per uA)                0.0213, 0.0202  0.0229, 0.0217  0.0188, 0.0179
-VCO code                    14, 17          14, 18          24, 26
-unit spread (%)             0.21, 0.22      0.14, 0.19      0.36, 0.30
-drive bound (k2)            3.97, 3.92      3.89, 3.84      3.96, 3.93
+k1                          0.251, 0.251    0.205, 0.206    0.294, 0.295
+k2                          0.718, 0.713    0.695, 0.689    0.712, 0.709
+k0                          0.412, 0.400    0.399, 0.385    0.408, 0.399
+Kvi (per uA)                0.0205, 0.0204  0.0220, 0.0218  0.0182, 0.0182
+VCO code                    11, 14          11, 14          20, 23
+unit spread (%)             0.20, 0.24      0.13, 0.23      0.35, 0.30
+drive bound (k2)            3.88, 3.83      3.81, 3.76      3.88, 3.84
 OTA gain (dB)               66.3, 66.3      65.6, 65.5      66.1, 66.1
 OTA GBW (MHz)               106, 109        105, 109        107, 109
 input noise (nV/rtHz)       31.3, 31.2      30.6, 30.5      32.6, 32.5
-CPU per run (s)             85, 111         115, 112        96, 89
+dac_delay (T)               0.521, 0.521    0.529, 0.529    0.519, 0.519
+dac_asymmetry_mv            0.38, 0.25      0.65, 0.52      0.28, 0.21
+tune_lag_s (ns)             3.94, 3.77      4.09, 3.53      3.63, 3.85
+CPU per run (s)             64, 65          75, 70          59, 61
 ==========================  ==============  ==============  ==============
 
-Measured in these runs: the unit currents, Rin, Cint, Gsum, the drive bound,
-Im2, Im0, the OTA gain and bandwidth, the input noise (an estimate) and the
-Kv table. Nominal: cvg_f, ota_swing_v, the DAC charge errors, dac_delay,
-tune_lag_s, the sampler thresholds and the VCO phase noise (an estimate).
+Measured in these runs: the unit currents, their charge errors and mean edge,
+Rin, Cint, Gsum, the drive bound, Im2, Im0, the OTA gain and bandwidth, the
+input noise (an estimate), the Kv table and the tune lag. Nominal: cvg_f,
+ota_swing_v, the sampler thresholds and the VCO phase noise (an estimate).
 
-Sample 2 reads HD2 near -73 dBc at every corner, and it is the main DAC's
-mismatch that sets it. With the parameters of the tt run of sample 2 and the
-eight units set to their mean, HD2 falls to -88 dBc and the SNDR rises from
-68.0 to 70.0 dB, while a straight-line Kv or zero charge errors leave it
-within 1 dB. The units of that sample lie within 0.22% of each other, inside
-the dac_sigma row, so the ten samples of row sndr can be expected to reach
-lower than these two.
+With mismatch, eight times the worst unit's asymmetry reads 0.21 to 0.65 mV,
+above the 0.3 mV that row dac_pulse_asymmetry allows without mismatch. The
+model carries these errors, and every run above stays at 68.5 dB or more.
+With the parameters of the tt run of sample 2 and the eight units set to
+their mean, HD2 falls from -79.4 to -84.2 dBc and the SNDR rises from 69.3
+to 69.9 dB, so unit mismatch still sets a share of the second harmonic. The
+ten samples of row sndr can be expected to reach lower than these two.
 
 Not built yet
 -------------
 
 The following parameters are nominal because their block run is not part of
-the bench yet: the main DAC's rise and fall charge errors at each corner and
-sample (dac_asymmetry costs about 1.6 CPU-minutes a run), the sixteen sampler thresholds with this
-sample's mismatch, the tune lag and the retiming delay at each corner, and the
-VCO phase noise, which needs a transient-noise or periodic-noise estimate that
-ngspice does not give directly.
+the bench yet: the sixteen sampler thresholds with this sample's mismatch, and
+the VCO phase noise, which needs a transient-noise or periodic-noise estimate
+that ngspice does not give directly.
 
 Listed test miss
 ----------------

@@ -33,7 +33,7 @@ NOMINAL = {
     "gsum_a_per_v": 27.8e-6,
     "summer_bound_a": 3.95 * 2 * 4.375e-6,
     "iu_a": [12.5e-6] * UNITS,
-    # dac_asymmetry at tt and 27 C without mismatch, taken about the mean edge at 0.524 T
+    # dac_asymmetry at tt and 27 C without mismatch, taken about the mean edge, 0.521 T after the clock's rising edge
     "dac_rise_charge_c": [1.4e-17, 1.4e-17, 1.2e-17, 1.2e-17, 3.5e-17, 3.5e-17, 3.5e-17, 3.5e-17],
     "dac_fall_charge_c": [2.2e-17, 2.3e-17, 2.2e-17, 2.2e-17, 2.7e-17, 2.5e-17, 2.6e-17, 2.5e-17],
     "dac_delay": 0.52,

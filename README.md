@@ -133,7 +133,9 @@ The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit 14ca16e:
 Planted faults of the converter configuration, each caught in the same run
 unless stated: the OTA's compensation on the wrong output (row ota_pm) and
 cal_ctrl's count compared the wrong way round (row logic_failures). The
-model's fault is not in the configuration yet (signoff/pending).
+model's fault, main-DAC unit 0 a tenth short (row sndr), is in the
+configuration from commit d6210d9 on but has not been through a CI run:
+model_sndr read 44.7 and 45.1 dB with it at tt (Run times, model_sndr and its fault).
 
 ## Ports
 
