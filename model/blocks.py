@@ -105,13 +105,8 @@ def charge(time, current, start, stop):
 def dac_transitions(time, side_p, side_n):
     """Unit currents, rise and fall charge errors and the mean edge of the dac_units transient.
 
-    The holding sources deliver what the dac pulls from each virtual ground, so the pull is
-    i(vholdn) - i(vholdp). A clock's window is one period centred on its dac edge. The quiet
-    clocks give the level of all units down and all up, and the flat part of each plateau the
-    steps between them, scaled so that the steps of each half meet the quiet levels. A
-    transition's charge error is its window's charge less that of an ideal step at the edge,
-    as in dac_asymmetry. The edge is then moved to where the mean rise and fall errors are
-    equal, so that the errors keep only each unit's asymmetry, and that edge is the delay.
+    Each transition's error is its window's charge less that of an ideal step at the edge, as in
+    dac_asymmetry, between levels that the two quiet clocks pin and the plateaus' flat parts step.
     """
     pull = side_n - side_p
     period = DAC_PERIOD
@@ -170,8 +165,7 @@ def dac_transitions(time, side_p, side_n):
         raise BlockError(f"dac_units: mean dac edge {delay:.4f} T after the sample")
     if max(abs(value) for value in rise + fall) > 2e-15:
         raise BlockError(f"dac_units: charge errors {rise} and {fall} C")
-    return {"iu_a": currents, "dac_rise_charge_c": rise, "dac_fall_charge_c": fall, "dac_delay": delay,
-            "plateau_drift_a": abs(flats[last] - flats[DAC_BASE])}
+    return {"iu_a": currents, "dac_rise_charge_c": rise, "dac_fall_charge_c": fall, "dac_delay": delay}
 
 
 def dac_units(blocks):
@@ -336,7 +330,7 @@ def vco_kv(blocks):
     if not all(0 < delay < 40e-9 for delay in delays):
         raise BlockError(f"vco_kv: tune step delays {[f'{delay * 1e9:.2f}' for delay in delays]} ns")
 
-    # the search must have landed within about half a coarse step of 12.5 mhz
+    # the search must have found a code near 12.5 mhz, within about one and a half coarse steps
     if abs(rates[0] / 12.5e6 - 1) > 0.03:
         raise BlockError(f"vco_kv: code {code:.0f} runs at {rates[0] / 1e6:.3f} MHz with no tune drive")
 
