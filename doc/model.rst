@@ -385,11 +385,33 @@ ota_swing_v, the sampler thresholds and the VCO phase noise (an estimate).
 
 With mismatch, eight times the worst unit's asymmetry reads 0.21 to 0.65 mV,
 above the 0.3 mV that row dac_pulse_asymmetry allows without mismatch. The
-model carries these errors, and every run above stays at 68.5 dB or more.
-With the parameters of the tt run of sample 2 and the eight units set to
-their mean, HD2 falls from -79.4 to -84.2 dBc and the SNDR rises from 69.3
-to 69.9 dB, so unit mismatch still sets a share of the second harmonic. The
-ten samples of row sndr can be expected to reach lower than these two.
+model carries these errors. With the parameters of the tt run of sample 2 and
+the eight units set to their mean, HD2 falls from -79.4 to -84.2 dBc and the
+SNDR rises from 69.3 to 69.9 dB, so unit mismatch still sets a share of the
+second harmonic.
+
+The row's own ten samples a corner (``signoff sim signoff/nipringadc.toml
+model_sndr --corner C --samples 10 -j 2``, the code of commit d6210d9) all
+meet row sndr, with no slip.
+
+==========================  ==============  ==============  ==============
+Figure, ten samples         tt              ss              ff
+==========================  ==============  ==============  ==============
+sndr_db                     67.88 to 70.51  66.80 to 68.98  66.62 to 71.41
+dac_delay (T)               0.521           0.529 to 0.530  0.519
+dac_asymmetry_mv            0.22 to 0.45    0.41 to 1.00    0.19 to 0.28
+tune_lag_s (ns)             3.2 to 4.8      2.8 to 4.6      3.2 to 4.7
+CPU per run (s)             74 to 84        71 to 85        46 to 69
+==========================  ==============  ==============  ==============
+
+The two lowest have different causes. At ss sample 4 (66.80 dB, HD2 -72.2
+dBc) the measured charge errors cost 1.8 dB: with the nominal ones the same
+parameters read 68.60 dB. At ff sample 9 (66.62 dB, HD2 -69.6 dBc) it is the
+unit currents, which spread by 0.37%: nominal charge errors give 66.67 dB and
+eight equal units 71.74 dB. The tune lag of each sample moves with its code
+and mismatch; its rising and falling steps agree within 0.2 ns in every run.
+The CPU time follows the machine's load: the ten ff runs took 46 to 69
+CPU-seconds while the load average fell from 5 to 2.
 
 Not built yet
 -------------

@@ -106,20 +106,23 @@ netlist.
 model_sndr and its fault
 ------------------------
 
-From commit d6210d9 on, a model_sndr run takes 60 to 75 CPU-seconds (59 to 61
-at ff, 60 to 65 at tt, 70 to 75 at ss, in ``signoff sim
-signoff/nipringadc.toml model_sndr --corner C --samples 2`` with two runs side
-by side and other simulations on four to six cores), against 112 and 113 at
-tt on commit 474f5c0. The decks and their shares are listed in the
-Behavioural model document (Block simulations of model_sndr). Row sndr runs
-the bench 30 times (tt, ss and ff, ten samples each), about 33 CPU-minutes.
+From commit d6210d9 on, a model_sndr run takes 60 to 65 CPU-seconds at tt in
+``signoff sim signoff/nipringadc.toml model_sndr --corner tt --samples 2``,
+with two runs side by side and other simulations on four to six cores,
+against 112 and 113 on commit 474f5c0. The decks and their shares are listed
+in the Behavioural model document (Block simulations of model_sndr). Row
+sndr runs the bench 30 times (tt, ss and ff, ten samples each), which took
+36 CPU-minutes in the runs of that document's Figures.
 
 The planted fault dac_unit_short (main-DAC unit 0 a tenth short) reruns row
 sndr in a copy of the project, two runs at once, so its 30 runs take 15
 rounds. With the fault a run took 70 and 72 CPU-seconds at tt (commit
-89f01ab, the patch applied in a copy), and a round of two runs 63 to 84 s of wall time in the runs above,
-so the fault needs about 16 to 21 minutes. It has not been through a CI run
-yet, and its wall time there depends on what runs beside it.
+89f01ab, the patch applied in a copy). The CPU time of a run follows the
+machine's load: the row's ten samples a corner took 46 to 85 CPU-seconds a
+run, and rounds of two runs 61 to 87 s of wall time, with the load average
+between 2 and 7 (Behavioural model, Figures). The fault therefore needs about
+15 to 22 minutes. It has not been through a CI run yet, and its wall time
+there depends on what runs beside it.
 
 The 30 mismatch samples of quant_sweep, which the plan asks for, would add
 about 170 CPU-minutes (5.6 minutes a run in this run), about 720 in all, which
