@@ -202,3 +202,269 @@ def _table(path):
     if data.shape[1] != len(names) or data.shape[0] < 100:
         raise BlockError(f"{path}: {data.shape} values against {len(names)} names")
     return names, data
+
+
+# sampler thresholds: model/decks/samplers.sp
+SAMPLER_INPUTS = ("direct0", "mid0", "direct1", "mid1", "direct2", "mid2", "direct3", "mid3")
+SAMPLER_READ = 14e-9
+PHASE_CYCLES = 2
+STEPS = 16
+STEP_DEG = 22.5
+MAX_THRESHOLD_ERROR_STEPS = 2.0
+
+
+def _wrap(degrees):
+    return (np.asarray(degrees) + 180.0) % 360.0 - 180.0
+
+
+def _code_parameters(folder, code):
+    """An include that sets the coarse bits of `code` for the decks that run the vco."""
+    if not 0 <= code <= 31:
+        raise BlockError(f"vco code {code} is not a five-bit code")
+    path = Path(folder) / "vco_code.sp"
+    path.write_text("".join(f".param code_bit{bit}={(int(code) >> bit) & 1}\n" for bit in range(5)))
+    return path
+
+
+def _finite_table(path):
+    names, data = _table(path)
+    if not np.all(np.isfinite(data)):
+        raise BlockError(f"{path}: values that are not finite")
+    return names, data
+
+
+def _column(names, data, node):
+    for name in (node, f"v({node})"):
+        if name in names:
+            return data[:, names.index(name)]
+    raise BlockError(f"column {node} missing from {names}")
+
+
+def sampler_levels(time, clock, difference, decisions, vdd, read=SAMPLER_READ):
+    """Input levels, in volts, at which each sampler flips on a rising and then a falling ramp.
+
+    Each level lies midway between the ramp values at the clocks on either side
+    of the flip, and a sampler must flip exactly once on each ramp.
+    """
+    edges = rising_crossings(time, clock, 0.5 * vdd, 0.2 * vdd)
+    edges = edges[edges + read <= time[-1]]
+    ramp = np.interp(edges, time, difference)
+    turn = int(np.argmax(ramp)) + 1
+    if turn < 4 or edges.size - turn < 4:
+        raise BlockError(f"samplers: {turn} clocks on the rising ramp and {edges.size - turn} on the falling one")
+    rising, falling = [], []
+    for index, decision in enumerate(decisions):
+        level = np.interp(edges + read, time, decision)
+        if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
+            raise BlockError(f"samplers: sampler {index} is between levels after a clock")
+        high = level > 0.5 * vdd
+        for part, wanted, found in ((slice(0, turn), (False, True), rising),
+                                    (slice(turn, edges.size), (True, False), falling)):
+            bits = high[part]
+            flips = np.flatnonzero(bits[1:] != bits[:-1])
+            if flips.size != 1 or (bits[0], bits[-1]) != wanted:
+                raise BlockError(f"samplers: sampler {index} does not flip once on the "
+                                 f"{'rising' if wanted[1] else 'falling'} ramp "
+                                 f"({''.join('1' if bit else '0' for bit in bits)})")
+            values = ramp[part]
+            found.append(float((values[flips[0]] + values[flips[0] + 1]) / 2))
+    return rising, falling
+
+
+def _level_crossings(time, signal, level):
+    """Times where signal crosses level, and +1 or -1 for rising or falling."""
+    above = signal > level
+    index = np.flatnonzero(above[1:] != above[:-1])
+    fraction = (level - signal[index]) / (signal[index + 1] - signal[index])
+    return time[index] + fraction * (time[index + 1] - time[index]), np.where(above[index + 1], 1, -1)
+
+
+def sampler_thresholds(time, ring, differences, rising_levels, falling_levels, vdd, cycles=PHASE_CYCLES):
+    """Rising and falling threshold of each sampler in phase steps on the model's grid.
+
+    The phase is that of ring node a0, linear between its rising crossings of
+    half the supply, over the last `cycles` whole cycles. Sampler k decides high
+    while its input difference is above its offset, so its rising threshold is
+    where the difference rises through the offset. Thresholds are taken relative
+    to sampler 0's rising one, as in quant_sweep, and their common shift is
+    removed, because it only moves the lock point.
+    """
+    crossings = rising_crossings(time, ring, 0.5 * vdd, 0.3 * vdd)
+    if crossings.size < cycles + 1:
+        raise BlockError(f"samplers: {crossings.size} rising crossings of a0")
+    crossings = crossings[-cycles - 1:]
+    periods = np.diff(crossings)
+    if np.ptp(periods) > 0.01 * np.mean(periods):
+        raise BlockError(f"samplers: the ring has not settled, periods {periods * 1e9} ns")
+    count = len(differences)
+    raw = np.zeros(2 * count)
+    for sampler, difference in enumerate(differences):
+        for sense, column, level in ((1, sampler, rising_levels[sampler]), (-1, sampler + count, falling_levels[sampler])):
+            times, senses = _level_crossings(time, difference, level)
+            inside = (times >= crossings[0]) & (times < crossings[-1])
+            chosen = times[inside & (senses == sense)]
+            if chosen.size != cycles:
+                raise BlockError(f"samplers: sampler {sampler} crosses its {'rising' if sense > 0 else 'falling'} "
+                                 f"level {chosen.size} times {'up' if sense > 0 else 'down'} in {cycles} ring cycles")
+            cycle = np.searchsorted(crossings, chosen, side="right") - 1
+            degrees = 360.0 * (chosen - crossings[cycle]) / periods[cycle]
+            raw[column] = (degrees[0] + np.mean(_wrap(degrees - degrees[0]))) % 360.0
+
+    if np.sum(_wrap(raw[1:count] - raw[0])) < 0:
+        raise BlockError("samplers: the thresholds run against the bit order")
+    nominal = STEP_DEG * np.arange(2 * count)
+    error = _wrap((raw - raw[0]) % 360.0 - nominal)
+    error -= error.mean()
+    if np.max(np.abs(error)) > MAX_THRESHOLD_ERROR_STEPS * STEP_DEG:
+        raise BlockError(f"samplers: threshold errors {np.round(error, 1)} degrees")
+    steps = (nominal + error) / STEP_DEG
+    return [float(value) for value in steps[:count]], [float(value) for value in steps[count:]]
+
+
+def _quantizer_network(netlist, folder):
+    """The quantizer's edge capacitors and resistor pairs from the netlist, as subcircuit quantizer_network."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+quantizer\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BlockError(f"samplers: no subcircuit quantizer in {netlist}")
+    lines = [line for line in found.group(0).split("\n") if re.match(r"x(cedge|ravg|rdirect)\d\w*\s", line, re.I)]
+    kinds = [re.match(r"x(cedge|ravg|rdirect)", line, re.I).group(1).lower() for line in lines]
+    if [kinds.count(kind) for kind in ("cedge", "ravg", "rdirect")] != [8, 16, 16]:
+        raise BlockError(f"samplers: the quantizer's input network has {len(lines)} elements, not 8 capacitors and 32 resistors")
+    ports = " ".join(f"{node} {node}b" for node in SAMPLER_INPUTS)
+    path = Path(folder) / "quantizer_network.sp"
+    path.write_text("\n".join([f".subckt quantizer_network vss ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 {ports}"]
+                               + lines + [".ends", ""]))
+    return path
+
+
+def samplers(blocks, code, vdd):
+    """The sixteen thresholds of this corner and sample, in phase steps, and the figures behind them."""
+    blocks.run("samplers")
+    names, data = _finite_table(blocks.folder / "samplers.dat")
+    difference = _column(names, data, "ramp_p") - _column(names, data, "ramp_n")
+    decisions = [_column(names, data, f"q{k}") for k in range(len(SAMPLER_INPUTS))]
+    rising, falling = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
+
+    blocks.run("sampler_phases", includes=[_code_parameters(blocks.folder, code),
+                                           _quantizer_network(blocks.netlist, blocks.folder)])
+    names, data = _finite_table(blocks.folder / "sampler_phases.dat")
+    time = data[:, 0]
+    ring = _column(names, data, "xvco.a0")
+    differences = [_column(names, data, node) - _column(names, data, f"{node}b") for node in SAMPLER_INPUTS]
+    rise, fall = sampler_thresholds(time, ring, differences, rising, falling, vdd)
+    zero = [0.0] * len(rising)
+    bare_rise, bare_fall = sampler_thresholds(time, ring, differences, zero, zero, vdd)
+    error = np.array(rise + fall) - np.arange(2 * len(rising))
+    shift = np.array(rise + fall) - np.array(bare_rise + bare_fall)
+    crossings = rising_crossings(time, ring, 0.5 * vdd, 0.3 * vdd)
+    return {
+        "thresholds_rise_steps": rise,
+        "thresholds_fall_steps": fall,
+        "rising_levels_v": rising,
+        "falling_levels_v": falling,
+        "threshold_error_deg": float(np.max(np.abs(error)) * STEP_DEG),
+        "folded_error_deg": float(np.max(np.abs(error.reshape(4, 4).mean(axis=0))) * STEP_DEG),
+        "sampler_offset_mv": float(np.max(np.abs(np.add(rising, falling))) / 2 * 1e3),
+        "sampler_hysteresis_mv": float(np.mean(np.subtract(rising, falling)) / 2 * 1e3),
+        "offset_shift_deg": float(np.max(np.abs(shift)) * STEP_DEG),
+        "ring_hz": float(1 / np.mean(np.diff(crossings[-PHASE_CYCLES - 1:]))),
+    }
+
+
+# vco phase noise: model/decks/tune_noise.sp
+PHASE_NOISE_OFFSET_HZ = 1e6
+
+
+def kv_slope(current, frequency):
+    """Slope of the Kv table at zero tune current, in Hz per A."""
+    return float((np.interp(1e-6, current, frequency) - np.interp(-1e-6, current, frequency)) / 2e-6)
+
+
+def phase_noise_dbc(frequency_noise, offset=PHASE_NOISE_OFFSET_HZ):
+    """White-FM phase noise L(offset) in dBc/Hz of a one-sided frequency noise in Hz2/Hz."""
+    if not frequency_noise > 0:
+        raise BlockError(f"frequency noise {frequency_noise} Hz2/Hz is not above zero")
+    return 10 * math.log10(frequency_noise / (2 * offset ** 2))
+
+
+def _band_mean(frequency, density, band=BAND):
+    inside = (frequency >= band[0]) & (frequency <= band[1])
+    x, y = frequency[inside], density[inside]
+    if x.size < 2:
+        raise BlockError(f"no noise points inside {band} Hz")
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2) / (x[-1] - x[0]))
+
+
+def bias_diodes(netlist):
+    """Instance names, in lower case, of the vco's pbias and nbias diodes in the netlist."""
+    text = Path(netlist).read_text()
+    found = re.search(r"^\.subckt\s+vco\s.*?^\.ends", text, re.M | re.S | re.I)
+    if not found:
+        raise BlockError(f"tune_noise: no subcircuit vco in {netlist}")
+    diodes = {}
+    for line in found.group(0).lower().split("\n"):
+        words = line.split()
+        if len(words) > 4 and words[0].startswith("x") and words[1] == words[2] and words[1] in ("pbias", "nbias"):
+            diodes.setdefault(words[1], []).append(words[0])
+    if sorted(diodes) != ["nbias", "pbias"] or any(len(names) != 1 for names in diodes.values()):
+        raise BlockError(f"tune_noise: bias diodes of the vco {diodes}, one on pbias and one on nbias expected")
+    return [diodes["pbias"][0], diodes["nbias"][0]]
+
+
+def tune_noise(blocks, code, kv_current, kv_frequency, temperature):
+    """VCO phase noise from the tune-path current noise and an estimate of the ring's own devices.
+
+    The ring's sources copy the pbias diode and its sinks the nbias diode, each
+    an eighth of the diode at its current density, and each of the 16 sets one
+    half-delay. Their own noise then moves the frequency as much as the two
+    diodes' noise does, which .noise gives, so it is counted once more.
+    """
+    output = blocks.run("tune_noise", includes=[_code_parameters(blocks.folder, code)])
+
+    # the vco's reference resistor alone must make its thermal noise in .noise
+    resistance = one(output, "resistor_ohm", "tune_noise")
+    resistor = one(output, "resistor_noise_v2_per_hz", "tune_noise")
+    thermal = 4 * BOLTZMANN * (temperature + 273.15) * resistance
+    if not 0.8 < resistor / thermal < 1.25:
+        raise BlockError(f"tune_noise: res_high_po gave {resistor:.3g} V2/Hz in .noise against 4kTR {thermal:.3g}")
+
+    names, table = read_raw(blocks.folder / "tune_noise.raw")
+    frequency = table[:, names.index("frequency")]
+    gain = table[:, names.index("onoise_spectrum")] / table[:, names.index("inoise_spectrum")]
+    diodes = [f"xvco.{name}" for name in bias_diodes(blocks.netlist)]
+    groups = dict.fromkeys(("summer", "minor_dacs", "vco", "bias", "resistors", "diodes"), 0.0)
+    owners = {"xsum": "summer", "xnrz": "minor_dacs", "xrz": "minor_dacs", "xvco": "vco", "xbias": "bias"}
+    total = np.zeros(frequency.size)
+    for index, name in enumerate(names):
+        if not _DEVICE.match(name):
+            continue
+        power = table[:, index] ** 2 / gain ** 2
+        total += power
+        parts = name.split(".")
+        owner = parts[2] if parts[1] == "m" else parts[1]
+        share = _band_mean(frequency, power)
+        if owner in owners:
+            groups[owners[owner]] += share
+        if name.startswith("onoise_r.") and owner in ("xsum", "xvco"):
+            groups["resistors"] += share
+        if any(name.startswith(f"onoise.m.{diode}.") for diode in diodes):
+            groups["diodes"] += share
+    check = np.sum(total * gain ** 2) / np.sum(table[:, names.index("onoise_spectrum")] ** 2)
+    if not 0.98 < check < 1.02:
+        raise BlockError(f"tune_noise: device contributions add up to {check:.3f} of the total")
+    if not groups["resistors"] > 0:
+        raise BlockError("tune_noise: the poly resistors of the summer and the vco make no noise in .noise")
+    if not groups["diodes"] > 0:
+        raise BlockError(f"tune_noise: no noise from the bias diodes {diodes}")
+
+    current_noise = _band_mean(frequency, total)
+    kv = kv_slope(kv_current, kv_frequency)
+    return {
+        "vco_phase_noise_dbc": phase_noise_dbc(kv ** 2 * (current_noise + groups["diodes"])),
+        "tune_phase_noise_dbc": phase_noise_dbc(kv ** 2 * current_noise),
+        "ring_phase_noise_dbc": phase_noise_dbc(kv ** 2 * groups["diodes"]),
+        "tune_noise_a2_per_hz": current_noise,
+        "shares": {name: value / current_noise for name, value in groups.items()},
+        "resistor_ohm": resistance,
+    }
