@@ -346,9 +346,9 @@ def samplers(blocks, code, vdd):
     decisions = [_column(names, data, f"q{k}") for k in range(len(SAMPLER_INPUTS))]
     rising, falling = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
 
-    blocks.run("sampler_phases", includes=[_code_parameters(blocks.folder, code),
+    blocks.run("ring_phases", includes=[_code_parameters(blocks.folder, code),
                                            _quantizer_network(blocks.netlist, blocks.folder)])
-    names, data = _finite_table(blocks.folder / "sampler_phases.dat")
+    names, data = _finite_table(blocks.folder / "ring_phases.dat")
     time = data[:, 0]
     ring = _column(names, data, "xvco.a0")
     differences = [_column(names, data, node) - _column(names, data, f"{node}b") for node in SAMPLER_INPUTS]

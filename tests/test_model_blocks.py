@@ -86,7 +86,7 @@ def test_ramp_cut_short_fails():
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
-# phase waveforms of the sampler_phases deck
+# phase waveforms of the ring_phases deck
 def phase_run(errors, stop=250e-9, direction=1.0, harmonic=0.0):
     """Ring node a0 and sine-wave sampler inputs whose zero crossings lie at 22.5 k + errors[k] degrees."""
     time = np.arange(0.0, stop, STEP)
@@ -189,7 +189,7 @@ def sampler_files(errors, offsets, garble=None):
     if garble == "short":
         phase_table = phase_table[:50]
     return {"samplers": {"samplers.dat": (ramp_header, ramp_table)},
-            "sampler_phases": {"sampler_phases.dat": (phase_header, phase_table)}}
+            "ring_phases": {"ring_phases.dat": (phase_header, phase_table)}}
 
 
 def test_samplers_reads_both_decks(tmp_path):
@@ -197,7 +197,7 @@ def test_samplers_reads_both_decks(tmp_path):
     offsets = [0.0, 0.0, 0.02, 0.0, -0.03, 0.0, 0.0, 0.01]
     runs = FakeRuns(tmp_path, ROOT / "spice" / "quantizer.spice", sampler_files(errors, offsets))
     result = blocks.samplers(runs, 21, VDD)
-    assert runs.decks == [("samplers", []), ("sampler_phases", ["vco_code.sp", "quantizer_network.sp"])]
+    assert runs.decks == [("samplers", []), ("ring_phases", ["vco_code.sp", "quantizer_network.sp"])]
     assert (tmp_path / "vco_code.sp").read_text().split() == [
         ".param", "code_bit0=1", ".param", "code_bit1=0", ".param", "code_bit2=1", ".param", "code_bit3=0",
         ".param", "code_bit4=1"]

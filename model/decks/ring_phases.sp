@@ -1,4 +1,4 @@
-sampler_phases: the vco's phase waveforms through the quantizer's input network at each sampler's inputs
+ring_phases: the vco's phase waveforms through the quantizer's input network at each sampler's inputs
 
 * supply
 vsupply supply_src 0 {vdd}
@@ -61,6 +61,6 @@ save v(xvco.a0) v(direct0) v(direct0b) v(mid0) v(mid0b) v(direct1) v(direct1b) v
 tran 0.5n 250n
 set wr_singlescale
 set wr_vecnames
-wrdata sampler_phases.dat v(xvco.a0) v(direct0) v(direct0b) v(mid0) v(mid0b) v(direct1) v(direct1b) v(mid1) v(mid1b)
+wrdata ring_phases.dat v(xvco.a0) v(direct0) v(direct0b) v(mid0) v(mid0b) v(direct1) v(direct1b) v(mid1) v(mid1b)
 + v(direct2) v(direct2b) v(mid2) v(mid2b) v(direct3) v(direct3b) v(mid3) v(mid3b)
 .endc

@@ -1,6 +1,6 @@
 # Decks run outside signoff without its compatibility mode
 
-A design-time run of the sampler_phases deck, started by hand with the header and netlist of a model_sndr run, put the VCO at code 11 at 10.97 MHz, where vco_kv of the same run had read 12.44 MHz.
+A design-time run of the ring_phases deck, started by hand with the header and netlist of a model_sndr run, put the VCO at code 11 at 10.97 MHz, where vco_kv of the same run had read 12.44 MHz.
 
 ## Cause
 
