@@ -53,8 +53,8 @@ end points, and dtheta/dt = 16 F(i). The phase is integrated with Simpson's
 rule on the lagged current over each substep.
 
 Quantizer. Sampler k (0 to 7) has a rising threshold a_k and a falling
-threshold b_k, the sixteen thresholds of quant_sweep, nominally k and k + 8
-steps. At sample n
+threshold b_k, the sixteen thresholds that quant_sweep measures, nominally k
+and k + 8 steps. At sample n
 
 .. math::
 
@@ -111,10 +111,10 @@ rz_start, rz_end           0.5, 1.0         T         clock duty
 kv_current_a               15 points        A         vco_kv, seven tune levels
 kv_frequency_hz            15 points        Hz        vco_kv, seven tune levels
 tune_lag_s                 4e-9             s         nominal, pbias and nbias step responses
-thresholds_rise_steps      0 to 7           steps     nominal, ideal grid
-thresholds_fall_steps      8 to 15          steps     nominal, ideal grid
+thresholds_rise_steps      0 to 7           steps     samplers and ring_phases
+thresholds_fall_steps      8 to 15          steps     samplers and ring_phases
 input_noise_v2_per_hz      3.3e-16          V2/Hz     front_noise, .noise (estimate)
-vco_phase_noise_dbc        -120             dBc/Hz    nominal (estimate)
+vco_phase_noise_dbc        -120             dBc/Hz    tune_noise, .noise (estimate)
 vco_phase_noise_offset_hz  1e6              Hz        offset of the phase-noise figure
 substeps                   16                         model setting
 =========================  ===============  ========  =========================================
@@ -134,7 +134,7 @@ Block simulations of model_sndr
 -------------------------------
 
 model/bench_sndr.py is the command of bench model_sndr. At its corner and seed
-it runs four decks of model/decks/ through $SIGNOFF_HEADER and
+it runs seven decks of model/decks/ through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, builds the parameters, writes them to model_parameters.json
 in its run folder, and runs the model. Any ngspice error, missing figure or
 implausible value ends the bench with exit code 1 and no figure.
@@ -151,6 +151,14 @@ front_noise   bias, integrator, main DAC, summer: OTA forward gain   9 s
               and one res_high_po alone in .noise
 vco_kv        extracted VCO alone: five-bit search for 12.5 MHz,     35 s
               then seven tune levels of 350 to 800 ns
+samplers      eight samplers, each behind the quantizer's resistor   CPU_SAMPLERS
+              pair, on a differential ramp of +-80 mV, twelve
+              clocks up and twelve down (490 ns)
+ring_phases   extracted VCO at vco_kv's code with the quantizer's    CPU_PHASES
+              edge capacitors and resistor pairs (250 ns)
+tune_noise    bias, summer, both minor DACs and the VCO at vco_kv's  CPU_NOISE
+              code, ring held: .noise of the tune current over
+              1 kHz to 500 kHz, and one res_high_po alone in .noise
 ============  =====================================================  ========
 
 The main DAC's latches have no static state that an operating point can
@@ -168,6 +176,69 @@ path is not in the estimate.
 The Kv table spans about +-32 uA of differential tune current, 0.31 to 1.68
 of 12.5 MHz at tt, and is held at its ends beyond that, as the coefficient
 model holds the VCO rate at 0.3 and 1.7.
+
+Sampler thresholds
+~~~~~~~~~~~~~~~~~~
+
+The thresholds come from two runs, and the bench combines them. In samplers
+each sampler is fed through its own copy of the quantizer's 44.6 and 56.8 kOhm
+pair from a differential ramp about 0.9 V, clocked through a copy of the
+sampler clock buffer. Each sampler must flip exactly once on the rising ramp
+and once on the falling one, and the level of each flip is taken midway
+between the two clocks around it, within 7.3 mV. The sampler keeps about
+29 mV of hysteresis from its last decision at tt. In lock the phase advances
+about four steps a clock, so near a rising threshold the last decision of
+that sampler was low and near a falling one it was high. The rising ramp
+therefore gives the level of the rising threshold and the falling ramp that of
+the falling one.
+
+In ring_phases the extracted VCO runs at vco_kv's code with no differential
+tune, loaded by the quantizer's edge capacitors and resistor pairs. The bench
+copies these 40 elements from the quantizer in the netlist, so the network
+follows the schematic, and gives each sampler gate 3 fF. The clocked devices
+of the quantizer are left out, because they made the run about five times longer. The
+phase is that of ring node a0, linear between its rising crossings of half the
+supply, over the last two of its three cycles. Threshold a_k is where the
+input difference of sampler k rises through its rising level, and b_k where
+it falls through its falling level. As in quant_sweep, the thresholds are taken
+relative to a_0, and their common shift is removed, because it only moves the
+lock point. Any threshold more than two steps off its grid, a ring whose two
+periods differ by more than 1%, or a sampler input that does not cross each
+level once a cycle ends the bench.
+
+The result carries the mismatch of the VCO's output drivers, the edge
+capacitors, the resistor pairs and the samplers. It leaves out the sampler's
+kickback into the 25 kOhm sources and its aperture, and the VCO of ring_phases
+is another mismatch draw than that of vco_kv, because every deck draws its own.
+
+QUANT_CHECK
+
+VCO phase noise
+~~~~~~~~~~~~~~~
+
+tune_noise holds the summer's inputs at the common mode (the OTA's noise is in
+front_noise), sets both minor DACs to 11110000 with the RZ pulse on, and holds
+the ring by its enable at vco_kv's code. A test current into tune_n makes the
+input-referred noise of .noise a differential tune current, the quantity of
+the Kv table. The output is v(nbias) - v(pbias), because the ring's sources
+follow pbias and its sinks nbias, and both move the frequency one way. The
+band mean of that current noise over 1 kHz to 500 kHz, times the slope of the
+Kv table at zero current squared, is the frequency noise Sf of the tune path.
+Flicker noise sets most of it (FLICKER
+at 400 kHz at tt), and the nbias diode of the VCO is the largest single part.
+
+The ring's own starved devices cannot be reached by .noise in a running ring.
+Each of the 16 is an eighth of its bias diode at the diode's current density
+and sets one of the 16 half-delays, so together they move the frequency about
+as much as the two diodes do, and their share is counted once more. The
+phase noise is then white FM, L(df) = Sf / (2 df^2), given at 1 MHz. It stays
+an estimate: the noise is that of one held operating point, the switching of
+the minor DACs is not in it, and ngspice has no periodic noise analysis.
+
+The kit's res_high_po must make noise in .noise where resistors set currents.
+A lone resistor of the VCO's reference size (w 0.35, l 92) must give 4kTR
+within 20%, and the poly resistors of the summer and the VCO must show a
+contribution above zero in the tune-path analysis, or the bench fails.
 
 SNDR measurement
 ----------------
@@ -235,10 +306,9 @@ Not built yet
 
 The following parameters are nominal because their block run is not part of
 the bench yet: the main DAC's rise and fall charge errors at each corner and
-sample (dac_asymmetry costs about 1.6 CPU-minutes a run), the sixteen sampler thresholds with this
-sample's mismatch, the tune lag and the retiming delay at each corner, and the
-VCO phase noise, which needs a transient-noise or periodic-noise estimate that
-ngspice does not give directly.
+sample (dac_asymmetry costs about 1.6 CPU-minutes a run), and the tune lag and
+the retiming delay at each corner. The noise of the samplers is not in the
+model.
 
 Listed test miss
 ----------------
