@@ -196,22 +196,39 @@ In ring_phases the extracted VCO runs at vco_kv's code with no differential
 tune, loaded by the quantizer's edge capacitors and resistor pairs. The bench
 copies these 40 elements from the quantizer in the netlist, so the network
 follows the schematic, and gives each sampler gate 3 fF. The clocked devices
-of the quantizer are left out, because they made the run about five times longer. The
-phase is that of ring node a0, linear between its rising crossings of half the
-supply, over the last two of its three cycles. Threshold a_k is where the
-input difference of sampler k rises through its rising level, and b_k where
-it falls through its falling level. As in quant_sweep, the thresholds are taken
-relative to a_0, and their common shift is removed, because it only moves the
-lock point. Any threshold more than two steps off its grid, a ring whose two
-periods differ by more than 1%, or a sampler input that does not cross each
-level once a cycle ends the bench.
+of the quantizer are left out, because they made the run about five times
+longer. The phase is that of ring node a0, linear between its rising crossings
+of half the supply, over the last two of its three cycles. Threshold a_k is
+where the input difference of sampler k rises through its rising level, and
+b_k where it falls through its falling level. As in quant_sweep, the
+thresholds are taken relative to a_0, and their common shift is removed,
+because it only moves the lock point. Any threshold more than two steps off
+its grid, a ring whose two periods differ by more than 1%, or a sampler input
+that does not cross each level once a cycle ends the bench.
 
 The result carries the mismatch of the VCO's output drivers, the edge
 capacitors, the resistor pairs and the samplers. It leaves out the sampler's
 kickback into the 25 kOhm sources and its aperture, and the VCO of ring_phases
 is another mismatch draw than that of vco_kv, because every deck draws its own.
 
-QUANT_CHECK
+At tt without mismatch the thresholds agree with quant_sweep to within its
+phase grid of 2.8 degrees (3.5 degrees at the widest gap). The table compares
+``signoff sim signoff/nipringadc.toml model_sndr --corner tt --samples 0`` on
+commit 75e4cce with ``signoff sim signoff/nipringadc.toml quant_sweep --corner
+tt`` on the quantizer and VCO of commit 474f5c0, which 75e4cce leaves
+unchanged. Errors are taken from the 22.5 degree grid after the common shift
+is removed.
+
+=======================================  ===========  ==========
+Figure (degrees)                         quant_sweep  model_sndr
+=======================================  ===========  ==========
+threshold_error_deg, largest error       2.13         2.77
+rms error of the sixteen                 1.37         1.16
+folded_error_deg                         0.63         0.69
+mean interpolated against mean direct    -0.40        -0.40
+largest difference of one threshold                   1.48
+rms difference                                        0.73
+=======================================  ===========  ==========
 
 VCO phase noise
 ~~~~~~~~~~~~~~~

@@ -208,7 +208,6 @@ def _table(path):
 SAMPLER_INPUTS = ("direct0", "mid0", "direct1", "mid1", "direct2", "mid2", "direct3", "mid3")
 SAMPLER_READ = 14e-9
 PHASE_CYCLES = 2
-STEPS = 16
 STEP_DEG = 22.5
 MAX_THRESHOLD_ERROR_STEPS = 2.0
 
@@ -283,11 +282,11 @@ def sampler_thresholds(time, ring, differences, rising_levels, falling_levels, v
     """Rising and falling threshold of each sampler in phase steps on the model's grid.
 
     The phase is that of ring node a0, linear between its rising crossings of
-    half the supply, over the last `cycles` whole cycles. Sampler k decides high
-    while its input difference is above its offset, so its rising threshold is
-    where the difference rises through the offset. Thresholds are taken relative
-    to sampler 0's rising one, as in quant_sweep, and their common shift is
-    removed, because it only moves the lock point.
+    half the supply, over the last `cycles` whole cycles. Sampler k's rising
+    threshold is where its input difference rises through its rising level, and
+    its falling one where the difference falls through its falling level.
+    Thresholds are taken relative to sampler 0's rising one, as in quant_sweep,
+    and their common shift is removed, because it only moves the lock point.
     """
     crossings = rising_crossings(time, ring, 0.5 * vdd, 0.3 * vdd)
     if crossings.size < cycles + 1:
@@ -347,7 +346,7 @@ def samplers(blocks, code, vdd):
     rising, falling = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
 
     blocks.run("ring_phases", includes=[_code_parameters(blocks.folder, code),
-                                           _quantizer_network(blocks.netlist, blocks.folder)])
+                                        _quantizer_network(blocks.netlist, blocks.folder)])
     names, data = _finite_table(blocks.folder / "ring_phases.dat")
     time = data[:, 0]
     ring = _column(names, data, "xvco.a0")
@@ -389,11 +388,13 @@ def phase_noise_dbc(frequency_noise, offset=PHASE_NOISE_OFFSET_HZ):
 
 
 def _band_mean(frequency, density, band=BAND):
-    inside = (frequency >= band[0]) & (frequency <= band[1])
-    x, y = frequency[inside], density[inside]
-    if x.size < 2:
-        raise BlockError(f"no noise points inside {band} Hz")
-    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2) / (x[-1] - x[0]))
+    """Mean of a density over the band, its ends interpolated between the sweep's points."""
+    if frequency[0] > band[0] or frequency[-1] < band[1]:
+        raise BlockError(f"noise sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not span {band} Hz")
+    inside = (frequency > band[0]) & (frequency < band[1])
+    x = np.concatenate([[band[0]], frequency[inside], [band[1]]])
+    y = np.interp(x, frequency, density)
+    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2) / (band[1] - band[0]))
 
 
 def bias_diodes(netlist):

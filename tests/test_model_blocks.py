@@ -276,7 +276,7 @@ def write_raw(path, frequency, columns):
 
 
 def noise_runs(tmp_path, resistor_noise=True, thermal_ratio=1.0):
-    frequency = np.logspace(3, math.log10(500e3), 28)
+    frequency = np.logspace(3, 6, 31)
     gain = 5000.0
     devices = {
         "onoise.m.xsum.xmfoldp.msky130_fd_pr__nfet_01v8": np.full(frequency.size, 4e-12 * gain),
@@ -317,3 +317,11 @@ def test_tune_noise_with_a_quiet_resistor_fails(tmp_path):
     runs, *_ = noise_runs(tmp_path, thermal_ratio=0.5)
     with pytest.raises(blocks.BlockError, match="4kTR"):
         blocks.tune_noise(runs, 16, [-30e-6, 30e-6], [5e6, 20e6], 27.0)
+
+
+def test_band_mean_of_a_line_and_a_short_sweep():
+    frequency = np.logspace(3, 6, 31)
+    assert blocks._band_mean(frequency, 2.0 + frequency * 0) == pytest.approx(2.0)
+    assert blocks._band_mean(frequency, frequency) == pytest.approx((1e3 + 500e3) / 2, rel=1e-9)
+    with pytest.raises(blocks.BlockError, match="does not span"):
+        blocks._band_mean(frequency[:-4], frequency[:-4])

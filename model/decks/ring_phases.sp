@@ -38,7 +38,7 @@ cw_ph6 ph6 0 8f ; wire estimate
 cw_ph7 ph7 0 8f ; wire estimate
 
 * the quantizer's edge capacitors and resistor pairs, taken from its netlist by the bench,
-* with the sampler gates as capacitors: its clocked devices would triple the run time
+* with the sampler gates as capacitors: its clocked devices made the run five times longer
 xnetwork 0 ph0 ph1 ph2 ph3 ph4 ph5 ph6 ph7 direct0 direct0b mid0 mid0b direct1 direct1b mid1 mid1b
 + direct2 direct2b mid2 mid2b direct3 direct3b mid3 mid3b quantizer_network
 .subckt sampler_gate inp inn

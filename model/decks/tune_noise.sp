@@ -58,7 +58,7 @@ echo "note: tune_p $&v(tune_p) tune_n $&v(tune_n) pbias $&v(xvco.pbias) nbias $&
 
 * the ring's sources follow pbias and its sinks nbias, both of one sense in frequency,
 * so their difference stands for the ring current
-noise v(xvco.nbias,xvco.pbias) itest dec 10 1k 500k 1
+noise v(xvco.nbias,xvco.pbias) itest dec 10 1k 1meg 1
 setplot noise1
 set filetype=ascii
 write tune_noise.raw
