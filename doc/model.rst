@@ -183,14 +183,17 @@ Sampler thresholds
 The thresholds come from two runs, and the bench combines them. In samplers
 each sampler is fed through its own copy of the quantizer's 44.6 and 56.8 kOhm
 pair from a differential ramp about 0.9 V, clocked through a copy of the
-sampler clock buffer. Each sampler must flip exactly once on the rising ramp
-and once on the falling one, and the level of each flip is taken midway
-between the two clocks around it, within 7.3 mV. The sampler keeps about
-29 mV of hysteresis from its last decision at tt. In lock the phase advances
-about four steps a clock, so near a rising threshold the last decision of
-that sampler was low and near a falling one it was high. The rising ramp
-therefore gives the level of the rising threshold and the falling ramp that of
-the falling one.
+sampler clock buffer. Within a few tens of millivolts of its threshold a
+sampler's decision depends on its history: without mismatch it repeats its
+last decision up to about 29 mV, and with mismatch some samplers go back and
+forth over two or three clocks (doc/failures/model_sampler_hysteresis.md).
+In lock the phase advances about four steps a clock, so near a rising
+threshold the last decision of that sampler was low and near a falling one it
+was high. The first flip on the rising ramp therefore gives the level of the
+rising threshold, and the first flip on the falling ramp that of the falling
+one, each taken midway between the two clocks around it (within 7.3 mV). Each
+end of each ramp must be decided right, and a sampler that still goes back and
+forth three clocks after its first flip ends the bench.
 
 In ring_phases the extracted VCO runs at vco_kv's code with no differential
 tune, loaded by the quantizer's edge capacitors and resistor pairs. The bench
@@ -238,11 +241,12 @@ front_noise), sets both minor DACs to 11110000 with the RZ pulse on, and holds
 the ring by its enable at vco_kv's code. A test current into tune_n makes the
 input-referred noise of .noise a differential tune current, the quantity of
 the Kv table. The output is v(nbias) - v(pbias), because the ring's sources
-follow pbias and its sinks nbias, and both move the frequency one way. The
-band mean of that current noise over 1 kHz to 500 kHz, times the slope of the
-Kv table at zero current squared, is the frequency noise Sf of the tune path.
-Flicker noise sets most of it (FLICKER
-at 400 kHz at tt), and the nbias diode of the VCO is the largest single part.
+follow pbias and its sinks nbias, and both move the frequency one way. Tune
+current enters behind the first integrator, so the loop shapes its noise like
+input noise times f. The white-FM level that gives the same in-band error is
+therefore the band mean over 1 kHz to 500 kHz weighted by f squared, and that
+mean times the slope of the Kv table at zero current squared is the frequency
+noise Sf of the tune path. FLICKER
 
 The ring's own starved devices cannot be reached by .noise in a running ring.
 Each of the 16 is an eighth of its bias diode at the diode's current density

@@ -207,6 +207,7 @@ def _table(path):
 # sampler thresholds: model/decks/samplers.sp
 SAMPLER_INPUTS = ("direct0", "mid0", "direct1", "mid1", "direct2", "mid2", "direct3", "mid3")
 SAMPLER_READ = 14e-9
+CHATTER_CLOCKS = 3
 PHASE_CYCLES = 2
 STEP_DEG = 22.5
 MAX_THRESHOLD_ERROR_STEPS = 2.0
@@ -240,10 +241,13 @@ def _column(names, data, node):
 
 
 def sampler_levels(time, clock, difference, decisions, vdd, read=SAMPLER_READ):
-    """Input levels, in volts, at which each sampler flips on a rising and then a falling ramp.
+    """Input levels, in volts, at which each sampler first flips on a rising and then a falling ramp,
+    and the widest span of clocks in which a sampler went back and forth.
 
     Each level lies midway between the ramp values at the clocks on either side
-    of the flip, and a sampler must flip exactly once on each ramp.
+    of the first flip. Near its threshold a sampler's decision depends on its
+    history, so it may flip back within CHATTER_CLOCKS of the first flip; the
+    ends of each ramp must be decided right.
     """
     edges = rising_crossings(time, clock, 0.5 * vdd, 0.2 * vdd)
     edges = edges[edges + read <= time[-1]]
@@ -252,6 +256,7 @@ def sampler_levels(time, clock, difference, decisions, vdd, read=SAMPLER_READ):
     if turn < 4 or edges.size - turn < 4:
         raise BlockError(f"samplers: {turn} clocks on the rising ramp and {edges.size - turn} on the falling one")
     rising, falling = [], []
+    chatter = 0
     for index, decision in enumerate(decisions):
         level = np.interp(edges + read, time, decision)
         if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
@@ -261,13 +266,14 @@ def sampler_levels(time, clock, difference, decisions, vdd, read=SAMPLER_READ):
                                     (slice(turn, edges.size), (True, False), falling)):
             bits = high[part]
             flips = np.flatnonzero(bits[1:] != bits[:-1])
-            if flips.size != 1 or (bits[0], bits[-1]) != wanted:
-                raise BlockError(f"samplers: sampler {index} does not flip once on the "
+            if flips.size == 0 or (bits[0], bits[-1]) != wanted or flips[-1] - flips[0] >= CHATTER_CLOCKS:
+                raise BlockError(f"samplers: sampler {index} does not flip within {CHATTER_CLOCKS} clocks on the "
                                  f"{'rising' if wanted[1] else 'falling'} ramp "
                                  f"({''.join('1' if bit else '0' for bit in bits)})")
+            chatter = max(chatter, int(flips[-1] - flips[0]))
             values = ramp[part]
             found.append(float((values[flips[0]] + values[flips[0] + 1]) / 2))
-    return rising, falling
+    return rising, falling, chatter
 
 
 def _level_crossings(time, signal, level):
@@ -343,7 +349,8 @@ def samplers(blocks, code, vdd):
     names, data = _finite_table(blocks.folder / "samplers.dat")
     difference = _column(names, data, "ramp_p") - _column(names, data, "ramp_n")
     decisions = [_column(names, data, f"q{k}") for k in range(len(SAMPLER_INPUTS))]
-    rising, falling = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
+    rising, falling, chatter = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
+    step = (np.max(difference) - np.min(difference)) / 11
 
     blocks.run("ring_phases", includes=[_code_parameters(blocks.folder, code),
                                         _quantizer_network(blocks.netlist, blocks.folder)])
@@ -366,6 +373,7 @@ def samplers(blocks, code, vdd):
         "folded_error_deg": float(np.max(np.abs(error.reshape(4, 4).mean(axis=0))) * STEP_DEG),
         "sampler_offset_mv": float(np.max(np.abs(np.add(rising, falling))) / 2 * 1e3),
         "sampler_hysteresis_mv": float(np.mean(np.subtract(rising, falling)) / 2 * 1e3),
+        "sampler_chatter_mv": float(chatter * step * 1e3),
         "offset_shift_deg": float(np.max(np.abs(shift)) * STEP_DEG),
         "ring_hz": float(1 / np.mean(np.diff(crossings[-PHASE_CYCLES - 1:]))),
     }
@@ -387,14 +395,20 @@ def phase_noise_dbc(frequency_noise, offset=PHASE_NOISE_OFFSET_HZ):
     return 10 * math.log10(frequency_noise / (2 * offset ** 2))
 
 
-def _band_mean(frequency, density, band=BAND):
-    """Mean of a density over the band, its ends interpolated between the sweep's points."""
+def _band_mean(frequency, density, band=BAND, exponent=0):
+    """Mean of a density over the band, weighted by frequency to `power`, its ends
+    interpolated between the sweep's points."""
     if frequency[0] > band[0] or frequency[-1] < band[1]:
         raise BlockError(f"noise sweep {frequency[0]:.3g} to {frequency[-1]:.3g} Hz does not span {band} Hz")
     inside = (frequency > band[0]) & (frequency < band[1])
     x = np.concatenate([[band[0]], frequency[inside], [band[1]]])
-    y = np.interp(x, frequency, density)
-    return float(np.sum(np.diff(x) * (y[1:] + y[:-1]) / 2) / (band[1] - band[0]))
+    weight = x ** exponent
+    y = np.interp(x, frequency, density) * weight
+
+    def integral(values):
+        return np.sum(np.diff(x) * (values[1:] + values[:-1]) / 2)
+
+    return float(integral(y) / integral(weight))
 
 
 def bias_diodes(netlist):
@@ -416,10 +430,13 @@ def bias_diodes(netlist):
 def tune_noise(blocks, code, kv_current, kv_frequency, temperature):
     """VCO phase noise from the tune-path current noise and an estimate of the ring's own devices.
 
-    The ring's sources copy the pbias diode and its sinks the nbias diode, each
-    an eighth of the diode at its current density, and each of the 16 sets one
-    half-delay. Their own noise then moves the frequency as much as the two
-    diodes' noise does, which .noise gives, so it is counted once more.
+    Tune current noise enters behind the first integrator, so the loop shapes
+    it like input noise times f; the white-FM level that gives the same in-band
+    error is its band mean weighted by f squared. The ring's sources copy the
+    pbias diode and its sinks the nbias diode, each an eighth of the diode at
+    its current density, and each of the 16 sets one half-delay. Their own
+    noise then moves the frequency as much as the two diodes' noise does, which
+    .noise gives, so it is counted once more.
     """
     output = blocks.run("tune_noise", includes=[_code_parameters(blocks.folder, code)])
 
@@ -444,7 +461,7 @@ def tune_noise(blocks, code, kv_current, kv_frequency, temperature):
         total += power
         parts = name.split(".")
         owner = parts[2] if parts[1] == "m" else parts[1]
-        share = _band_mean(frequency, power)
+        share = _band_mean(frequency, power, exponent=2)
         if owner in owners:
             groups[owners[owner]] += share
         if name.startswith("onoise_r.") and owner in ("xsum", "xvco"):
@@ -459,7 +476,7 @@ def tune_noise(blocks, code, kv_current, kv_frequency, temperature):
     if not groups["diodes"] > 0:
         raise BlockError(f"tune_noise: no noise from the bias diodes {diodes}")
 
-    current_noise = _band_mean(frequency, total)
+    current_noise = _band_mean(frequency, total, exponent=2)
     kv = kv_slope(kv_current, kv_frequency)
     return {
         "vco_phase_noise_dbc": phase_noise_dbc(kv ** 2 * (current_noise + groups["diodes"])),

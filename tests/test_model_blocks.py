@@ -53,7 +53,8 @@ def midway(sampled, level, rising):
 def test_levels_lie_midway_between_the_clocks_around_each_flip():
     offsets = [-0.03, -0.02, 0.0, 0.013, 0.031, 0.04, -0.045, 0.004]
     time, clock, difference, decisions, sampled = ramp_run(offsets)
-    rising, falling = blocks.sampler_levels(time, clock, difference, decisions, VDD)
+    rising, falling, chatter = blocks.sampler_levels(time, clock, difference, decisions, VDD)
+    assert chatter == 0
     for offset, up, down in zip(offsets, rising, falling):
         assert up == pytest.approx(midway(sampled, offset + 0.03, True), abs=1e-4)
         assert down == pytest.approx(midway(sampled, offset - 0.03, False), abs=1e-4)
@@ -63,13 +64,27 @@ def test_levels_lie_midway_between_the_clocks_around_each_flip():
 
 def test_level_outside_the_ramp_fails():
     time, clock, difference, decisions, _ = ramp_run([0.0] * 7 + [0.06])
-    with pytest.raises(blocks.BlockError, match="sampler 7 does not flip once on the rising ramp"):
+    with pytest.raises(blocks.BlockError, match="sampler 7 does not flip within 3 clocks on the rising ramp"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
-def test_sampler_that_flips_back_fails():
+def test_first_flip_sets_the_level_when_a_sampler_flips_back():
+    time, clock, difference, decisions, sampled = ramp_run([0.0] * 8, flips={3: 21})
+    rising, falling, chatter = blocks.sampler_levels(time, clock, difference, decisions, VDD)
+    assert chatter == 2
+    assert falling[3] == pytest.approx((sampled[19] + sampled[20]) / 2, abs=1e-4)
+    assert falling[3] == falling[2]
+
+
+def test_sampler_that_goes_back_and_forth_too_long_fails():
     time, clock, difference, decisions, _ = ramp_run([0.0] * 8, flips={3: 22})
-    with pytest.raises(blocks.BlockError, match="sampler 3 does not flip once on the falling ramp"):
+    with pytest.raises(blocks.BlockError, match="sampler 3 does not flip within 3 clocks on the falling ramp"):
+        blocks.sampler_levels(time, clock, difference, decisions, VDD)
+
+
+def test_wrong_decision_at_the_end_of_a_ramp_fails():
+    time, clock, difference, decisions, _ = ramp_run([0.0] * 8, flips={5: 23})
+    with pytest.raises(blocks.BlockError, match="sampler 5 does not flip"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
@@ -204,6 +219,7 @@ def test_samplers_reads_both_decks(tmp_path):
     rising, falling = np.array(result["rising_levels_v"]), np.array(result["falling_levels_v"])
     assert result["sampler_hysteresis_mv"] == pytest.approx(30, abs=4)
     assert result["sampler_offset_mv"] == pytest.approx(30, abs=4)
+    assert result["sampler_chatter_mv"] == 0
     want_rise, want_fall = expected(errors, rising, falling)
     assert result["thresholds_rise_steps"] == pytest.approx(list(want_rise), abs=2e-3)
     assert result["thresholds_fall_steps"] == pytest.approx(list(want_fall), abs=2e-3)
@@ -299,8 +315,8 @@ def test_tune_noise_known_answer(tmp_path):
     runs, frequency, devices, gain = noise_runs(tmp_path)
     kv = 2.5e11
     result = blocks.tune_noise(runs, 16, [-30e-6, 30e-6], [12.5e6 - 30e-6 * kv, 12.5e6 + 30e-6 * kv], 27.0)
-    total = blocks._band_mean(frequency, sum((values / gain) ** 2 for values in devices.values()))
-    diodes = sum(blocks._band_mean(frequency, (devices[name] / gain) ** 2)
+    total = blocks._band_mean(frequency, sum((values / gain) ** 2 for values in devices.values()), exponent=2)
+    diodes = sum(blocks._band_mean(frequency, (devices[name] / gain) ** 2, exponent=2)
                  for name in devices if "xmndiode" in name or "xmmaster" in name)
     assert result["tune_noise_a2_per_hz"] == pytest.approx(total, rel=1e-6)
     assert result["vco_phase_noise_dbc"] == pytest.approx(10 * math.log10(kv ** 2 * (total + diodes) / 2e12), abs=1e-6)
@@ -321,7 +337,12 @@ def test_tune_noise_with_a_quiet_resistor_fails(tmp_path):
 
 def test_band_mean_of_a_line_and_a_short_sweep():
     frequency = np.logspace(3, 6, 31)
+    low, high = 1e3, 500e3
     assert blocks._band_mean(frequency, 2.0 + frequency * 0) == pytest.approx(2.0)
-    assert blocks._band_mean(frequency, frequency) == pytest.approx((1e3 + 500e3) / 2, rel=1e-9)
+    assert blocks._band_mean(frequency, 2.0 + frequency * 0, exponent=2) == pytest.approx(2.0)
+    assert blocks._band_mean(frequency, frequency) == pytest.approx((low + high) / 2, rel=1e-9)
+    fine = np.linspace(low, 1e6, 20001)
+    assert blocks._band_mean(fine, fine, exponent=2) == pytest.approx(
+        0.75 * (high ** 4 - low ** 4) / (high ** 3 - low ** 3), rel=1e-6)
     with pytest.raises(blocks.BlockError, match="does not span"):
         blocks._band_mean(frequency[:-4], frequency[:-4])
