@@ -151,15 +151,18 @@ front_noise   bias, integrator, main DAC, summer: OTA forward gain   9 s
               and one res_high_po alone in .noise
 vco_kv        extracted VCO alone: five-bit search for 12.5 MHz,     35 s
               then seven tune levels of 350 to 800 ns
-samplers      eight samplers, each behind the quantizer's resistor   CPU_SAMPLERS
+samplers      eight samplers, each behind the quantizer's resistor   7 s
               pair, on a differential ramp of +-80 mV, twelve
               clocks up and twelve down (490 ns)
-ring_phases   extracted VCO at vco_kv's code with the quantizer's    CPU_PHASES
+ring_phases   extracted VCO at vco_kv's code with the quantizer's    5 s
               edge capacitors and resistor pairs (250 ns)
-tune_noise    bias, summer, both minor DACs and the VCO at vco_kv's  CPU_NOISE
+tune_noise    bias, summer, both minor DACs and the VCO at vco_kv's  6 s
               code, ring held: .noise of the tune current over
-              1 kHz to 500 kHz, and one res_high_po alone in .noise
+              1 kHz to 1 MHz, and one res_high_po alone in .noise
 ============  =====================================================  ========
+
+The CPU of samplers, ring_phases and tune_noise is that of each deck run again
+alone from the folder of tt sample 1 on commit 6d05380.
 
 The main DAC's latches have no static state that an operating point can
 find (one stage of each unit floats while the clock is held), so the unit
@@ -171,7 +174,8 @@ DAC references), which cancels while four units steer each way. The dropped
 part is printed in a note: at tt it would raise the estimate from 31 to 89
 nV/rtHz. The res_high_po resistor alone must give 4kTR within 20% in .noise,
 or the bench fails. The noise of the summer, the samplers and the VCO's tune
-path is not in the estimate.
+path is not in this estimate, and that of the summer and the tune path enters
+as VCO phase noise instead.
 
 The Kv table spans about +-32 uA of differential tune current, 0.31 to 1.68
 of 12.5 MHz at tt, and is held at its ends beyond that, as the coefficient
@@ -186,7 +190,8 @@ pair from a differential ramp about 0.9 V, clocked through a copy of the
 sampler clock buffer. Within a few tens of millivolts of its threshold a
 sampler's decision depends on its history: without mismatch it repeats its
 last decision up to about 29 mV, and with mismatch some samplers go back and
-forth over two or three clocks (doc/failures/model_sampler_hysteresis.md).
+forth over two or three clocks (failure note "Sampler decisions that depend
+on their history").
 In lock the phase advances about four steps a clock, so near a rising
 threshold the last decision of that sampler was low and near a falling one it
 was high. The first flip on the rising ramp therefore gives the level of the
@@ -201,7 +206,8 @@ copies these 40 elements from the quantizer in the netlist, so the network
 follows the schematic, and gives each sampler gate 3 fF. The clocked devices
 of the quantizer are left out, because they made the run about five times
 longer. The phase is that of ring node a0, linear between its rising crossings
-of half the supply, over the last two of its three cycles. Threshold a_k is
+of half the supply, over the two whole cycles between its last three
+crossings. Threshold a_k is
 where the input difference of sampler k rises through its rising level, and
 b_k where it falls through its falling level. As in quant_sweep, the
 thresholds are taken relative to a_0, and their common shift is removed,
@@ -246,7 +252,10 @@ current enters behind the first integrator, so the loop shapes its noise like
 input noise times f. The white-FM level that gives the same in-band error is
 therefore the band mean over 1 kHz to 500 kHz weighted by f squared, and that
 mean times the slope of the Kv table at zero current squared is the frequency
-noise Sf of the tune path. FLICKER
+noise Sf of the tune path. In tt sample 1 the current noise falls
+from 159 pA/rtHz at 1 kHz to 18 pA/rtHz at 500 kHz, and its weighted mean is
+19.4 pA/rtHz. The VCO's own bias devices give 77% of it, the summer 14% and the
+minor DACs 9%, and the nbias diode is the largest single device.
 
 The ring's own starved devices cannot be reached by .noise in a running ring.
 Each of the 16 is an eighth of its bias diode at the diode's current density
@@ -321,6 +330,43 @@ eight units set to their mean, HD2 falls to -88 dBc and the SNDR rises from
 within 1 dB. The units of that sample lie within 0.22% of each other, inside
 the dac_sigma row, so the ten samples of row sndr can be expected to reach
 lower than these two.
+
+Figures with measured thresholds and phase noise
+------------------------------------------------
+
+Runs of ``signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 2``
+for each corner C on commit 6d05380, one corner at a time, two samples side by
+side, with the extracted VCO and the other blocks as schematics. The nominal
+row repeats the same runs on commit 474f5c0, where the thresholds sat on the
+ideal grid and the phase noise was -120 dBc/Hz. Each cell gives samples 1 and
+2.
+
+==========================  ==============  ==============  ==============
+Figure                      tt              ss              ff
+==========================  ==============  ==============  ==============
+sndr_db                     69.59, 67.89    68.77, 66.50    69.09, 67.68
+sndr_db, nominal            70.49, 68.13    69.12, 67.31    69.53, 67.94
+sqnr_db (noise off)         70.85, 69.00    69.36, 67.66    69.42, 68.89
+hd2_db                      -87.2, -73.9    -92.1, -73.2    -79.9, -73.8
+hd3_db                      -85.2, -86.2    -79.8, -88.0    -84.9, -84.0
+threshold_error_deg         7.72, 4.39      9.11, 4.85      5.92, 4.85
+folded_error_deg            1.72, 0.92      1.87, 0.82      1.66, 1.34
+sampler_offset_mv           36.4, 29.1      29.1, 36.4      36.4, 36.4
+sampler_chatter_mv          0, 29.1         0, 0            0, 0
+offset_shift_deg            0.87, 0.84      1.04, 1.01      0.62, 1.46
+vco_phase_noise_dbc         -108.3, -107.8  -107.9, -107.5  -108.3, -108.0
+tune_phase_noise_dbc        -109.1, -108.7  -108.9, -108.6  -109.0, -108.7
+ring_phase_noise_dbc        -115.9, -115.5  -114.9, -114.3  -116.8, -116.6
+VCO code                    11, 14          11, 14          20, 23
+CPU per run (s)             123, 124        123, 120        111, 105
+CPU per run, nominal (s)    129, 122        113, 118        96, 105
+==========================  ==============  ==============  ==============
+
+The phase noise sets most of the change. With the parameters of tt and ss
+sample 2 run again in the model (model.measure, seed 2) and the phase noise
+set back to -120 dBc/Hz, the SNDR rises by 0.8 and 0.9 dB, while the ideal
+threshold grid in place of the measured one moves it by 0.04 and 0.5 dB. ss
+sample 2 reads 66.50 dB, 0.5 dB above the limit of row sndr.
 
 Not built yet
 -------------

@@ -10,4 +10,4 @@ A falling ramp through the same samplers flipped them at -29 mV, so within about
 
 The samplers deck ramps up over twelve clocks and down over twelve more. The first flip on the rising ramp, where the last decision was low as near a rising threshold in lock, gives the level of the rising threshold, and the first flip on the falling ramp that of the falling threshold. A sampler may go back and forth within three clocks (44 mV) of its first flip, and the widest span is printed as sampler_chatter_mv. Each end of each ramp must be decided right. The bench prints the half difference of the rising and falling levels as sampler_hysteresis_mv and the largest mean of the two as sampler_offset_mv.
 
-At 8 mV to 30 mV and a differential slope of about 0.2 V/ns at the sampler inputs, the level moves a threshold by 0.1 to 0.7 degrees, against threshold errors of 5 to 9 degrees from the VCO's outputs and the network in the same samples.
+In the model_sndr runs of samples 1 and 2 at tt, ss and ff on commit 6d05380 the levels move the thresholds by at most 0.62 to 1.46 degrees (offset_shift_deg), against threshold errors of 4.4 to 9.1 degrees from the VCO's outputs and the network in the same runs.
