@@ -14,8 +14,9 @@ cclks clks 0 30f ; wire estimate
 
 * differential ramp from -80 to +80 mv about 0.9 v over twelve clocks and back over twelve more,
 * each input through the quantizer's resistor pair
-* the sampler keeps about 30 mv of hysteresis from its last decision, so the rising ramp gives the
-* level of a rising threshold, where the last decision was low, and the falling ramp that of a falling one.
+* near its threshold a sampler's decision depends on its history, so the bench takes the first flip
+* of the rising ramp, where the last decision was low as before a rising threshold in lock, and the
+* first flip of the falling ramp for a falling threshold.
 * both resistors of a pair hang on one source, so their mismatch sets no offset here.
 vramp_p ramp_p 0 pwl(0 0.86 5n 0.86 225n 0.94 245n 0.94 465n 0.86)
 vramp_n ramp_n 0 pwl(0 0.94 5n 0.94 225n 0.86 245n 0.86 465n 0.94)
