@@ -207,7 +207,7 @@ def _table(path):
 # sampler thresholds: model/decks/samplers.sp
 SAMPLER_INPUTS = ("direct0", "mid0", "direct1", "mid1", "direct2", "mid2", "direct3", "mid3")
 SAMPLER_READ = 14e-9
-CHATTER_CLOCKS = 3
+TEST_LEVELS = 10
 PHASE_CYCLES = 2
 STEP_DEG = 22.5
 MAX_THRESHOLD_ERROR_STEPS = 2.0
@@ -241,39 +241,39 @@ def _column(names, data, node):
 
 
 def sampler_levels(time, clock, difference, decisions, vdd, read=SAMPLER_READ):
-    """Input levels, in volts, at which each sampler first flips on a rising and then a falling ramp,
-    and the widest span of clocks in which a sampler went back and forth.
+    """Input levels, in volts, at which each sampler flips after a clear low decision (its rising
+    level) and after a clear high one (its falling level).
 
-    Each level lies midway between the ramp values at the clocks on either side
-    of the first flip. Near its threshold a sampler's decision depends on its
-    history, so it may flip back within CHATTER_CLOCKS of the first flip; the
-    ends of each ramp must be decided right.
+    Clocks 4j and 4j + 2 force a low and a high decision, and clocks 4j + 1 and
+    4j + 3 test one level each, rising with j. Each level lies midway between
+    the two test levels around the flip. A sampler must take every forced
+    decision and flip exactly once in each series.
     """
     edges = rising_crossings(time, clock, 0.5 * vdd, 0.2 * vdd)
     edges = edges[edges + read <= time[-1]]
-    ramp = np.interp(edges, time, difference)
-    turn = int(np.argmax(ramp)) + 1
-    if turn < 4 or edges.size - turn < 4:
-        raise BlockError(f"samplers: {turn} clocks on the rising ramp and {edges.size - turn} on the falling one")
+    if edges.size < 4 * TEST_LEVELS:
+        raise BlockError(f"samplers: {edges.size} clocks, {4 * TEST_LEVELS} needed")
+    edges = edges[:4 * TEST_LEVELS]
+    value = np.interp(edges, time, difference)
+    if np.any(value[0::4] >= value[1::4]) or np.any(value[2::4] <= value[3::4]) or np.any(np.diff(value[1::4]) <= 0):
+        raise BlockError("samplers: the test input is not the forcing and test series")
     rising, falling = [], []
-    chatter = 0
     for index, decision in enumerate(decisions):
         level = np.interp(edges + read, time, decision)
         if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
             raise BlockError(f"samplers: sampler {index} is between levels after a clock")
         high = level > 0.5 * vdd
-        for part, wanted, found in ((slice(0, turn), (False, True), rising),
-                                    (slice(turn, edges.size), (True, False), falling)):
-            bits = high[part]
+        if np.any(high[0::4]) or not np.all(high[2::4]):
+            raise BlockError(f"samplers: sampler {index} does not take the forced decisions")
+        for first, found, after in ((1, rising, "low"), (3, falling, "high")):
+            bits = high[first::4]
             flips = np.flatnonzero(bits[1:] != bits[:-1])
-            if flips.size == 0 or (bits[0], bits[-1]) != wanted or flips[-1] - flips[0] >= CHATTER_CLOCKS:
-                raise BlockError(f"samplers: sampler {index} does not flip within {CHATTER_CLOCKS} clocks on the "
-                                 f"{'rising' if wanted[1] else 'falling'} ramp "
+            if flips.size != 1 or bits[0] or not bits[-1]:
+                raise BlockError(f"samplers: sampler {index} does not flip once after a {after} decision "
                                  f"({''.join('1' if bit else '0' for bit in bits)})")
-            chatter = max(chatter, int(flips[-1] - flips[0]))
-            values = ramp[part]
+            values = value[first::4]
             found.append(float((values[flips[0]] + values[flips[0] + 1]) / 2))
-    return rising, falling, chatter
+    return rising, falling
 
 
 def _level_crossings(time, signal, level):
@@ -347,10 +347,9 @@ def samplers(blocks, code, vdd):
     """The sixteen thresholds of this corner and sample, in phase steps, and the figures behind them."""
     blocks.run("samplers")
     names, data = _finite_table(blocks.folder / "samplers.dat")
-    difference = _column(names, data, "ramp_p") - _column(names, data, "ramp_n")
+    difference = _column(names, data, "test_p") - _column(names, data, "test_n")
     decisions = [_column(names, data, f"q{k}") for k in range(len(SAMPLER_INPUTS))]
-    rising, falling, chatter = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
-    step = (np.max(difference) - np.min(difference)) / 11
+    rising, falling = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
 
     blocks.run("ring_phases", includes=[_code_parameters(blocks.folder, code),
                                         _quantizer_network(blocks.netlist, blocks.folder)])
@@ -373,7 +372,6 @@ def samplers(blocks, code, vdd):
         "folded_error_deg": float(np.max(np.abs(error.reshape(4, 4).mean(axis=0))) * STEP_DEG),
         "sampler_offset_mv": float(np.max(np.abs(np.add(rising, falling))) / 2 * 1e3),
         "sampler_hysteresis_mv": float(np.mean(np.subtract(rising, falling)) / 2 * 1e3),
-        "sampler_chatter_mv": float(chatter * step * 1e3),
         "offset_shift_deg": float(np.max(np.abs(shift)) * STEP_DEG),
         "ring_hz": float(1 / np.mean(np.diff(crossings[-PHASE_CYCLES - 1:]))),
     }

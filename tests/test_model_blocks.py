@@ -18,87 +18,85 @@ AMPLITUDE = 0.6
 STEP = 1e-10
 
 
-# ramps of the samplers deck
-def ramp_run(offsets, hysteresis=0.03, stop=490e-9, flips=None):
-    """Clock, differential ramp up and down, and decisions of samplers that keep their last decision
-    by `hysteresis` volts about their offsets, held a clock each."""
+# forced and test clocks of the samplers deck
+LEVELS_TESTED = [-0.135 + 0.03 * j for j in range(10)]
+
+
+def forced_run(rising_levels, falling_levels, stop=800e-9, flips=None):
+    """Clock, test input and decisions of samplers that flip at the given levels after a low and a high decision."""
     time = np.arange(0.0, stop, STEP)
     into = (time - FIRST_EDGE) % PERIOD
     clock = VDD * np.clip(np.minimum(into / 1.5e-10, (10e-9 - into) / 1.5e-10), 0.0, 1.0)
     clock[time < FIRST_EDGE] = 0.0
-    difference = np.interp(time, [0, FIRST_EDGE, 225e-9, 245e-9, 465e-9, stop], [-0.08, -0.08, 0.08, 0.08, -0.08, -0.08])
-    edges = FIRST_EDGE + 7.5e-11 + PERIOD * np.arange(int(stop / PERIOD) + 1)
-    sampled = np.interp(edges, time, difference)
-    index = np.searchsorted(edges + 1e-9, time, side="right") - 1
+    series = []
+    for level in LEVELS_TESTED:
+        series += [-0.4, level, 0.4, level]
+    index = np.clip(np.floor((time + 5e-9) / PERIOD).astype(int), 0, len(series) - 1)
+    difference = np.array(series)[index]
+    clock_index = np.searchsorted(FIRST_EDGE + 1e-9 + PERIOD * np.arange(len(series)), time, side="right") - 1
     decisions = []
-    for sampler, offset in enumerate(offsets):
-        decided = np.zeros(edges.size)
-        last = 0.0
-        for clock_index, value in enumerate(sampled):
-            last = float(value > offset + (hysteresis if last < 0.5 else -hysteresis))
-            decided[clock_index] = last
+    for sampler, (up, down) in enumerate(zip(rising_levels, falling_levels)):
+        decided = np.zeros(len(series))
+        for number, value in enumerate(series):
+            threshold = up if number % 4 < 2 else down
+            decided[number] = float(value > threshold)
         if flips and sampler in flips:
             decided[flips[sampler]] = 1.0 - decided[flips[sampler]]
-        decisions.append(np.where(index >= 0, VDD * decided[np.maximum(index, 0)], 0.0))
-    return time, clock, difference, decisions, sampled
+        decisions.append(np.where(clock_index >= 0, VDD * decided[np.maximum(clock_index, 0)], 0.0))
+    return time, clock, difference, decisions
 
 
-def midway(sampled, level, rising):
-    """The level that sampler_levels reports for a flip at `level` on one of the ramps."""
-    part = sampled[:12] if rising else sampled[12:24]
-    beyond = np.flatnonzero(part > level if rising else part < level)[0]
-    return (part[beyond - 1] + part[beyond]) / 2
+def midway(level):
+    """The level that sampler_levels reports for a flip at `level`."""
+    above = np.flatnonzero(np.array(LEVELS_TESTED) > level)[0]
+    return (LEVELS_TESTED[above - 1] + LEVELS_TESTED[above]) / 2
 
 
-def test_levels_lie_midway_between_the_clocks_around_each_flip():
-    offsets = [-0.03, -0.02, 0.0, 0.013, 0.031, 0.04, -0.045, 0.004]
-    time, clock, difference, decisions, sampled = ramp_run(offsets)
-    rising, falling, chatter = blocks.sampler_levels(time, clock, difference, decisions, VDD)
-    assert chatter == 0
-    for offset, up, down in zip(offsets, rising, falling):
-        assert up == pytest.approx(midway(sampled, offset + 0.03, True), abs=1e-4)
-        assert down == pytest.approx(midway(sampled, offset - 0.03, False), abs=1e-4)
-        assert abs(up - (offset + 0.03)) <= 0.5 * 0.16 / 11 + 1e-4
-        assert abs(down - (offset - 0.03)) <= 0.5 * 0.16 / 11 + 1e-4
+def test_levels_lie_midway_between_the_tests_around_each_flip():
+    rising_levels = [-0.03, -0.02, 0.0, 0.013, 0.031, 0.08, -0.11, 0.004]
+    falling_levels = [-0.05, 0.01, 0.02, -0.013, 0.05, 0.1, -0.09, -0.004]
+    time, clock, difference, decisions = forced_run(rising_levels, falling_levels)
+    rising, falling = blocks.sampler_levels(time, clock, difference, decisions, VDD)
+    assert rising == pytest.approx([midway(level) for level in rising_levels], abs=1e-6)
+    assert falling == pytest.approx([midway(level) for level in falling_levels], abs=1e-6)
+    assert max(abs(found - level) for found, level in zip(rising + falling, rising_levels + falling_levels)) <= 0.015
 
 
-def test_level_outside_the_ramp_fails():
-    time, clock, difference, decisions, _ = ramp_run([0.0] * 7 + [0.06])
-    with pytest.raises(blocks.BlockError, match="sampler 7 does not flip within 3 clocks on the rising ramp"):
+def test_level_outside_the_tests_fails():
+    time, clock, difference, decisions = forced_run([0.0] * 7 + [0.14], [0.0] * 8)
+    with pytest.raises(blocks.BlockError, match="sampler 7 does not flip once after a low decision"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
-def test_first_flip_sets_the_level_when_a_sampler_flips_back():
-    time, clock, difference, decisions, sampled = ramp_run([0.0] * 8, flips={3: 21})
-    rising, falling, chatter = blocks.sampler_levels(time, clock, difference, decisions, VDD)
-    assert chatter == 2
-    assert falling[3] == pytest.approx((sampled[19] + sampled[20]) / 2, abs=1e-4)
-    assert falling[3] == falling[2]
-
-
-def test_sampler_that_goes_back_and_forth_too_long_fails():
-    time, clock, difference, decisions, _ = ramp_run([0.0] * 8, flips={3: 22})
-    with pytest.raises(blocks.BlockError, match="sampler 3 does not flip within 3 clocks on the falling ramp"):
+def test_sampler_that_flips_back_fails():
+    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8, flips={3: 4 * 8 + 3})
+    with pytest.raises(blocks.BlockError, match="sampler 3 does not flip once after a high decision"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
-def test_wrong_decision_at_the_end_of_a_ramp_fails():
-    time, clock, difference, decisions, _ = ramp_run([0.0] * 8, flips={5: 23})
-    with pytest.raises(blocks.BlockError, match="sampler 5 does not flip"):
+def test_missed_forced_decision_fails():
+    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8, flips={5: 4 * 6})
+    with pytest.raises(blocks.BlockError, match="sampler 5 does not take the forced decisions"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
 def test_decision_between_levels_fails():
-    time, clock, difference, decisions, _ = ramp_run([0.0] * 8)
+    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8)
     decisions[2] = np.full(time.size, 0.5 * VDD)
     with pytest.raises(blocks.BlockError, match="sampler 2 is between levels"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
-def test_ramp_cut_short_fails():
-    time, clock, difference, decisions, _ = ramp_run([0.0] * 8, stop=250e-9)
-    with pytest.raises(blocks.BlockError, match="on the falling one"):
+def test_run_cut_short_fails():
+    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8, stop=500e-9)
+    with pytest.raises(blocks.BlockError, match="clocks, 40 needed"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
+
+
+def test_input_that_is_not_the_series_fails():
+    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8)
+    with pytest.raises(blocks.BlockError, match="not the forcing and test series"):
+        blocks.sampler_levels(time, clock, -difference, decisions, VDD)
 
 
 # phase waveforms of the ring_phases deck
@@ -188,9 +186,9 @@ class FakeRuns:
         return self.files.get(f"{name}.log", "")
 
 
-def sampler_files(errors, offsets, garble=None):
-    time, clock, difference, decisions, _ = ramp_run(offsets)
-    ramp_header = "time v(clk) v(ramp_p) v(ramp_n) " + " ".join(f"v(q{k})" for k in range(8))
+def sampler_files(errors, rising_levels, falling_levels, garble=None):
+    time, clock, difference, decisions = forced_run(rising_levels, falling_levels)
+    ramp_header = "time v(clk) v(test_p) v(test_n) " + " ".join(f"v(q{k})" for k in range(8))
     ramp_table = np.column_stack([time, clock, 0.9 + difference / 2, 0.9 - difference / 2] + decisions)
     time, ring, differences = phase_run(errors)
     nodes = blocks.SAMPLER_INPUTS
@@ -209,17 +207,19 @@ def sampler_files(errors, offsets, garble=None):
 
 def test_samplers_reads_both_decks(tmp_path):
     errors = [1.0, -2.0, 0.5, 0.0, 2.5, -1.0, 0.0, -1.0]
-    offsets = [0.0, 0.0, 0.02, 0.0, -0.03, 0.0, 0.0, 0.01]
-    runs = FakeRuns(tmp_path, ROOT / "spice" / "quantizer.spice", sampler_files(errors, offsets))
+    rising_levels = [0.03, 0.03, 0.05, 0.03, 0.0, 0.03, 0.03, 0.04]
+    falling_levels = [-0.03, -0.03, -0.01, -0.03, -0.06, -0.03, -0.03, -0.02]
+    runs = FakeRuns(tmp_path, ROOT / "spice" / "quantizer.spice", sampler_files(errors, rising_levels, falling_levels))
     result = blocks.samplers(runs, 21, VDD)
     assert runs.decks == [("samplers", []), ("ring_phases", ["vco_code.sp", "quantizer_network.sp"])]
     assert (tmp_path / "vco_code.sp").read_text().split() == [
         ".param", "code_bit0=1", ".param", "code_bit1=0", ".param", "code_bit2=1", ".param", "code_bit3=0",
         ".param", "code_bit4=1"]
     rising, falling = np.array(result["rising_levels_v"]), np.array(result["falling_levels_v"])
-    assert result["sampler_hysteresis_mv"] == pytest.approx(30, abs=4)
-    assert result["sampler_offset_mv"] == pytest.approx(30, abs=4)
-    assert result["sampler_chatter_mv"] == 0
+    assert rising == pytest.approx([midway(level) for level in rising_levels], abs=1e-6)
+    assert falling == pytest.approx([midway(level) for level in falling_levels], abs=1e-6)
+    assert result["sampler_hysteresis_mv"] == pytest.approx(np.mean(rising - falling) / 2 * 1e3)
+    assert result["sampler_offset_mv"] == pytest.approx(np.max(np.abs(rising + falling)) / 2 * 1e3)
     want_rise, want_fall = expected(errors, rising, falling)
     assert result["thresholds_rise_steps"] == pytest.approx(list(want_rise), abs=2e-3)
     assert result["thresholds_fall_steps"] == pytest.approx(list(want_fall), abs=2e-3)
@@ -228,7 +228,7 @@ def test_samplers_reads_both_decks(tmp_path):
 
 @pytest.mark.parametrize("garble", ["nan", "short"])
 def test_samplers_rejects_a_garbled_file(tmp_path, garble):
-    runs = FakeRuns(tmp_path, ROOT / "spice" / "quantizer.spice", sampler_files([0.0] * 8, [0.0] * 8, garble))
+    runs = FakeRuns(tmp_path, ROOT / "spice" / "quantizer.spice", sampler_files([0.0] * 8, [0.0] * 8, [0.0] * 8, garble))
     with pytest.raises((blocks.BlockError, ValueError)):
         blocks.samplers(runs, 16, VDD)
 
