@@ -151,9 +151,9 @@ front_noise   bias, integrator, main DAC, summer: OTA forward gain   9 s
               and one res_high_po alone in .noise
 vco_kv        extracted VCO alone: five-bit search for 12.5 MHz,     35 s
               then seven tune levels of 350 to 800 ns
-samplers      eight samplers, each behind the quantizer's resistor   7 s
-              pair, on a differential ramp of +-80 mV, twelve
-              clocks up and twelve down (490 ns)
+samplers      eight samplers, each behind the quantizer's resistor   CPU_SAMPLERS
+              pair, 20 levels from -135 to 135 mV, each after a
+              forced decision (40 clocks, 800 ns)
 ring_phases   extracted VCO at vco_kv's code with the quantizer's    5 s
               edge capacitors and resistor pairs (250 ns)
 tune_noise    bias, summer, both minor DACs and the VCO at vco_kv's  6 s
@@ -186,19 +186,19 @@ Sampler thresholds
 
 The thresholds come from two runs, and the bench combines them. In samplers
 each sampler is fed through its own copy of the quantizer's 44.6 and 56.8 kOhm
-pair from a differential ramp about 0.9 V, clocked through a copy of the
+pair from a differential source about 0.9 V, clocked through a copy of the
 sampler clock buffer. Within a few tens of millivolts of its threshold a
-sampler's decision depends on its history: without mismatch it repeats its
-last decision up to about 29 mV, and with mismatch some samplers go back and
-forth over two or three clocks (failure note "Sampler decisions that depend
-on their history").
-In lock the phase advances about four steps a clock, so near a rising
-threshold the last decision of that sampler was low and near a falling one it
-was high. The first flip on the rising ramp therefore gives the level of the
-rising threshold, and the first flip on the falling ramp that of the falling
-one, each taken midway between the two clocks around it (within 7.3 mV). Each
-end of each ramp must be decided right, and a sampler that still goes back and
-forth three clocks after its first flip ends the bench.
+sampler's decision depends on its last decision and on how far its last input
+was, through the kickback into its sources (failure note "Sampler decisions
+that depend on their history"). In lock the phase advances about four steps a
+clock, so near a rising threshold the last decision of that sampler was a
+clear low and near a falling one a clear high. Every test clock therefore
+follows a clock that forces the opposite decision with 400 mV: clocks 4j and
+4j + 2 force low and high, and clocks 4j + 1 and 4j + 3 test -135 + 30 j mV
+(j from 0 to 9). The flip after low decisions gives the rising level of each
+sampler and the flip after high decisions its falling level, each midway
+between the two levels around it (within 15 mV). A sampler that misses a
+forced decision or does not flip exactly once in each series ends the bench.
 
 In ring_phases the extracted VCO runs at vco_kv's code with no differential
 tune, loaded by the quantizer's edge capacitors and resistor pairs. The bench
@@ -223,19 +223,19 @@ is another mismatch draw than that of vco_kv, because every deck draws its own.
 At tt without mismatch the thresholds agree with quant_sweep to within its
 phase grid of 2.8 degrees (3.5 degrees at the widest gap). The table compares
 ``signoff sim signoff/nipringadc.toml model_sndr --corner tt --samples 0`` on
-commit 75e4cce with ``signoff sim signoff/nipringadc.toml quant_sweep --corner
-tt`` on the quantizer and VCO of commit 474f5c0, which 75e4cce leaves
+commit e836607 with ``signoff sim signoff/nipringadc.toml quant_sweep --corner
+tt`` on the quantizer and VCO of commit 474f5c0, which e836607 leaves
 unchanged. Errors are taken from the 22.5 degree grid after the common shift
 is removed.
 
 =======================================  ===========  ==========
 Figure (degrees)                         quant_sweep  model_sndr
 =======================================  ===========  ==========
-threshold_error_deg, largest error       2.13         2.77
-rms error of the sixteen                 1.37         1.16
-folded_error_deg                         0.63         0.69
-mean interpolated against mean direct    -0.40        -0.40
-largest difference of one threshold                   1.48
+threshold_error_deg, largest error       2.13         2.86
+rms error of the sixteen                 1.37         1.18
+folded_error_deg                         0.63         0.78
+mean interpolated against mean direct    -0.40        -0.58
+largest difference of one threshold                   1.50
 rms difference                                        0.73
 =======================================  ===========  ==========
 
@@ -352,7 +352,6 @@ hd3_db                      -85.2, -86.2    -79.8, -88.0    -84.9, -84.0
 threshold_error_deg         7.72, 4.39      9.11, 4.85      5.92, 4.85
 folded_error_deg            1.72, 0.92      1.87, 0.82      1.66, 1.34
 sampler_offset_mv           36.4, 29.1      29.1, 36.4      36.4, 36.4
-sampler_chatter_mv          0, 29.1         0, 0            0, 0
 offset_shift_deg            0.87, 0.84      1.04, 1.01      0.62, 1.46
 vco_phase_noise_dbc         -108.3, -107.8  -107.9, -107.5  -108.3, -108.0
 tune_phase_noise_dbc        -109.1, -108.7  -108.9, -108.6  -109.0, -108.7

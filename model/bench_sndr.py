@@ -79,7 +79,7 @@ def build(folder):
     quantizer = blocks.samplers(runs, vco["vco_code"], float(environment("SIGNOFF_VDD")))
     chosen.update({name: quantizer[name] for name in ("thresholds_rise_steps", "thresholds_fall_steps")})
     figures.update({name: quantizer[name] for name in ("threshold_error_deg", "folded_error_deg", "sampler_offset_mv",
-                                                        "sampler_hysteresis_mv", "offset_shift_deg")})
+                                                        "sampler_hysteresis_mv", "sampler_strays", "offset_shift_deg")})
     notes.append("sampler thresholds from the flip levels of eight samplers after forced decisions and the vco through the "
                  "quantizer's input network, another mismatch draw of the vco than vco_kv's; kickback and aperture are left out")
     noise = blocks.tune_noise(runs, vco["vco_code"], vco["kv_current_a"], vco["kv_frequency_hz"], temperature)

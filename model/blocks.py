@@ -208,6 +208,7 @@ def _table(path):
 SAMPLER_INPUTS = ("direct0", "mid0", "direct1", "mid1", "direct2", "mid2", "direct3", "mid3")
 SAMPLER_READ = 14e-9
 TEST_LEVELS = 10
+MAX_STRAYS = 2
 PHASE_CYCLES = 2
 STEP_DEG = 22.5
 MAX_THRESHOLD_ERROR_STEPS = 2.0
@@ -245,9 +246,12 @@ def sampler_levels(time, clock, difference, decisions, vdd, read=SAMPLER_READ):
     level) and after a clear high one (its falling level).
 
     Clocks 4j and 4j + 2 force a low and a high decision, and clocks 4j + 1 and
-    4j + 3 test one level each, rising with j. Each level lies midway between
-    the two test levels around the flip. A sampler must take every forced
-    decision and flip exactly once in each series.
+    4j + 3 test one level each, rising with j. Each level is the boundary
+    between two test levels that the fewest decisions of the series disagree
+    with, the mean of the boundaries where several tie. A sampler must take
+    every forced decision, decide low at the lowest test level and high at the
+    highest, and leave at most MAX_STRAYS decisions of a series astray.
+    Returns the rising and falling levels and the largest count of strays.
     """
     edges = rising_crossings(time, clock, 0.5 * vdd, 0.2 * vdd)
     edges = edges[edges + read <= time[-1]]
@@ -258,6 +262,7 @@ def sampler_levels(time, clock, difference, decisions, vdd, read=SAMPLER_READ):
     if np.any(value[0::4] >= value[1::4]) or np.any(value[2::4] <= value[3::4]) or np.any(np.diff(value[1::4]) <= 0):
         raise BlockError("samplers: the test input is not the forcing and test series")
     rising, falling = [], []
+    strays = 0
     for index, decision in enumerate(decisions):
         level = np.interp(edges + read, time, decision)
         if np.any((level > 0.2 * vdd) & (level < 0.8 * vdd)):
@@ -267,13 +272,15 @@ def sampler_levels(time, clock, difference, decisions, vdd, read=SAMPLER_READ):
             raise BlockError(f"samplers: sampler {index} does not take the forced decisions")
         for first, found, after in ((1, rising, "low"), (3, falling, "high")):
             bits = high[first::4]
-            flips = np.flatnonzero(bits[1:] != bits[:-1])
-            if flips.size != 1 or bits[0] or not bits[-1]:
-                raise BlockError(f"samplers: sampler {index} does not flip once after a {after} decision "
-                                 f"({''.join('1' if bit else '0' for bit in bits)})")
             values = value[first::4]
-            found.append(float((values[flips[0]] + values[flips[0] + 1]) / 2))
-    return rising, falling
+            cost = np.array([np.sum(bits[:cut]) + np.sum(~bits[cut:]) for cut in range(1, bits.size)])
+            if bits[0] or not bits[-1] or cost.min() > MAX_STRAYS:
+                raise BlockError(f"samplers: sampler {index} has no clear level after a {after} decision "
+                                 f"({''.join('1' if bit else '0' for bit in bits)})")
+            cuts = np.flatnonzero(cost == cost.min()) + 1
+            found.append(float(np.mean((values[cuts - 1] + values[cuts]) / 2)))
+            strays = max(strays, int(cost.min()))
+    return rising, falling, strays
 
 
 def _level_crossings(time, signal, level):
@@ -349,7 +356,7 @@ def samplers(blocks, code, vdd):
     names, data = _finite_table(blocks.folder / "samplers.dat")
     difference = _column(names, data, "test_p") - _column(names, data, "test_n")
     decisions = [_column(names, data, f"q{k}") for k in range(len(SAMPLER_INPUTS))]
-    rising, falling = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
+    rising, falling, strays = sampler_levels(data[:, 0], _column(names, data, "clk"), difference, decisions, vdd)
 
     blocks.run("ring_phases", includes=[_code_parameters(blocks.folder, code),
                                         _quantizer_network(blocks.netlist, blocks.folder)])
@@ -372,6 +379,7 @@ def samplers(blocks, code, vdd):
         "folded_error_deg": float(np.max(np.abs(error.reshape(4, 4).mean(axis=0))) * STEP_DEG),
         "sampler_offset_mv": float(np.max(np.abs(np.add(rising, falling))) / 2 * 1e3),
         "sampler_hysteresis_mv": float(np.mean(np.subtract(rising, falling)) / 2 * 1e3),
+        "sampler_strays": strays,
         "offset_shift_deg": float(np.max(np.abs(shift)) * STEP_DEG),
         "ring_hz": float(1 / np.mean(np.diff(crossings[-PHASE_CYCLES - 1:]))),
     }

@@ -56,7 +56,8 @@ def test_levels_lie_midway_between_the_tests_around_each_flip():
     rising_levels = [-0.03, -0.02, 0.0, 0.013, 0.031, 0.08, -0.11, 0.004]
     falling_levels = [-0.05, 0.01, 0.02, -0.013, 0.05, 0.1, -0.09, -0.004]
     time, clock, difference, decisions = forced_run(rising_levels, falling_levels)
-    rising, falling = blocks.sampler_levels(time, clock, difference, decisions, VDD)
+    rising, falling, strays = blocks.sampler_levels(time, clock, difference, decisions, VDD)
+    assert strays == 0
     assert rising == pytest.approx([midway(level) for level in rising_levels], abs=1e-6)
     assert falling == pytest.approx([midway(level) for level in falling_levels], abs=1e-6)
     assert max(abs(found - level) for found, level in zip(rising + falling, rising_levels + falling_levels)) <= 0.015
@@ -64,13 +65,24 @@ def test_levels_lie_midway_between_the_tests_around_each_flip():
 
 def test_level_outside_the_tests_fails():
     time, clock, difference, decisions = forced_run([0.0] * 7 + [0.14], [0.0] * 8)
-    with pytest.raises(blocks.BlockError, match="sampler 7 does not flip once after a low decision"):
+    with pytest.raises(blocks.BlockError, match="sampler 7 has no clear level after a low decision"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
-def test_sampler_that_flips_back_fails():
-    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8, flips={3: 4 * 8 + 3})
-    with pytest.raises(blocks.BlockError, match="sampler 3 does not flip once after a high decision"):
+def test_stray_decisions_take_the_boundary_that_fewest_disagree_with():
+    # 0000010111 after high decisions: boundaries at 0 and 60 mV tie with one stray each
+    time, clock, difference, decisions = forced_run([0.06] * 8, [0.06] * 8, flips={5: 4 * 5 + 3})
+    rising, falling, strays = blocks.sampler_levels(time, clock, difference, decisions, VDD)
+    assert strays == 1
+    assert falling[5] == pytest.approx(0.03, abs=1e-6)
+    assert falling[4] == pytest.approx(0.06, abs=1e-6)
+    assert rising[5] == pytest.approx(0.06, abs=1e-6)
+
+
+def test_sampler_with_too_many_strays_fails():
+    flips = {3: [4 * 2 + 3, 4 * 3 + 3, 4 * 7 + 3, 4 * 8 + 3]}
+    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8, flips=flips)
+    with pytest.raises(blocks.BlockError, match="sampler 3 has no clear level after a high decision"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
@@ -220,6 +232,7 @@ def test_samplers_reads_both_decks(tmp_path):
     assert falling == pytest.approx([midway(level) for level in falling_levels], abs=1e-6)
     assert result["sampler_hysteresis_mv"] == pytest.approx(np.mean(rising - falling) / 2 * 1e3)
     assert result["sampler_offset_mv"] == pytest.approx(np.max(np.abs(rising + falling)) / 2 * 1e3)
+    assert result["sampler_strays"] == 0
     want_rise, want_fall = expected(errors, rising, falling)
     assert result["thresholds_rise_steps"] == pytest.approx(list(want_rise), abs=2e-3)
     assert result["thresholds_fall_steps"] == pytest.approx(list(want_fall), abs=2e-3)

@@ -4,10 +4,10 @@ The first sampler deck of the model ran one rising differential ramp and took th
 
 ## Cause
 
-A falling ramp through the same samplers flipped them at -29 mV, so within about 22 to 36 mV of its threshold a sampler without mismatch repeats its last decision. With mismatch the history acts differently. In tt sample 2 (seed 2) one sampler decided 1, 0, 1, 0 at 7.2, -7.3, -21.9 and -36.4 mV on the falling ramp, and the check that every sampler flips once on each ramp ended the bench. Across the samples of tt, ss and ff the rising and falling levels of one sampler differ by a few millivolts either way. The decision near threshold therefore depends on the analog state that the last evaluation left, not on the input alone. The likely source is the set-reset latch inside each sampler, which both strongarm outputs can reach while they dip together on a small input. The cause was not isolated further.
+A falling ramp through the same samplers flipped them at -29 mV, which looked like hysteresis. A second deck then ramped up over twelve clocks and down over twelve more and took the first flip of each ramp. With mismatch it failed in tt sample 2, where one sampler decided 1, 0, 1, 0 at 7.2, -7.3, -21.9 and -36.4 mV on the falling ramp. A ramp of +-160 mV in 21.3 mV steps then put the same samplers without mismatch at -21 mV on the rising ramp and +21 mV on the falling one, the other way round from the 14.5 mV steps.
+
+A probe of one sampler showed why. The kickback of each evaluation moves the differential input by 10 to 20 mV through the 25 kOhm sources, and the decision of an input within a few tens of millivolts of the threshold depends on the last decision and on how far the last input was from the threshold. A ramp, whose last input is always close, therefore gives levels that depend on its step. In lock the last input of a sampler near its threshold lies about four steps of phase away, far beyond that range.
 
 ## Fix
 
-The samplers deck ramps up over twelve clocks and down over twelve more. The first flip on the rising ramp, where the last decision was low as near a rising threshold in lock, gives the level of the rising threshold, and the first flip on the falling ramp that of the falling threshold. A sampler may go back and forth within three clocks (44 mV) of its first flip, and the widest span is printed as sampler_chatter_mv. Each end of each ramp must be decided right. The bench prints the half difference of the rising and falling levels as sampler_hysteresis_mv and the largest mean of the two as sampler_offset_mv.
-
-In the model_sndr runs of samples 1 and 2 at tt, ss and ff on commit 6d05380 the levels move the thresholds by at most 0.62 to 1.46 degrees (offset_shift_deg), against threshold errors of 4.4 to 9.1 degrees from the VCO's outputs and the network in the same runs.
+The samplers deck now drives every test clock after a clock that forces the opposite decision with 400 mV, as in lock. Clocks 4j and 4j + 2 force a low and a high decision, and clocks 4j + 1 and 4j + 3 test -135 + 30 j mV, so ten levels are tested after a low decision (for the rising threshold) and ten after a high one (for the falling threshold). Every sampler must take the forced decisions and flip exactly once in each series. At tt without mismatch all samplers flip at 0 mV after both, and in tt sample 2 and ff sample 3, where the ramps had failed or read 73 mV, the levels lie within 30 mV of zero. The 40 clocks take about 8 CPU seconds at tt.
