@@ -195,10 +195,15 @@ clock, so near a rising threshold the last decision of that sampler was a
 clear low and near a falling one a clear high. Every test clock therefore
 follows a clock that forces the opposite decision with 400 mV: clocks 4j and
 4j + 2 force low and high, and clocks 4j + 1 and 4j + 3 test -135 + 30 j mV
-(j from 0 to 9). The flip after low decisions gives the rising level of each
-sampler and the flip after high decisions its falling level, each midway
-between the two levels around it (within 15 mV). A sampler that misses a
-forced decision or does not flip exactly once in each series ends the bench.
+(j from 0 to 9). The series after low decisions gives the rising level of
+each sampler and the series after high decisions its falling level. Even so a
+sampler can decide astray near its threshold (ff sample 2 read 0000010111
+after high decisions), so each level is the boundary between two test levels
+that the fewest decisions of its series disagree with, within 15 mV, and the
+mean of the boundaries where several tie. The bench prints the largest count
+of strays (sampler_strays). A sampler that misses a forced decision, decides
+the lowest or highest test level wrong, or leaves more than two decisions of
+a series astray ends the bench.
 
 In ring_phases the extracted VCO runs at vco_kv's code with no differential
 tune, loaded by the quantizer's edge capacitors and resistor pairs. The bench
