@@ -152,8 +152,8 @@ front_noise   bias, integrator, main DAC, summer: OTA forward gain   9 s
 vco_kv        extracted VCO alone: five-bit search for 12.5 MHz,     35 s
               then seven tune levels of 350 to 800 ns
 samplers      eight samplers, each behind the quantizer's resistor   CPU_SAMPLERS
-              pair, 20 levels from -135 to 135 mV, each after a
-              forced decision (40 clocks, 800 ns)
+              pair, 16 levels from -140 to 140 mV, each after a
+              forced decision (32 clocks, 640 ns)
 ring_phases   extracted VCO at vco_kv's code with the quantizer's    5 s
               edge capacitors and resistor pairs (250 ns)
 tune_noise    bias, summer, both minor DACs and the VCO at vco_kv's  6 s
@@ -194,12 +194,12 @@ that depend on their history"). In lock the phase advances about four steps a
 clock, so near a rising threshold the last decision of that sampler was a
 clear low and near a falling one a clear high. Every test clock therefore
 follows a clock that forces the opposite decision with 400 mV: clocks 4j and
-4j + 2 force low and high, and clocks 4j + 1 and 4j + 3 test -135 + 30 j mV
-(j from 0 to 9). The series after low decisions gives the rising level of
+4j + 2 force low and high, and clocks 4j + 1 and 4j + 3 test -140 + 40 j mV
+(j from 0 to 7). The series after low decisions gives the rising level of
 each sampler and the series after high decisions its falling level. Even so a
 sampler can decide astray near its threshold (ff sample 2 read 0000010111
-after high decisions), so each level is the boundary between two test levels
-that the fewest decisions of its series disagree with, within 15 mV, and the
+after high decisions in a run of ten levels), so each level is the boundary between two test levels
+that the fewest decisions of its series disagree with, within 20 mV, and the
 mean of the boundaries where several tie. The bench prints the largest count
 of strays (sampler_strays). A sampler that misses a forced decision, decides
 the lowest or highest test level wrong, or leaves more than two decisions of

@@ -207,7 +207,7 @@ def _table(path):
 # sampler thresholds: model/decks/samplers.sp
 SAMPLER_INPUTS = ("direct0", "mid0", "direct1", "mid1", "direct2", "mid2", "direct3", "mid3")
 SAMPLER_READ = 14e-9
-TEST_LEVELS = 10
+TEST_LEVELS = 8
 MAX_STRAYS = 2
 PHASE_CYCLES = 2
 STEP_DEG = 22.5

@@ -19,10 +19,10 @@ STEP = 1e-10
 
 
 # forced and test clocks of the samplers deck
-LEVELS_TESTED = [-0.135 + 0.03 * j for j in range(10)]
+LEVELS_TESTED = [-0.14 + 0.04 * j for j in range(8)]
 
 
-def forced_run(rising_levels, falling_levels, stop=800e-9, flips=None):
+def forced_run(rising_levels, falling_levels, stop=640e-9, flips=None):
     """Clock, test input and decisions of samplers that flip at the given levels after a low and a high decision."""
     time = np.arange(0.0, stop, STEP)
     into = (time - FIRST_EDGE) % PERIOD
@@ -60,27 +60,27 @@ def test_levels_lie_midway_between_the_tests_around_each_flip():
     assert strays == 0
     assert rising == pytest.approx([midway(level) for level in rising_levels], abs=1e-6)
     assert falling == pytest.approx([midway(level) for level in falling_levels], abs=1e-6)
-    assert max(abs(found - level) for found, level in zip(rising + falling, rising_levels + falling_levels)) <= 0.015
+    assert max(abs(found - level) for found, level in zip(rising + falling, rising_levels + falling_levels)) <= 0.02
 
 
 def test_level_outside_the_tests_fails():
-    time, clock, difference, decisions = forced_run([0.0] * 7 + [0.14], [0.0] * 8)
+    time, clock, difference, decisions = forced_run([0.0] * 7 + [0.15], [0.0] * 8)
     with pytest.raises(blocks.BlockError, match="sampler 7 has no clear level after a low decision"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 
 def test_stray_decisions_take_the_boundary_that_fewest_disagree_with():
-    # 0000010111 after high decisions: boundaries at 0 and 60 mV tie with one stray each
-    time, clock, difference, decisions = forced_run([0.06] * 8, [0.06] * 8, flips={5: 4 * 5 + 3})
+    # 00010111 after high decisions: boundaries at -40 and 40 mV tie with one stray each
+    time, clock, difference, decisions = forced_run([0.04] * 8, [0.04] * 8, flips={5: 4 * 3 + 3})
     rising, falling, strays = blocks.sampler_levels(time, clock, difference, decisions, VDD)
     assert strays == 1
-    assert falling[5] == pytest.approx(0.03, abs=1e-6)
-    assert falling[4] == pytest.approx(0.06, abs=1e-6)
-    assert rising[5] == pytest.approx(0.06, abs=1e-6)
+    assert falling[5] == pytest.approx(0.0, abs=1e-6)
+    assert falling[4] == pytest.approx(0.04, abs=1e-6)
+    assert rising[5] == pytest.approx(0.04, abs=1e-6)
 
 
 def test_sampler_with_too_many_strays_fails():
-    flips = {3: [4 * 2 + 3, 4 * 3 + 3, 4 * 7 + 3, 4 * 8 + 3]}
+    flips = {3: [4 * 1 + 3, 4 * 2 + 3, 4 * 5 + 3, 4 * 6 + 3]}
     time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8, flips=flips)
     with pytest.raises(blocks.BlockError, match="sampler 3 has no clear level after a high decision"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
@@ -100,8 +100,8 @@ def test_decision_between_levels_fails():
 
 
 def test_run_cut_short_fails():
-    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8, stop=500e-9)
-    with pytest.raises(blocks.BlockError, match="clocks, 40 needed"):
+    time, clock, difference, decisions = forced_run([0.0] * 8, [0.0] * 8, stop=450e-9)
+    with pytest.raises(blocks.BlockError, match="clocks, 32 needed"):
         blocks.sampler_levels(time, clock, difference, decisions, VDD)
 
 

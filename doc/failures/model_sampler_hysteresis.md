@@ -10,6 +10,6 @@ A probe of one sampler showed why. The kickback of each evaluation moves the dif
 
 ## Fix
 
-The samplers deck now drives every test clock after a clock that forces the opposite decision with 400 mV, as in lock. Clocks 4j and 4j + 2 force a low and a high decision, and clocks 4j + 1 and 4j + 3 test -135 + 30 j mV, so ten levels are tested after a low decision (for the rising threshold) and ten after a high one (for the falling threshold). At tt without mismatch all samplers flip at 0 mV after both, and in tt sample 2 and ff sample 3, where the ramps had failed or read 73 mV, the levels lie within 30 mV of zero. The 40 clocks take about 8 CPU seconds at tt.
+The samplers deck now drives every test clock after a clock that forces the opposite decision with 400 mV, as in lock. Clocks 4j and 4j + 2 force a low and a high decision, and clocks 4j + 1 and 4j + 3 test one level each, so every level is tested after a low decision (for the rising threshold) and after a high one (for the falling threshold). The first version tested ten levels from -135 mV in 30 mV steps. At tt without mismatch all samplers flip at 0 mV after both, and in tt sample 2 and ff sample 3, where the ramps had failed or read 73 mV, the levels lie within 30 mV of zero. Those 40 clocks took 11.8 CPU seconds in tt sample 1, so the deck now tests eight levels from -140 mV in 40 mV steps (32 clocks, 10.9 s).
 
 Even after a forced decision one sampler of ff sample 2 read 0000010111 after high decisions, that is high at 15 mV, low at 45 mV and high again from 75 mV, and the rule of one flip a series ended the bench. Each level is now the boundary that the fewest decisions of its series disagree with, the mean of tied boundaries (30 mV for that sampler), and a series may hold at most two stray decisions. The bench prints the largest count as sampler_strays.
