@@ -151,7 +151,7 @@ front_noise   bias, integrator, main DAC, summer: OTA forward gain   9 s
               and one res_high_po alone in .noise
 vco_kv        extracted VCO alone: five-bit search for 12.5 MHz,     35 s
               then seven tune levels of 350 to 800 ns
-samplers      eight samplers, each behind the quantizer's resistor   CPU_SAMPLERS
+samplers      eight samplers, each behind the quantizer's resistor   9 s
               pair, 16 levels from -140 to 140 mV, each after a
               forced decision (32 clocks, 640 ns)
 ring_phases   extracted VCO at vco_kv's code with the quantizer's    5 s
@@ -162,7 +162,7 @@ tune_noise    bias, summer, both minor DACs and the VCO at vco_kv's  6 s
 ============  =====================================================  ========
 
 The CPU of samplers, ring_phases and tune_noise is that of each deck run again
-alone from the folder of tt sample 1 on commit 6d05380.
+alone from the folder of tt sample 1 on commit 0b9b031.
 
 The main DAC's latches have no static state that an operating point can
 find (one stage of each unit floats while the clock is held), so the unit
@@ -257,10 +257,10 @@ current enters behind the first integrator, so the loop shapes its noise like
 input noise times f. The white-FM level that gives the same in-band error is
 therefore the band mean over 1 kHz to 500 kHz weighted by f squared, and that
 mean times the slope of the Kv table at zero current squared is the frequency
-noise Sf of the tune path. In tt sample 1 the current noise falls
-from 159 pA/rtHz at 1 kHz to 18 pA/rtHz at 500 kHz, and its weighted mean is
-19.4 pA/rtHz. The VCO's own bias devices give 77% of it, the summer 14% and the
-minor DACs 9%, and the nbias diode is the largest single device.
+noise Sf of the tune path. In tt sample 1 on commit 0b9b031 the current noise
+falls from 159 pA/rtHz at 1 kHz to 18 pA/rtHz at 500 kHz, and its weighted
+mean is 19.4 pA/rtHz. The VCO's own bias devices give 77% of it, the summer
+14% and the minor DACs 9%, and the nbias diode is the largest single device.
 
 The ring's own starved devices cannot be reached by .noise in a running ring.
 Each of the 16 is an eighth of its bias diode at the diode's current density
@@ -339,38 +339,38 @@ lower than these two.
 Figures with measured thresholds and phase noise
 ------------------------------------------------
 
-Runs of ``signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 2``
-for each corner C on commit 6d05380, one corner at a time, two samples side by
-side, with the extracted VCO and the other blocks as schematics. The nominal
-row repeats the same runs on commit 474f5c0, where the thresholds sat on the
-ideal grid and the phase noise was -120 dBc/Hz. Each cell gives samples 1 and
-2.
+Runs of ``signoff sim -j 2 signoff/nipringadc.toml model_sndr --corner C --samples 2``
+for each corner C on commit 0b9b031, one corner at a time, with the extracted
+VCO and the other blocks as schematics. The nominal rows repeat the same
+command on commit 474f5c0, where the thresholds sat on the ideal grid and the
+phase noise was -120 dBc/Hz. Each cell gives samples 1 and 2.
 
 ==========================  ==============  ==============  ==============
 Figure                      tt              ss              ff
 ==========================  ==============  ==============  ==============
-sndr_db                     69.59, 67.89    68.77, 66.50    69.09, 67.68
+sndr_db                     69.76, 67.69    68.49, 66.67    68.72, 67.86
 sndr_db, nominal            70.49, 68.13    69.12, 67.31    69.53, 67.94
-sqnr_db (noise off)         70.85, 69.00    69.36, 67.66    69.42, 68.89
-hd2_db                      -87.2, -73.9    -92.1, -73.2    -79.9, -73.8
-hd3_db                      -85.2, -86.2    -79.8, -88.0    -84.9, -84.0
-threshold_error_deg         7.72, 4.39      9.11, 4.85      5.92, 4.85
-folded_error_deg            1.72, 0.92      1.87, 0.82      1.66, 1.34
-sampler_offset_mv           36.4, 29.1      29.1, 36.4      36.4, 36.4
-offset_shift_deg            0.87, 0.84      1.04, 1.01      0.62, 1.46
+sqnr_db (noise off)         70.69, 68.98    69.42, 67.92    69.74, 69.13
+hd2_db                      -89.2, -73.6    -101.5, -73.5   -79.7, -73.4
+hd3_db                      -84.8, -85.6    -81.3, -84.1    -80.7, -86.2
+threshold_error_deg         7.21, 4.79      9.54, 4.50      5.62, 4.25
+folded_error_deg            1.54, 0.92      1.97, 0.83      1.69, 1.29
+sampler_offset_mv           20, 40          40, 40          20, 40
+sampler_strays              0, 0            0, 0            0, 0
+offset_shift_deg            1.26, 0.85      0.89, 1.37      1.27, 1.25
 vco_phase_noise_dbc         -108.3, -107.8  -107.9, -107.5  -108.3, -108.0
 tune_phase_noise_dbc        -109.1, -108.7  -108.9, -108.6  -109.0, -108.7
 ring_phase_noise_dbc        -115.9, -115.5  -114.9, -114.3  -116.8, -116.6
 VCO code                    11, 14          11, 14          20, 23
-CPU per run (s)             123, 124        123, 120        111, 105
-CPU per run, nominal (s)    129, 122        113, 118        96, 105
+CPU per run (s)             137, 136        144, 140        127, 129
+CPU per run, nominal (s)    129, 122        112, 118        96, 105
 ==========================  ==============  ==============  ==============
 
 The phase noise sets most of the change. With the parameters of tt and ss
 sample 2 run again in the model (model.measure, seed 2) and the phase noise
-set back to -120 dBc/Hz, the SNDR rises by 0.8 and 0.9 dB, while the ideal
-threshold grid in place of the measured one moves it by 0.04 and 0.5 dB. ss
-sample 2 reads 66.50 dB, 0.5 dB above the limit of row sndr.
+set back to -120 dBc/Hz, the SNDR rises by 0.8 and 1.0 dB, while the ideal
+threshold grid in place of the measured one raises it by 0.2 and 0.3 dB. ss
+sample 2 reads 66.67 dB against the 66 dB of row sndr.
 
 Not built yet
 -------------

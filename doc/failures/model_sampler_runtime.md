@@ -8,4 +8,4 @@ The quantizer's 347 MOS devices (flops, bit logic and samplers), twice the extra
 
 ## Fix
 
-Two decks replace the one. samplers runs the eight samplers alone on their ramps (12 clocks up and 12 down). ring_phases runs the VCO with only the quantizer's edge capacitors and resistor pairs, which the bench copies from the netlist, and 3 fF for each sampler gate, at 0.5 ns steps. Together they took 9.0 CPU seconds at tt in a design-time run.
+Two decks replace the one. samplers runs the eight samplers alone (32 clocks). ring_phases runs the VCO with only the quantizer's edge capacitors and resistor pairs, which the bench copies from the netlist, and 3 fF for each sampler gate, at 0.5 ns steps. Run alone from the folder of tt sample 1 on commit 0b9b031, they took 9.4 and 4.7 CPU seconds.
