@@ -372,6 +372,14 @@ set back to -120 dBc/Hz, the SNDR rises by 0.8 and 1.0 dB, while the ideal
 threshold grid in place of the measured one raises it by 0.2 and 0.3 dB. ss
 sample 2 reads 66.67 dB against the 66 dB of row sndr.
 
+The ten samples of row sndr were run at ss and ff on commit b75be2e
+(``signoff sim -j 2 signoff/nipringadc.toml model_sndr --corner C --samples
+10``). sndr_db reads 66.67 to 68.49 dB at ss (lowest in sample 2) and 66.82 to
+69.69 dB at ff (lowest in sample 9), every run with a value. Over those 20
+runs threshold_error_deg reads 4.1 to 10.2 degrees, sampler_offset_mv 20 to
+40 mV, sampler_strays at most 1 and vco_phase_noise_dbc -108.3 to
+-107.2 dBc/Hz. tt was not run with ten samples.
+
 Not built yet
 -------------
 
