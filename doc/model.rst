@@ -53,8 +53,8 @@ end points, and dtheta/dt = 16 F(i). The phase is integrated with Simpson's
 rule on the lagged current over each substep.
 
 Quantizer. Sampler k (0 to 7) has a rising threshold a_k and a falling
-threshold b_k, the sixteen thresholds of quant_sweep, nominally k and k + 8
-steps. At sample n
+threshold b_k, the sixteen thresholds that quant_sweep measures, nominally k
+and k + 8 steps. At sample n
 
 .. math::
 
@@ -111,10 +111,10 @@ rz_start, rz_end           0.5, 1.0         T         clock duty
 kv_current_a               15 points        A         vco_kv, seven tune levels
 kv_frequency_hz            15 points        Hz        vco_kv, seven tune levels
 tune_lag_s                 4e-9             s         vco_kv, two tune steps
-thresholds_rise_steps      0 to 7           steps     nominal, ideal grid
-thresholds_fall_steps      8 to 15          steps     nominal, ideal grid
+thresholds_rise_steps      0 to 7           steps     samplers and ring_phases
+thresholds_fall_steps      8 to 15          steps     samplers and ring_phases
 input_noise_v2_per_hz      3.3e-16          V2/Hz     front_noise, .noise (estimate)
-vco_phase_noise_dbc        -120             dBc/Hz    nominal (estimate)
+vco_phase_noise_dbc        -120             dBc/Hz    tune_noise, .noise (estimate)
 vco_phase_noise_offset_hz  1e6              Hz        offset of the phase-noise figure
 substeps                   16                         model setting
 =========================  ===============  ========  =========================================
@@ -136,7 +136,7 @@ Block simulations of model_sndr
 -------------------------------
 
 model/bench_sndr.py is the command of bench model_sndr. At its corner and seed
-it runs four decks of model/decks/ through $SIGNOFF_HEADER and
+it runs seven decks of model/decks/ through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, builds the parameters, writes them to model_parameters.json
 in its run folder, and runs the model. Any ngspice error, missing figure or
 implausible value ends the bench with exit code 1 and no figure.
@@ -155,15 +155,23 @@ front_noise   bias, integrator, main DAC, summer: OTA forward gain   13 s
 vco_kv        extracted VCO alone: five-bit search for 12.5 MHz      15 s
               (230 ns transients), then seven tune levels of 110 to
               380 ns in one 1410 ns transient
+samplers      eight samplers, each behind the quantizer's resistor   9 s
+              pair, 16 levels from -140 to 140 mV, each after a
+              forced decision (32 clocks, 640 ns)
+ring_phases   extracted VCO at vco_kv's code with the quantizer's    5 s
+              edge capacitors and resistor pairs (250 ns)
+tune_noise    bias, summer, both minor DACs and the VCO at vco_kv's  6 s
+              code, ring held: .noise of the tune current over
+              1 kHz to 1 MHz, and one res_high_po alone in .noise
 model         65536 clocks, with and without noise                   3 s
 ============  =====================================================  ========
 
-The CPU column was taken at tt sample 1 of commit d6210d9, each deck run
-through model.blocks on that run's netlist while other simulations used five
-to six of the eight cores. The decks of commit 474f5c0 took 28 s (dac_units)
-and 57 s (vco_kv) on the same netlist and machine. A whole run now takes 60 to
-65 CPU-seconds at tt, 70 to 75 at ss and 59 to 61 at ff (Figures below),
-against 112 and 113 at tt on commit 474f5c0.
+The CPU column was taken at tt sample 1 of commit d6210d9 for dac_units,
+summer_minor, front_noise, vco_kv and the model, and of commit 0b9b031 for
+samplers, ring_phases and tune_noise, each deck run again alone from that
+run's folder while other simulations used five to six of the eight cores. The
+decks of commit 474f5c0 took 28 s (dac_units) and 57 s (vco_kv) on the same
+netlist and machine.
 
 The main DAC's latches have no static state that an operating point can
 find (one stage of each unit floats while the clock is held), so the unit
@@ -175,7 +183,8 @@ DAC references), which cancels while four units steer each way. The dropped
 part is printed in a note: at tt it would raise the estimate from 31 to 89
 nV/rtHz. The res_high_po resistor alone must give 4kTR within 20% in .noise,
 or the bench fails. The noise of the summer, the samplers and the VCO's tune
-path is not in the estimate.
+path is not in this estimate, and that of the summer and the tune path enters
+as VCO phase noise instead.
 
 The Kv table spans about +-32 uA of differential tune current, 0.31 to 1.68
 of 12.5 MHz at tt, and is held at its ends beyond that, as the coefficient
@@ -325,6 +334,100 @@ Each cell gives sndr_db and hd2_db. Measured rather than nominal charge
 errors raise sample 2 by 1.2 dB and leave sample 1 within 0.1 dB. The
 measured delay and lag move the two samples by 0.74 and 0.20 dB, about the
 spread of a single record (0.56 dB standard deviation).
+
+Sampler thresholds
+~~~~~~~~~~~~~~~~~~
+
+The thresholds come from two runs, and the bench combines them. In samplers
+each sampler is fed through its own copy of the quantizer's 44.6 and 56.8 kOhm
+pair from a differential source about 0.9 V, clocked through a copy of the
+sampler clock buffer. Within a few tens of millivolts of its threshold a
+sampler's decision depends on its last decision and on how far its last input
+was, through the kickback into its sources (failure note "Sampler decisions
+that depend on their history"). In lock the phase advances about four steps a
+clock, so near a rising threshold the last decision of that sampler was a
+clear low and near a falling one a clear high. Every test clock therefore
+follows a clock that forces the opposite decision with 400 mV: clocks 4j and
+4j + 2 force low and high, and clocks 4j + 1 and 4j + 3 test -140 + 40 j mV
+(j from 0 to 7). The series after low decisions gives the rising level of
+each sampler and the series after high decisions its falling level. Even so a
+sampler can decide astray near its threshold (ff sample 2 read 0000010111
+after high decisions in a run of ten levels), so each level is the boundary between two test levels
+that the fewest decisions of its series disagree with, within 20 mV, and the
+mean of the boundaries where several tie. The bench prints the largest count
+of strays (sampler_strays). A sampler that misses a forced decision, decides
+the lowest or highest test level wrong, or leaves more than two decisions of
+a series astray ends the bench.
+
+In ring_phases the extracted VCO runs at vco_kv's code with no differential
+tune, loaded by the quantizer's edge capacitors and resistor pairs. The bench
+copies these 40 elements from the quantizer in the netlist, so the network
+follows the schematic, and gives each sampler gate 3 fF. The clocked devices
+of the quantizer are left out, because they made the run about five times
+longer. The phase is that of ring node a0, linear between its rising crossings
+of half the supply, over the two whole cycles between its last three
+crossings. Threshold a_k is
+where the input difference of sampler k rises through its rising level, and
+b_k where it falls through its falling level. As in quant_sweep, the
+thresholds are taken relative to a_0, and their common shift is removed,
+because it only moves the lock point. Any threshold more than two steps off
+its grid, a ring whose two periods differ by more than 1%, or a sampler input
+that does not cross each level once a cycle ends the bench.
+
+The result carries the mismatch of the VCO's output drivers, the edge
+capacitors, the resistor pairs and the samplers. It leaves out the sampler's
+kickback into the 25 kOhm sources and its aperture, and the VCO of ring_phases
+is another mismatch draw than that of vco_kv, because every deck draws its own.
+
+At tt without mismatch the thresholds agree with quant_sweep to within its
+phase grid of 2.8 degrees (3.5 degrees at the widest gap). The table compares
+``signoff sim signoff/nipringadc.toml model_sndr --corner tt --samples 0`` on
+commit e836607 with ``signoff sim signoff/nipringadc.toml quant_sweep --corner
+tt`` on the quantizer and VCO of commit 474f5c0, which e836607 leaves
+unchanged. Errors are taken from the 22.5 degree grid after the common shift
+is removed.
+
+=======================================  ===========  ==========
+Figure (degrees)                         quant_sweep  model_sndr
+=======================================  ===========  ==========
+threshold_error_deg, largest error       2.13         2.86
+rms error of the sixteen                 1.37         1.18
+folded_error_deg                         0.63         0.78
+mean interpolated against mean direct    -0.40        -0.58
+largest difference of one threshold                   1.50
+rms difference                                        0.73
+=======================================  ===========  ==========
+
+VCO phase noise
+~~~~~~~~~~~~~~~
+
+tune_noise holds the summer's inputs at the common mode (the OTA's noise is in
+front_noise), sets both minor DACs to 11110000 with the RZ pulse on, and holds
+the ring by its enable at vco_kv's code. A test current into tune_n makes the
+input-referred noise of .noise a differential tune current, the quantity of
+the Kv table. The output is v(nbias) - v(pbias), because the ring's sources
+follow pbias and its sinks nbias, and both move the frequency one way. Tune
+current enters behind the first integrator, so the loop shapes its noise like
+input noise times f. The white-FM level that gives the same in-band error is
+therefore the band mean over 1 kHz to 500 kHz weighted by f squared, and that
+mean times the slope of the Kv table at zero current squared is the frequency
+noise Sf of the tune path. In tt sample 1 on commit 0b9b031 the current noise
+falls from 159 pA/rtHz at 1 kHz to 18 pA/rtHz at 500 kHz, and its weighted
+mean is 19.4 pA/rtHz. The VCO's own bias devices give 77% of it, the summer
+14% and the minor DACs 9%, and the nbias diode is the largest single device.
+
+The ring's own starved devices cannot be reached by .noise in a running ring.
+Each of the 16 is an eighth of its bias diode at the diode's current density
+and sets one of the 16 half-delays, so together they move the frequency about
+as much as the two diodes do, and their share is counted once more. The
+phase noise is then white FM, L(df) = Sf / (2 df^2), given at 1 MHz. It stays
+an estimate: the noise is that of one held operating point, the switching of
+the minor DACs is not in it, and ngspice has no periodic noise analysis.
+
+The kit's res_high_po must make noise in .noise where resistors set currents.
+A lone resistor of the VCO's reference size (w 0.35, l 92) must give 4kTR
+within 20%, and the poly resistors of the summer and the VCO must show a
+contribution above zero in the tune-path analysis, or the bench fails.
 
 SNDR measurement
 ----------------
@@ -496,13 +599,57 @@ The CPU time follows the load of the machine more than the 7% shorter
 schedule. Every difference lies within about one count of a window, so the
 row measures the agreement no more finely than 0.01 code.
 
+Figures with measured thresholds and phase noise
+------------------------------------------------
+
+Runs of ``signoff sim -j 2 signoff/nipringadc.toml model_sndr --corner C --samples 2``
+for each corner C on commit 0b9b031, one corner at a time, with the extracted
+VCO and the other blocks as schematics. The nominal rows repeat the same
+command on commit 474f5c0, where the thresholds sat on the ideal grid and the
+phase noise was -120 dBc/Hz. Each cell gives samples 1 and 2.
+
+==========================  ==============  ==============  ==============
+Figure                      tt              ss              ff
+==========================  ==============  ==============  ==============
+sndr_db                     69.76, 67.69    68.49, 66.67    68.72, 67.86
+sndr_db, nominal            70.49, 68.13    69.12, 67.31    69.53, 67.94
+sqnr_db (noise off)         70.69, 68.98    69.42, 67.92    69.74, 69.13
+hd2_db                      -89.2, -73.6    -101.5, -73.5   -79.7, -73.4
+hd3_db                      -84.8, -85.6    -81.3, -84.1    -80.7, -86.2
+threshold_error_deg         7.21, 4.79      9.54, 4.50      5.62, 4.25
+folded_error_deg            1.54, 0.92      1.97, 0.83      1.69, 1.29
+sampler_offset_mv           20, 40          40, 40          20, 40
+sampler_strays              0, 0            0, 0            0, 0
+offset_shift_deg            1.26, 0.85      0.89, 1.37      1.27, 1.25
+vco_phase_noise_dbc         -108.3, -107.8  -107.9, -107.5  -108.3, -108.0
+tune_phase_noise_dbc        -109.1, -108.7  -108.9, -108.6  -109.0, -108.7
+ring_phase_noise_dbc        -115.9, -115.5  -114.9, -114.3  -116.8, -116.6
+VCO code                    11, 14          11, 14          20, 23
+CPU per run (s)             137, 136        144, 140        127, 129
+CPU per run, nominal (s)    129, 122        112, 118        96, 105
+==========================  ==============  ==============  ==============
+
+The phase noise sets most of the change. With the parameters of tt and ss
+sample 2 run again in the model (model.measure, seed 2) and the phase noise
+set back to -120 dBc/Hz, the SNDR rises by 0.8 and 1.0 dB, while the ideal
+threshold grid in place of the measured one raises it by 0.2 and 0.3 dB. ss
+sample 2 reads 66.67 dB against the 66 dB of row sndr.
+
+The ten samples of row sndr were run at ss and ff on commit b75be2e
+(``signoff sim -j 2 signoff/nipringadc.toml model_sndr --corner C --samples
+10``). sndr_db reads 66.67 to 68.49 dB at ss (lowest in sample 2) and 66.82 to
+69.69 dB at ff (lowest in sample 9), every run with a value. Over those 20
+runs threshold_error_deg reads 4.1 to 10.2 degrees, sampler_offset_mv 20 to
+40 mV, sampler_strays at most 1 and vco_phase_noise_dbc -108.3 to
+-107.2 dBc/Hz. tt was not run with ten samples.
+
 Not built yet
 -------------
 
 The following parameters are nominal because their block run is not part of
-the bench yet: the sixteen sampler thresholds with this sample's mismatch, and
-the VCO phase noise, which needs a transient-noise or periodic-noise estimate
-that ngspice does not give directly.
+the bench yet: the virtual-ground capacitance and the OTA's output swing. The
+noise of the samplers and of the switching minor DACs, sampler kickback and
+aperture are not in the model.
 
 Listed test miss
 ----------------
