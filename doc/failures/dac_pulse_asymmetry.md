@@ -10,7 +10,7 @@ The dac_asymmetry testbench measures each main-DAC unit's rise and fall charge e
 
 Every unit keeps its current on vgp about 26 ps too long at tt (29 ps at ss, 18 ps at ff), which is 0.66 fC a pulse. The code therefore reads low by an amount that follows the transition density, and a tone would carry a term at twice its frequency.
 
-The cause is the switch drive. The vgp-side NAND is driven by the slave output dn, and the vgn-side NAND by d, which is dn after the output buffer. The weak pull-up xmnandpp1 delays the sp rise to make up for the extra inversion, but the switch crossing on a rising bit still comes earlier than on a falling bit. The skew also moves with process, because the delay of a weak PMOS and that of an inverter do not track. The longer rising-bit overlap listed under dac_lean_timing in signoff/pending points the same way.
+The cause is the switch drive. The vgp-side NAND is driven by the slave output dn, and the vgn-side NAND by d, which is dn after the output buffer. The weak pull-up xmnandpp1 delays the sp rise to make up for the extra inversion, but the switch crossing on a rising bit still comes earlier than on a falling bit. The skew also moves with process, because the delay of a weak PMOS and that of an inverter do not track.
 
 A longer xmnandpp1 (0.25 um instead of 0.15 um) centres tt but gives 0.13, 0.32 and 0.29 mV at tt, ss and ff. The spread over the corners is nearly as wide as the window, so no single length holds every corner.
 
