@@ -207,8 +207,12 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - The noise budget leaves about 1 dB for phase noise and the worst seed.
      - costs the SNDR margin
      - The budget carries these lines; data-weighted averaging of the main DAC
-       is the fallback.
-     - model_sndr, pending with the model.
+       is the fallback if the worst seed falls below 67 dB.
+     - model_sndr at every corner and sample, with the phase noise and
+       sampler thresholds measured. The worst seed reads 66.13 dB (ss sample
+       4, HD2 -72.4 dBc, set by the main DAC's unit and charge errors), so
+       the fallback is called for and not built yet (signoff/pending,
+       dac_weighted_averaging).
    * - L1
      - vco_cal reported cal_done 201 clocks after the reset release instead of
        362, because the bridge into cal_ctrl had two thresholds and a clock

@@ -449,8 +449,43 @@ of 0.89 dB over ten noise seeds at 8192 clocks and 0.56 dB over six at
 Figures
 -------
 
-Runs of ``signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 2``
-for each corner C on commit d6210d9, one corner at a time, with the extracted
+The row's ten samples a corner with every measured parameter in place:
+``signoff sim -j 2 signoff/nipringadc.toml model_sndr --corner C --samples 10``
+for C in tt, ss and ff on commit 86cad6e, the three corners side by side (six
+runs at once), with the extracted VCO and the other blocks as schematics.
+
+==========================  ==============  ==============  ==============
+Figure, ten samples         tt              ss              ff
+==========================  ==============  ==============  ==============
+sndr_db                     68.06 to 70.64  66.13 to 68.69  67.32 to 69.67
+sqnr_db (noise off)         69.19 to 72.84  66.82 to 69.93  67.88 to 71.14
+hd2_db, worst               -72.3           -72.4           -72.2
+peak phase error (steps)    2.96 or less    2.92 or less    3.11 or less
+slips                       0               0               0
+dac_delay (T)               0.521           0.529           0.519
+dac_asymmetry_mv            0.22 to 0.45    0.41 to 1.00    0.19 to 0.28
+tune_lag_s (ns)             3.2 to 4.8      2.8 to 4.6      3.2 to 4.7
+threshold_error_deg         3.8 to 9.1      4.5 to 10.2     4.1 to 8.6
+vco_phase_noise_dbc         -108.3 to       -108.1 to       -108.3 to
+                            -107.6          -107.2          -107.8
+CPU per run (s)             83 to 97        88 to 110       77 to 93
+==========================  ==============  ==============  ==============
+
+Every run meets row sndr, the lowest with 0.13 dB to spare at ss sample 4,
+where the SQNR without noise is 66.82 dB and HD2 -72.4 dBc. The main DAC's
+unit currents and charge errors set that harmonic (DAC and tune-lag decks
+alone, below), and the phase-noise estimate takes about 0.8 dB more. The
+worst seed is below the 67 dB at which the noise budget calls for
+data-weighted averaging of the main DAC, which is not built yet
+(signoff/pending, dac_weighted_averaging).
+
+DAC and tune-lag decks alone
+----------------------------
+
+These runs had the measured DAC errors, retiming delay and tune lag but still
+the ideal threshold grid and -120 dBc/Hz of phase noise. Runs of ``signoff sim
+signoff/nipringadc.toml model_sndr --corner C --samples 2`` for each corner C
+on commit d6210d9, one corner at a time, with the extracted
 VCO and the other blocks as schematics. Each cell gives samples 1 and 2 (seeds
 1 and 2, which also seed the noise). The CPU time counts ngspice and the
 model together, with two runs side by side and other simulations on four to
@@ -599,10 +634,11 @@ The CPU time follows the load of the machine more than the 7% shorter
 schedule. Every difference lies within about one count of a window, so the
 row measures the agreement no more finely than 0.01 code.
 
-Figures with measured thresholds and phase noise
-------------------------------------------------
+Threshold and phase-noise decks alone
+-------------------------------------
 
-Runs of ``signoff sim -j 2 signoff/nipringadc.toml model_sndr --corner C --samples 2``
+These runs had the measured thresholds and phase noise but still the nominal
+DAC errors, retiming delay and tune lag. Runs of ``signoff sim -j 2 signoff/nipringadc.toml model_sndr --corner C --samples 2``
 for each corner C on commit 0b9b031, one corner at a time, with the extracted
 VCO and the other blocks as schematics. The nominal rows repeat the same
 command on commit 474f5c0, where the thresholds sat on the ideal grid and the
@@ -642,6 +678,28 @@ The ten samples of row sndr were run at ss and ff on commit b75be2e
 runs threshold_error_deg reads 4.1 to 10.2 degrees, sampler_offset_mv 20 to
 40 mV, sampler_strays at most 1 and vco_phase_noise_dbc -108.3 to
 -107.2 dBc/Hz. tt was not run with ten samples.
+
+Sweeps outside CI
+-----------------
+
+``make model-sweep`` runs the model (model/sweep.py) at the parameters that
+model_sndr wrote for sample 1 of each corner (MODEL_RUN, by default the last
+signoff run's model_sndr folder) and writes runs/model_sweep.txt. Without noise
+it holds 21 DC inputs from -0.5 to +0.5 V for 4096 clocks each and prints the
+mean code, the peak phase error and the slips. With noise seed 1 it runs
+records of 16384 clocks of the 100 kHz tone from -20 to 0 dBFS and prints SNDR,
+SQNR, the peak phase error and the slips. It then overloads the input to 0.7 V
+for 25 and for 200 clocks, returns it to 0.25 V of either sign, and prints the
+clocks until the first 32-clock window after which every window's mean lies
+within 0.1 LSB of the settled code.
+
+The committed runs/model_sweep.txt was made from the parameters of the
+clean-clone CI run of commit 14ca16e. At every corner the mean code follows
+4 + 8 Vd within 0.04 LSB from -0.45 to +0.45 V with no slip and a peak phase
+error of 4.28 steps or less, the SNDR of a 16384-clock record rises from 55.3
+to 57.5 dB at -20 dBFS to 75.8 to 76.4 dB at -1 dBFS and collapses to 35 to 42
+dB at 0 dBFS, where the code reaches its ends, and the loop recovers from
+either overload within 5 clocks without a slip.
 
 Not built yet
 -------------

@@ -120,9 +120,16 @@ rounds. With the fault a run took 70 and 72 CPU-seconds at tt (commit
 89f01ab, the patch applied in a copy). The CPU time of a run follows the
 machine's load: the row's ten samples a corner took 46 to 85 CPU-seconds a
 run, and rounds of two runs 61 to 87 s of wall time, with the load average
-between 2 and 7 (Behavioural model, Figures). The fault therefore needs about
-15 to 22 minutes. It has not been through a CI run yet, and its wall time
-there depends on what runs beside it.
+between 2 and 7 (Behavioural model, DAC and tune-lag decks alone). The
+sampler and phase-noise decks (samplers, ring_phases and tune_noise) add about
+20 CPU-seconds, and with them a run took 77 to 110 CPU-seconds with six runs
+at once (commit 86cad6e, Behavioural model, Figures). The fault therefore
+needs about 20 to 28 minutes, longer than a single run's time-out, so the
+configuration sets patience = 2, which doubles signoff's time-outs.
+
+model_match runs once a corner. It repeats model_sndr's block decks and then
+simulates 7.68 us of the converter from an operating point, which took 1430
+to 1544 CPU-seconds a run (Behavioural model, Model against transistors).
 
 The 30 mismatch samples of quant_sweep, which the plan asks for, would add
 about 170 CPU-minutes (5.6 minutes a run in this run), about 720 in all, which
