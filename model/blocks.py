@@ -10,6 +10,8 @@ import numpy as np
 
 sys.path.insert(0, str(Path(__file__).resolve().parent.parent / "scripts"))
 from quant_sweep import rising_crossings  # noqa: E402
+import dac_asymmetry  # noqa: E402
+from wrdata import DataError  # noqa: E402
 
 DECKS = Path(__file__).parent / "decks"
 ROOT = Path(__file__).parent.parent
@@ -93,13 +95,11 @@ DAC_FLAT = (5e-9, 9.5e-9)
 
 
 def charge(time, current, start, stop):
-    """Integral of a current from start to stop, trapezoids on the simulator's own time points."""
-    if start < time[0] or stop > time[-1]:
-        raise BlockError(f"dac_units: window {start * 1e9:.2f} to {stop * 1e9:.2f} ns runs past the data")
-    inside = (time > start) & (time < stop)
-    points = np.concatenate(([start], time[inside], [stop]))
-    values = np.interp(points, time, current)
-    return float(np.sum(np.diff(points) * (values[1:] + values[:-1]) / 2))
+    """Integral of a current from start to stop, as dac_asymmetry takes it."""
+    try:
+        return dac_asymmetry.charge(time, current, start, stop)
+    except DataError as error:
+        raise BlockError(f"dac_units: {error}") from error
 
 
 def dac_transitions(time, side_p, side_n):
@@ -213,16 +213,21 @@ def read_raw(path):
     return names, table
 
 
+def resistor_noise(output, deck, temperature, resistance):
+    """A lone res_high_po's .noise within 20% of 4kTR, or the deck's noise estimate means nothing."""
+    resistor = one(output, "resistor_noise_v2_per_hz", deck)
+    thermal = 4 * BOLTZMANN * (temperature + 273.15) * resistance
+    if not 0.8 < resistor / thermal < 1.25:
+        raise BlockError(f"{deck}: res_high_po gave {resistor:.3g} V2/Hz in .noise against 4kTR {thermal:.3g}")
+
+
 def front_noise(blocks, temperature, rin):
     output = blocks.run("front_noise", includes=["spice/integrator.spice"])
     figures = {"ota_gain_db": one(output, "ota_gain_db", "front_noise"),
                "ota_gbw_hz": one(output, "ota_gbw_hz", "front_noise")}
 
     # the kit's res_high_po must make its thermal noise in .noise, or the estimate means nothing
-    resistor = one(output, "resistor_noise_v2_per_hz", "front_noise")
-    thermal = 4 * BOLTZMANN * (temperature + 273.15) * rin
-    if not 0.8 < resistor / thermal < 1.25:
-        raise BlockError(f"front_noise: res_high_po gave {resistor:.3g} V2/Hz in .noise against 4kTR {thermal:.3g}")
+    resistor_noise(output, "front_noise", temperature, rin)
 
     names, table = read_raw(blocks.folder / "front_noise.raw")
     frequency = table[:, names.index("frequency")]
@@ -594,10 +599,7 @@ def tune_noise(blocks, code, kv_current, kv_frequency, temperature):
 
     # the vco's reference resistor alone must make its thermal noise in .noise
     resistance = one(output, "resistor_ohm", "tune_noise")
-    resistor = one(output, "resistor_noise_v2_per_hz", "tune_noise")
-    thermal = 4 * BOLTZMANN * (temperature + 273.15) * resistance
-    if not 0.8 < resistor / thermal < 1.25:
-        raise BlockError(f"tune_noise: res_high_po gave {resistor:.3g} V2/Hz in .noise against 4kTR {thermal:.3g}")
+    resistor_noise(output, "tune_noise", temperature, resistance)
 
     names, table = read_raw(blocks.folder / "tune_noise.raw")
     frequency = table[:, names.index("frequency")]
