@@ -180,8 +180,8 @@ Other targets: `make extracted` (Magic's netlist of the drawn VCO with its paral
 runs/window_shift.txt), `make solver-shift` (adc_fixed at tt with the project's
 solver settings and with ngspice's defaults, recorded in runs/solver_shift.txt),
 `make datasheet` (doc/datasheet.rst and its plots in doc/datasheet/ from the
-whole signoff run in build/signoff, with `COMMIT=` naming the run's commit)
-`make flow` (cal_ctrl through the kit's stock OpenROAD flow and its timing at the
+whole signoff run in build/signoff, with `COMMIT=` naming the run's commit),
+`make model-sweep` (the loop model over DC input, tone level and overload at sample 1 of each corner of the last model_sndr run, recorded in runs/model_sweep.txt), `make flow` (cal_ctrl through the kit's stock OpenROAD flow and its timing at the
 slow and fast corners, as the bench logic_flow runs it; see Calibration logic
 flow) and `scripts/crossings.sh` (each block's shortest bench at the crossings of the
 supply, temperature, MOS and passive ranges, outside the locked corners).
