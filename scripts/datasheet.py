@@ -395,6 +395,21 @@ def spectrum_run(spec):
     return best
 
 
+def match_rows(spec):
+    """Mean codes of the transistors and the model at each input of every model_match run."""
+    rows = []
+    for corner, _, folder in points(spec, "model_match", {}):
+        figures = printed(os.path.join(folder, "command.log"))
+        for name in ("m025", "0", "p025"):
+            keys = (f"vin_{name}_mv", f"transistor_code_{name}", f"model_code_{name}")
+            if not all(key in figures for key in keys) or "vco_code" not in figures:
+                raise SheetError(f"{folder}: model_match printed no {name} window")
+            volts, transistors, model = (figures[key] for key in keys)
+            rows.append([corner, f"{figures['vco_code']:.0f}", f"{volts:.1f}", f"{transistors:.4f}",
+                         f"{model:.4f}", f"{transistors - model:+.4f}"])
+    return rows
+
+
 def plot_spectrum(found, path, source):
     point, sndr, data_path = found
     names, data = read_table(data_path)
@@ -728,6 +743,17 @@ def write_sheet(args):
         lines += figure_lines(image(name), caption)
     else:
         lines += [f"The model's output spectrum is not in the {source}.", ""]
+
+    # model against transistors
+    lines += ["Model against transistors", "-------------------------", ""]
+    matched = match_rows(spec)
+    if matched:
+        lines += ["model_match holds the coarse code that a VCO-alone search found, runs the transistor",
+                  "converter at three DC inputs and the model at the same code and parameters, and compares",
+                  f"the mean codes of 96-clock windows, {source}:", ""]
+        lines += list_table(["Corner", "Code", "Input (mV)", "Transistors", "Model", "Difference (LSB)"], matched)
+    else:
+        lines += [f"model_match did not run in the {source}.", ""]
 
     # layout
     lines += ["VCO layout", "----------", ""]

@@ -130,3 +130,20 @@ def test_vco_log_without_code_frequencies_fails(tmp_path, capsys):
     status, _ = generate(tmp_path, run)
     assert status != 0
     assert "no frequency of a code" in capsys.readouterr().err
+
+
+def test_model_against_transistors(tmp_path):
+    status, sheet = generate(tmp_path)
+    assert status == 0
+    rows = table_rows(sheet.read_text())
+    assert ["tt", "16", "-247.5", "2.0208", "2.0159", "+0.0049"] in rows
+    assert ["tt", "16", "247.5", "5.9792", "5.9839", "-0.0047"] in rows
+
+
+def test_model_match_without_a_window_fails(tmp_path, capsys):
+    run = copy_run(tmp_path)
+    log = run / "nipringadc" / "spec" / "model_match" / "tt" / "command.log"
+    log.write_text("vco_code = 16\ncode_error_lsb = 0.01\n")
+    status, _ = generate(tmp_path, run)
+    assert status != 0
+    assert "printed no m025 window" in capsys.readouterr().err
