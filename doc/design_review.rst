@@ -27,7 +27,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - A second minor DAC, return-to-zero in the low half of the clock and
        driven by f, compensates the loop delay (k0).
      - scripts/loop_coefficients.py (worst SQNR over 27 coefficient sets);
-       adc_fixed shows the loop settling. model_sndr is pending.
+       adc_fixed shows the loop settling, and model_sndr (row sndr) runs the
+       loop at every corner and sample.
    * - R2
      - Comparing each phase only with its complement gives five levels, with
        the units switching in fixed pairs and HD2 near -70 dBc.
@@ -35,7 +36,7 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - Four samplers compare a phase with the next phase's complement:
        sixteen thresholds and nine levels.
      - adc_fixed counts each level (rows levels_0 to levels_8). Thresholds
-       in the model are pending with the model.
+       enter the model from model_sndr's samplers deck in every run.
    * - R3
      - The XOR detector folds past 180 degrees. Overshoot at +0.25 V with
        the loop gains 26 to 42% high at ff folds the detector.
@@ -43,7 +44,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - Nine levels, and coefficients chosen so that the phase error stays
        inside the detector with every coefficient moved by 30%.
      - scripts/loop_coefficients.py (peak phase error, DC to 0.3 V and the
-       tone). adc_cal at ff. The model sweep is pending.
+       tone). adc_cal at ff. ``make model-sweep`` prints the model's peak phase
+       error from -0.5 to +0.5 V and over tone level (runs/model_sweep.txt).
    * - R4
      - The tune input swings widely (4 to 20 MHz from clock to clock), and an
        unstarved keeper can latch a ring at 30% current.
@@ -119,7 +121,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - Unshaped main-DAC units at 0.2% sigma take most of the SNDR margin.
      - costs margin
      - The unit is designed for a sigma near 0.1%.
-     - dac_mc (row dac_sigma). HD2 and HD3 from the model are pending.
+     - dac_mc (row dac_sigma). model_sndr prints HD2 and HD3 with each
+       sample's unit currents.
    * - S1
      - After an overload (or when the loop first closes at a random phase),
        the clipped integrator drive exceeds the NRZ minor DAC's full output
@@ -131,8 +134,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        first at 3.2 k2, now at 4.0 k2 (35 uA), which also holds inputs to 90%
        of full scale (L9).
      - scripts/loop_coefficients.py (starts that never lock, against the
-       bound); adc_fixed closes the loop at an arbitrary phase and locks. A
-       transistor run that overloads and returns to 0.25 V is pending.
+       bound); adc_fixed closes the loop at an arbitrary phase and locks, and
+       overloads to 0.7 V and returns to 0.25 V (row overload_relock).
    * - S2
      - The DAC pulse asymmetry error scales with 4 - abs(code - 4), not as a
        fixed offset, and at -6 dBFS puts a 200 kHz harmonic far above the
@@ -140,7 +143,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - blocks SNDR
      - The asymmetry budget is 0.3 mV at zero input, and the model must apply
        each unit's measured rise and fall charge errors per transition.
-     - Pending with the model (model_sndr).
+     - model_sndr measures each unit's rise and fall charge errors in every
+       run and applies them on every transition.
    * - S3
      - An interpolating sampler that compares ph[k] with the complement of
        ph[k+1] sees two signals at the same rail, so offset decides and an
@@ -151,8 +155,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        of ph[k+4], ph[k+5], which cross at 0.9 V midway. A 270 fF load on
        every phase input of the quantizer stretches the edges to about two
        phase steps, and each average weights its earlier phase 0.56.
-     - adc_fixed (rows levels_0 to levels_8). The sixteen thresholds with
-       mismatch, passed to the model, are pending with the model.
+     - adc_fixed (rows levels_0 to levels_8). model_sndr passes the sixteen
+       thresholds with each sample's mismatch to the model.
    * - S4
      - During the search the input current flows through the closed reset
        switches, and the integrator's output offset shifts the VCO by several
@@ -202,7 +206,7 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        buffer later. A second slave gives dp on the same edge as dn, and both
        NAND gates take the slave outputs (doc/failures/dac_pulse_asymmetry.md).
      - dac_asymmetry (row dac_pulse_asymmetry) at every corner. In the whole signoff run of commit a7fd5b6: 0.063 mV at tt, 0.105 mV at ss and 0.030 mV at ff. The
-       model's use of the per-unit errors is pending (dac_asymmetry).
+       model applies the per-unit errors that model_sndr measures in each run.
    * - R15
      - The noise budget leaves about 1 dB for phase noise and the worst seed.
      - costs the SNDR margin
@@ -252,8 +256,9 @@ it. A test marked pending is not built yet and stands in signoff/pending.
        the loop open and prints the level counts and the sixteen thresholds.
      - quant_sweep at every corner (rows quant_levels_0 to quant_levels_8,
        quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6. The interpolation skew of that run (doc/failures/quant_interpolation_skew_ff.md) is removed in the quant_sweep runs of commit 0cc2330, and in the whole signoff run of commit 18c8f49 the threshold error reads 0.53 to 2.49 degrees and the folded error 0.46 to 0.60 degrees over tt, ss and ff. levels_0 and levels_8
-       of adc_fixed stay pending with their reason, and so do the 30
-       mismatch samples (sampler_thresholds). Counted over all five windows
+       of adc_fixed stay pending with their reason. The thresholds of each
+       mismatch sample enter the model from short sampler runs in model_sndr
+       rather than from 30 quant_sweep runs. Counted over all five windows
        of adc_fixed, levels 0 and 8 occur 15 and 59 times, and on the drawn
        VCO the threshold error reads 2.87 to 3.43 degrees (CI run of commit
        a4cf86b), up from 0.53 to 2.49 on the schematic, because the drawn

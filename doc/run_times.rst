@@ -134,6 +134,6 @@ to 1544 CPU-seconds a run (Behavioural model, Model against transistors).
 The 30 mismatch samples of quant_sweep, which the plan asks for, would add
 about 170 CPU-minutes (5.6 minutes a run in this run), about 720 in all, which
 at this run's packing would take about 95 minutes. That does not fit the 90
-minutes, so they are not in the configuration (signoff/pending,
-sampler_thresholds). The model's bench is to take the thresholds with mismatch
-from short ramps of each sampler instead.
+minutes, so they are not in the configuration. model_sndr takes the thresholds
+of each mismatch sample from short runs of the samplers alone instead
+(Behavioural model, Sampler thresholds).
