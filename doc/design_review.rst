@@ -255,8 +255,9 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - quant_sweep turns the VCO phase once against the fs/4 reference with
        the loop open and prints the level counts and the sixteen thresholds.
      - quant_sweep at every corner (rows quant_levels_0 to quant_levels_8,
-       quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6. The interpolation skew of that run (doc/failures/quant_interpolation_skew_ff.md) is removed in the quant_sweep runs of commit 0cc2330, and in the whole signoff run of commit 18c8f49 the threshold error reads 0.53 to 2.49 degrees and the folded error 0.46 to 0.60 degrees over tt, ss and ff. levels_0 and levels_8
-       of adc_fixed stay pending with their reason. The thresholds of each
+       quant_threshold_error, quant_folded_error). Every level occurs at tt, ss and ff in the whole signoff run of commit a7fd5b6. The interpolation skew of that run (doc/failures/quant_interpolation_skew_ff.md) is removed in the quant_sweep runs of commit 0cc2330, and in the whole signoff run of commit 18c8f49 the threshold error reads 0.53 to 2.49 degrees and the folded error 0.46 to 0.60 degrees over tt, ss and ff. levels_0 to levels_8
+       of adc_fixed are met (13 or more clocks each in the clean-clone CI
+       run of commit 14ca16e). The thresholds of each
        mismatch sample enter the model from short sampler runs in model_sndr
        rather than from 30 quant_sweep runs. Counted over all five windows
        of adc_fixed, levels 0 and 8 occur 15 and 59 times, and on the drawn
