@@ -694,12 +694,19 @@ clocks until the first 32-clock window after which every window's mean lies
 within 0.1 LSB of the settled code.
 
 The committed runs/model_sweep.txt was made from the parameters of the
-clean-clone CI run of commit 14ca16e. At every corner the mean code follows
-4 + 8 Vd within 0.04 LSB from -0.45 to +0.45 V with no slip and a peak phase
-error of 4.28 steps or less, the SNDR of a 16384-clock record rises from 55.3
-to 57.5 dB at -20 dBFS to 75.8 to 76.4 dB at -1 dBFS and collapses to 35 to 42
-dB at 0 dBFS, where the code reaches its ends, and the loop recovers from
-either overload within 5 clocks without a slip.
+clean-clone CI run of commit 72a760c, sample 1 of each corner, with measured
+sampler thresholds. From -0.40 to +0.45 V the mean code follows 4 + 8 Vd within
+0.04 LSB with no slip at every corner, except +0.45 V at ss (2 slips). At -0.45
+V the loop slips at every corner (44, 89 and 12 slips at tt, ss and ff), and
+the mean code lies 0.24, 0.51 and 0.05 LSB from 4 + 8 Vd. The same sweep on
+the parameters of the CI run of commit 14ca16e, whose thresholds sat on the
+ideal grid, held every point from -0.45 to +0.45 V within 0.04 LSB with no
+slip and a peak phase error of 4.28 steps or less. The tone sweep shows the
+same edge: at -1 dBFS the SNDR falls to 37.8 dB at tt and 23.9 dB at ss with
+slips, where ff reads 72.6 dB. The overloads recover within 5 clocks, with up
+to 5 slips. So the sampler mismatch of this sample takes away the margin of
+the phase detector at 90% of full scale. The transistor rows (dc_range) run
+without mismatch, and this is on signoff/pending (range_with_mismatch).
 
 Not built yet
 -------------

@@ -65,33 +65,37 @@ Whole signoff run
 -----------------
 
 Every bench runs in CI at every corner of its rows. The clean-clone CI run of
-commit 14ca16e (.ci/run) took 73 minutes of wall time on the 8-core machine,
-with signoff/nipringadc.toml and signoff/vco.toml side by side and one other
-simulation (adc_fixed at tt) beside it for its first 20 minutes. Its deck runs
-add up to 482 minutes, model_sndr's 30 runs to 61 CPU-minutes (cpu_s as each
-run prints it) and logic_flow to about 4 minutes, which is close to the run's
-CPU time because every ngspice run uses one thread. doc/bench_times.rst gives
-each deck bench's runs, written by scripts/run_times.py from that run; it does
-not list the command benches.
+commit 72a760c (.ci/run) took 102 minutes of wall time on the 8-core machine
+with nothing else running, signoff/nipringadc.toml and signoff/vco.toml side
+by side. The spec check took 81 minutes and the three faults 20 minutes after
+it, nearly all of that the model fault's 30 model_sndr runs two at a time
+(39 CPU-minutes, with 44.6 to 47.0 dB read). The deck runs add up to 476
+minutes (doc/bench_times.rst, written by scripts/run_times.py from that run,
+which does not list the command benches), model_sndr's 30 runs to 39
+CPU-minutes and model_match's three to 67 (cpu_s as each run prints it), and
+logic_flow to about 5 minutes. The clean-clone CI run of commit 14ca16e, before
+model_match, the model fault and the new model decks, took 73 minutes.
 
 ==============  =====  ==========================  ================
 Bench           Runs   Simulated                   Longest run
 ==============  =====  ==========================  ================
-adc_fixed       1      24.1 us of converter        64.9 min
-adc_cal         3      14.98 us of converter       44.1 min
-vco_cal         9      9.4 us of VCO, quantizer,   20.0 min
+adc_fixed       1      24.1 us of converter        65.4 min
+adc_cal         3      14.98 us of converter       45.6 min
+model_match     3      block decks, 7.68 us of     23.3 min
+                       converter and the model
+vco_cal         9      9.4 us of VCO, quantizer,   21.7 min
                        summer and cal_ctrl, minor
                        DACs as held currents
-startup         9      8.8 us of bias and three    7.4 min
+startup         9      8.8 us of bias and three    5.6 min
                        VCOs
-quant_sweep     3      3.7 us of VCO and           6.2 min
+quant_sweep     3      3.7 us of VCO and           6.0 min
                        quantizer
-vco_tune        10+3   VCO with its samplers'      3.1 min
+vco_tune        10+3   VCO with its samplers'      3.6 min
                        input stage as load
-model_sndr      30     block decks and 65536       2.3 min
+model_sndr      30     block decks and 65536       1.4 min
                        clocks of the model
-logic_flow      1      cal_ctrl through OpenROAD   4.1 min
-front_offset    33     front end, one sample each  1.0 min
+logic_flow      1      cal_ctrl through OpenROAD   5.3 min
+front_offset    33     front end, one sample each  0.7 min
 others          99     block benches and           under 2 min
                        logic_bench
 ==============  =====  ==========================  ================

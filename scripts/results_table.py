@@ -111,6 +111,8 @@ def netlist_text(kinds, extracted, about=""):
     # a model row's figures come from the model, fed by block runs on these netlists
     if netlist == "-":
         return netlist
+    if about.startswith("Model against transistors"):
+        return f"converter ({netlist}) against the model"
     if about.startswith("Model"):
         return f"model, from block runs ({netlist})"
     if about.startswith("Calibration logic"):
