@@ -123,13 +123,17 @@ def test_buses_folded():
         ("vdd", "vdd"), ("d[2:0]", "d"), ("loop_en", "loop_en"), ("cb[1:0]", "cb")]
 
 
-def test_vco_log_without_code_frequencies_fails(tmp_path, capsys):
+def garbled_log_fails(tmp_path, capsys, log, text, message):
     run = copy_run(tmp_path)
-    log = run / "nipringadc" / "spec" / "vco_tune" / "tt_temp_27" / "run.log"
-    log.write_text("f_min_mhz = 9.6\nf_max_mhz = 16.1\n")
+    (run / "nipringadc" / "spec" / log).write_text(text)
     status, _ = generate(tmp_path, run)
     assert status != 0
-    assert "no frequency of a code" in capsys.readouterr().err
+    assert message in capsys.readouterr().err
+
+
+def test_vco_log_without_code_frequencies_fails(tmp_path, capsys):
+    garbled_log_fails(tmp_path, capsys, "vco_tune/tt_temp_27/run.log", "f_min_mhz = 9.6\nf_max_mhz = 16.1\n",
+                      "no frequency of a code")
 
 
 def test_model_against_transistors(tmp_path):
@@ -141,9 +145,5 @@ def test_model_against_transistors(tmp_path):
 
 
 def test_model_match_without_a_window_fails(tmp_path, capsys):
-    run = copy_run(tmp_path)
-    log = run / "nipringadc" / "spec" / "model_match" / "tt" / "command.log"
-    log.write_text("vco_code = 16\ncode_error_lsb = 0.01\n")
-    status, _ = generate(tmp_path, run)
-    assert status != 0
-    assert "printed no m025 window" in capsys.readouterr().err
+    garbled_log_fails(tmp_path, capsys, "model_match/tt/command.log", "vco_code = 16\ncode_error_lsb = 0.01\n",
+                      "printed no m025 window")
