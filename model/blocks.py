@@ -219,6 +219,7 @@ def resistor_noise(output, deck, temperature, resistance):
     thermal = 4 * BOLTZMANN * (temperature + 273.15) * resistance
     if not 0.8 < resistor / thermal < 1.25:
         raise BlockError(f"{deck}: res_high_po gave {resistor:.3g} V2/Hz in .noise against 4kTR {thermal:.3g}")
+    return thermal
 
 
 def front_noise(blocks, temperature, rin):
@@ -227,7 +228,7 @@ def front_noise(blocks, temperature, rin):
                "ota_gbw_hz": one(output, "ota_gbw_hz", "front_noise")}
 
     # the kit's res_high_po must make its thermal noise in .noise, or the estimate means nothing
-    resistor_noise(output, "front_noise", temperature, rin)
+    thermal = resistor_noise(output, "front_noise", temperature, rin)
 
     names, table = read_raw(blocks.folder / "front_noise.raw")
     frequency = table[:, names.index("frequency")]

@@ -99,3 +99,23 @@ def test_step_too_small_fails():
     edges = ring_edges((12.5e6, 12.6e6), 230e-9, 4e-9, offsets, 400e-9)
     with pytest.raises(blocks.BlockError, match="2%"):
         blocks.step_delay(edges, 230e-9, (120e-9, 230e-9), (270e-9, 400e-9), 12.5e6, 12.6e6)
+
+
+def test_front_noise_reads_its_run(tmp_path):
+    thermal = 4 * blocks.BOLTZMANN * 300.15 * 5000
+
+    class Run:
+        folder = tmp_path
+
+        def run(self, name, includes=()):
+            return f"ota_gain_db = 66\nota_gbw_hz = 1e8\nresistor_noise_v2_per_hz = {thermal}\n"
+
+    (tmp_path / "front_noise.raw").write_text(
+        "Title: t\nPlotname: p\nFlags: real\nNo. Variables: 4\nNo. Points: 2\nVariables:\n"
+        "\t0\tfrequency\tfrequency\n\t1\tonoise_spectrum\tvoltage-density\n"
+        "\t2\tinoise_spectrum\tvoltage-density\n\t3\tonoise.m.xota.mn1\tvoltage-density\n"
+        "Values:\n 0\t1e3\n\t2e-6\n\t2e-8\n\t2e-6\n\n 1\t5e5\n\t2e-6\n\t2e-8\n\t2e-6\n")
+    found = blocks.front_noise(Run(), 27.0, 5000.0)
+    assert found["ota_gain_db"] == 66
+    assert found["input_noise_v2_per_hz"] == pytest.approx(4e-16)
+    assert found["rin_thermal_v2_per_hz"] == pytest.approx(2 * thermal)
