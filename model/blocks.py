@@ -13,6 +13,8 @@ from quant_sweep import rising_crossings  # noqa: E402
 import dac_asymmetry  # noqa: E402
 from wrdata import DataError  # noqa: E402
 
+from model import loop  # noqa: E402
+
 DECKS = Path(__file__).parent / "decks"
 ROOT = Path(__file__).parent.parent
 BOLTZMANN = 1.380649e-23
@@ -541,11 +543,6 @@ def samplers(blocks, code, vdd):
 PHASE_NOISE_OFFSET_HZ = 1e6
 
 
-def kv_slope(current, frequency):
-    """Slope of the Kv table at zero tune current, in Hz per A."""
-    return float((np.interp(1e-6, current, frequency) - np.interp(-1e-6, current, frequency)) / 2e-6)
-
-
 def phase_noise_dbc(frequency_noise, offset=PHASE_NOISE_OFFSET_HZ):
     """White-FM phase noise L(offset) in dBc/Hz of a one-sided frequency noise in Hz2/Hz."""
     if not frequency_noise > 0:
@@ -632,7 +629,7 @@ def tune_noise(blocks, code, kv_current, kv_frequency, temperature):
         raise BlockError(f"tune_noise: no noise from the bias diodes {diodes}")
 
     current_noise = _band_mean(frequency, total, exponent=2)
-    kv = kv_slope(kv_current, kv_frequency)
+    kv = loop.kv_slope(kv_current, kv_frequency)
     return {
         "vco_phase_noise_dbc": phase_noise_dbc(kv ** 2 * (current_noise + groups["diodes"])),
         "tune_phase_noise_dbc": phase_noise_dbc(kv ** 2 * current_noise),

@@ -233,13 +233,17 @@ def simulate(parameters, vin, seed=None, start_error=0.0):
     return {"codes": codes, "toggles": toggles, "errors": errors, "slips": int(slips), "peak_error": float(peak)}
 
 
+def kv_slope(current, frequency):
+    """Slope of the Kv table at zero tune current, in Hz per A."""
+    return float((np.interp(1e-6, current, frequency) - np.interp(-1e-6, current, frequency)) / 2e-6)
+
+
 def coefficients(parameters):
     """k1, k2 and k0 of the loop design at the slope of the Kv table around zero current."""
     current = np.array(parameters["kv_current_a"])
     frequency = np.array(parameters["kv_frequency_hz"])
     centre = float(np.interp(0.0, current, frequency))
-    slope = (np.interp(1e-6, current, frequency) - np.interp(-1e-6, current, frequency)) / 2e-6
-    kvi = slope / 12.5e6
+    kvi = kv_slope(current, frequency) / 12.5e6
     period = 1.0 / parameters["fs_hz"]
     iu = float(np.mean(parameters["iu_a"]))
     return {

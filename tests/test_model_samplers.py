@@ -8,7 +8,7 @@ import pytest
 
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
-from model import blocks  # noqa: E402
+from model import blocks, loop  # noqa: E402
 
 VDD = 1.8
 PERIOD = 20e-9
@@ -279,7 +279,7 @@ def test_white_fm_phase_noise():
 def test_kv_slope_of_a_line():
     current = [-30e-6, 0.0, 30e-6]
     frequency = [5e6, 12.5e6, 20e6]
-    assert blocks.kv_slope(current, frequency) == pytest.approx(7.5e6 / 30e-6)
+    assert loop.kv_slope(current, frequency) == pytest.approx(7.5e6 / 30e-6)
 
 
 def test_bias_diodes_of_the_schematic_and_of_a_duplicate(tmp_path):
