@@ -704,9 +704,15 @@ ideal grid, held every point from -0.45 to +0.45 V within 0.04 LSB with no
 slip and a peak phase error of 4.28 steps or less. The tone sweep shows the
 same edge: at -1 dBFS the SNDR falls to 37.8 dB at tt and 23.9 dB at ss with
 slips, where ff reads 72.6 dB. The overloads recover within 5 clocks, with up
-to 5 slips. So the sampler mismatch of this sample takes away the margin of
-the phase detector at 90% of full scale. The transistor rows (dc_range) run
-without mismatch, and this is on signoff/pending (range_with_mismatch).
+to 5 slips. So the threshold errors of this sample take away the margin of
+the phase detector at 90% of full scale. They come mostly from the phase
+waveforms of ring_phases, the ring and its interpolation network with
+mismatch: at tt sample 1 the thresholds with the sampler levels set to zero
+already lie up to 7 degrees off the grid, while the measured sampler levels
+(20 mV offset, 2.5 mV hysteresis) move them by 1.3 degrees at most, because
+each sampler input slews about 1.1 V a phase step at its crossing. The
+transistor rows (dc_range) run without mismatch, and this is on
+signoff/pending (range_with_mismatch).
 
 Not built yet
 -------------
