@@ -708,7 +708,7 @@ to 5 slips. So the threshold errors of this sample take away the margin of
 the phase detector at 90% of full scale. They come mostly from the phase
 waveforms of ring_phases, the ring and its interpolation network with
 mismatch: at tt sample 1 the thresholds with the sampler levels set to zero
-already lie up to 7 degrees off the grid, while the measured sampler levels
+already lie about 6 degrees off the grid at worst (7.2 with them), while the measured sampler levels
 (20 mV offset, 2.5 mV hysteresis) move them by 1.3 degrees at most, because
 each sampler input slews about 1.1 V a phase step at its crossing. The
 transistor rows (dc_range) run without mismatch, and this is on
