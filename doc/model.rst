@@ -37,8 +37,12 @@ changes at the DAC edge, the unit's rise or fall charge error (the extra
 differential charge pulled, in coulombs) is added to the virtual ground at
 that instant. The main and NRZ DACs switch dac_delay T after the sample.
 
-Summer and tune nodes. The summer gives is = Gsum vo, bounded at +-Ib (its
-tail current). The differential tune current is
+Summer and tune nodes. The summer gives is = S(vo), the large-signal
+transfer that summer_minor measures with a slow ramp of the integrator outputs
+over +-2 (VDD - 1 V) differential (+-1.6 V at 1.8 V). S is interpolated
+linearly and held at its end points beyond that range. It compresses towards
+the tails' current Ib, and Gsum is its slope at zero. The differential tune
+current is
 
 .. math::
 
@@ -76,9 +80,9 @@ theta before each sample. Both are drawn from the run's seed with numpy's
 default generator, so a run is deterministic for its seed.
 
 The input is held over each clock, as in the coefficient model. With an ideal
-OTA, a linear Kv held at 0.3 and 1.7 of 12.5 MHz, no lag and equal units, the
-model gives the codes of scripts/loop_coefficients.py exactly for the same k1,
-k2 and k0 (tests/test_model.py).
+OTA, a straight summer, a linear Kv held at 0.3 and 1.7 of 12.5 MHz, no lag
+and equal units, the model gives the codes of scripts/loop_coefficients.py
+exactly for the same k1, k2 and k0 (tests/test_model.py).
 
 Parameters
 ----------
@@ -101,6 +105,8 @@ ota_gbw_hz                 100e6            Hz        front_noise, .ac forward g
 ota_swing_v                1.5              V         nominal, differential
 gsum_a_per_v               27.8e-6          A/V       summer_minor, op at +-50 mV
 summer_bound_a             34.6e-6          A         summer_minor, op at full input
+summer_input_v             17 points        V         summer_minor, 81 points of the ramp
+summer_current_a           17 points        A         summer_minor, 81 points of the ramp
 iu_a                       8 x 12.5e-6      A         dac_units, transient, this sample's units
 dac_rise_charge_c          8 values         C         dac_units, transient, this sample's units
 dac_fall_charge_c          8 values         C         dac_units, transient, this sample's units
@@ -147,8 +153,9 @@ Deck          What it runs                                           CPU (tt)
 dac_units     bias and main DAC, the units switched up one a clock    22 s
               and back down (386 ns transient), one Rin (op), Cint
               (.ac)
-summer_minor  bias, summer, both minor DACs and the extracted VCO's   8 s
-              tune inputs, five operating points
+summer_minor  bias, summer, both minor DACs and the extracted VCO's   7 s
+              tune inputs, five operating points, and the summer's
+              input ramped over the OTA's swing (20 us transient)
 front_noise   bias, integrator, main DAC, summer: OTA forward gain   13 s
               (.ac), input-referred .noise over 1 kHz to 500 kHz,
               and one res_high_po alone in .noise
@@ -171,7 +178,8 @@ summer_minor, front_noise, vco_kv and the model, and of commit 0b9b031 for
 samplers, ring_phases and tune_noise, each deck run again alone from that
 run's folder while other simulations used five to six of the eight cores. The
 decks of commit 474f5c0 took 28 s (dac_units) and 57 s (vco_kv) on the same
-netlist and machine.
+netlist and machine. summer_minor was timed again alone in the same way after
+its ramp was added. Without the ramp it took 3 s.
 
 The main DAC's latches have no static state that an operating point can
 find (one stage of each unit floats while the clock is held), so the unit
@@ -189,6 +197,25 @@ as VCO phase noise instead.
 The Kv table spans about +-32 uA of differential tune current, 0.31 to 1.68
 of 12.5 MHz at tt, and is held at its ends beyond that, as the coefficient
 model holds the VCO rate at 0.3 and 1.7.
+
+The summer's table holds the differential output current i(vsum_p) -
+i(vsum_n) at 81 evenly spaced differential inputs between the two full-input
+operating points, taken from a 20 us ramp of both inputs in opposite senses
+about 0.9 V (tran 20n), which is quasi-static for this cell. A .dc sweep is
+not used, because under signoff each of its points starts gmin stepping and
+the sweep takes minutes at 100 C. The ramp must rise at every point and reach
+both ends within 1 mV, its slope over +-50 mV must lie within 1% of Gsum, and
+its currents at the ends within 1% of Ib of those at the operating points, or
+the bench fails. At tt the transfer falls to about 0.985 of the straight line
+at 0.63 V and 0.98 at 0.70 V. The nominal table is the straight line Gsum vo
+clipped at +-Ib, with points on the two clip corners.
+
+bench_sndr prints summer_hd3_db, the third harmonic of the table's current in
+dB against its fundamental for a sine of 16 Im2 Vt / Gsum at the table's
+input, where Vt is the test tone's amplitude (0.25 V at -6 dBFS). In band the
+summer's current cancels that of the NRZ minor DAC, 16 Im2 a volt of input,
+so this sine is the integrator output that carries the tone, about 0.63 V at
+tt.
 
 Main DAC
 ~~~~~~~~

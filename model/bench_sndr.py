@@ -31,6 +31,14 @@ def environment(name):
     return value
 
 
+def summer_amplitude(im2, gsum):
+    """Integrator output amplitude, in volts, that carries the test tone in band.
+
+    In band the summer's current cancels that of the NRZ minor DAC, 16 Im2 per volt of input.
+    """
+    return 16 * im2 * measure.FULL_SCALE_V * 10 ** (LEVEL_DBFS / 20) / gsum
+
+
 def build(folder):
     """Parameters of this corner and sample, and the lines that say where each came from."""
     runs = blocks.Blocks(environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST"), folder)
@@ -54,10 +62,12 @@ def build(folder):
         f"{rise * 1e18:.0f} {fall * 1e18:.0f}" for rise, fall in zip(units["dac_rise_charge_c"], units["dac_fall_charge_c"])))
 
     summer = blocks.summer_minor(runs)
-    chosen.update(gsum_a_per_v=summer["gsum_a_per_v"], summer_bound_a=summer["summer_bound_a"],
-                  im2_a=summer["im2_a"], im0_a=summer["im0_a"])
+    chosen.update({name: summer[name] for name in ("gsum_a_per_v", "summer_bound_a", "summer_input_v",
+                                                     "summer_current_a", "im2_a", "im0_a")})
     figures["gsum_ua_per_v"] = summer["gsum_a_per_v"] * 1e6
     figures["drive_bound_k2"] = summer["summer_bound_a"] / (2 * summer["im2_a"])
+    figures["summer_hd3_db"] = blocks.harmonic_db(summer["summer_input_v"], summer["summer_current_a"],
+                                                  summer_amplitude(summer["im2_a"], summer["gsum_a_per_v"]))
     figures["im2_ua"] = summer["im2_a"] * 1e6
     figures["im0_ua"] = summer["im0_a"] * 1e6
 

@@ -181,20 +181,66 @@ def dac_units(blocks):
     return found
 
 
+# summer transfer: the ramp of model/decks/summer_minor.sp on an even grid between the
+# operating points' ends
+SUMMER_POINTS = 81
+SUMMER_AGREEMENT = 0.01
+SUMMER_REACH_V = 1e-3
+
+
+def summer_transfer(path, points, gsum, bound):
+    """Differential input and output current of the summer's ramp on SUMMER_POINTS inputs."""
+    names, data = _finite_table(path)
+    difference = _column(names, data, "inp") - _column(names, data, "inn")
+    drive = _column(names, data, "i(vsum_p)") - _column(names, data, "i(vsum_n)")
+    low, high = min(points), max(points)
+    if not np.all(np.diff(difference) > 0):
+        raise BlockError(f"{path}: the ramp's input does not rise at every point")
+    if difference[0] > low + SUMMER_REACH_V or difference[-1] < high - SUMMER_REACH_V:
+        raise BlockError(f"{path}: the ramp runs from {difference[0]:.4f} to {difference[-1]:.4f} V, "
+                         f"not over {low:.4f} to {high:.4f} V")
+
+    inputs = np.linspace(low, high, SUMMER_POINTS)
+    currents = np.interp(inputs, difference, drive)
+    slope = (np.interp(0.05, difference, drive) - np.interp(-0.05, difference, drive)) / 0.1
+    if abs(slope / gsum - 1) > SUMMER_AGREEMENT:
+        raise BlockError(f"{path}: the ramp's gsum {slope * 1e6:.3f} uA/V against {gsum * 1e6:.3f} uA/V "
+                         f"at the operating points")
+    for value, current in ((low, currents[0]), (high, currents[-1])):
+        if abs(current - points[value]) > SUMMER_AGREEMENT * bound:
+            raise BlockError(f"{path}: the ramp gives {current * 1e6:.3f} uA at {value:.4f} V against "
+                             f"{points[value] * 1e6:.3f} uA at the operating point")
+    return [float(value) for value in inputs], [float(value) for value in currents]
+
+
 def summer_minor(blocks):
     output = blocks.run("summer_minor")
     points = {round(point[0], 4): point[1] - point[2] for point in values(output, "summer_point")}
-    if len(points) != 4:
+    if len(points) != 4 or sorted(points)[1:3] != [-0.05, 0.05]:
         raise BlockError(f"summer_minor: summer points {points}")
     inputs = sorted(points)
     gsum = (points[0.05] - points[-0.05]) / 0.1
     bound = (abs(points[inputs[0]]) + abs(points[inputs[-1]])) / 2
+    transfer_input, transfer_current = summer_transfer(blocks.folder / "summer_minor.dat", points, gsum, bound)
     return {
         "gsum_a_per_v": gsum,
         "summer_bound_a": bound,
+        "summer_input_v": transfer_input,
+        "summer_current_a": transfer_current,
         "im2_a": one(output, "im2_a", "summer_minor"),
         "im0_a": one(output, "im0_a", "summer_minor"),
     }
+
+
+def harmonic_db(inputs, currents, amplitude, order=3, samples=4096):
+    """Harmonic `order` of a table's output for a sine of `amplitude` at its input, in dB against the fundamental."""
+    if not amplitude > 0:
+        raise BlockError(f"harmonic of a sine of {amplitude} V")
+    phase = 2 * np.pi * np.arange(samples) / samples
+    spectrum = np.abs(np.fft.rfft(np.interp(amplitude * np.sin(phase), inputs, currents)))
+    if not spectrum[1] > 0:
+        raise BlockError("the table gives no fundamental")
+    return 20 * math.log10(spectrum[order] / spectrum[1]) if spectrum[order] > 0 else -math.inf
 
 
 def read_raw(path):
@@ -350,9 +396,14 @@ def vco_kv(blocks):
 
 
 def _table(path):
-    with open(path) as handle:
-        names = [name.lower() for name in handle.readline().split()]
-        data = np.loadtxt(handle, ndmin=2)
+    try:
+        with open(path) as handle:
+            names = [name.lower() for name in handle.readline().split()]
+            data = np.loadtxt(handle, ndmin=2)
+    except OSError as error:
+        raise BlockError(f"{path}: {error.strerror}") from error
+    except ValueError as error:
+        raise BlockError(f"{path}: not a table of numbers ({error})") from error
     if data.shape[1] != len(names) or data.shape[0] < 100:
         raise BlockError(f"{path}: {data.shape} values against {len(names)} names")
     return names, data

@@ -89,7 +89,7 @@ def _lag(start, level, slope, lag, time):
 
 @njit(cache=True)
 def _run(vin, phase_noise, period, rin, iu, rise_charge, fall_charge, im2, im0,
-         gsum, bound, swing, lag, table_current, table_frequency, rise, fall,
+         summer_input, summer_current, swing, lag, table_current, table_frequency, rise, fall,
          seg_start, seg_end, seg_count, seg_dac_new, seg_rz, dac_event_seg,
          phi, gamma, kick, start_error):
     clocks = vin.shape[0]
@@ -164,13 +164,14 @@ def _run(vin, phase_noise, period, rin, iu, rise_charge, fall_charge, im2, im0,
             current = vin[clock] / (2.0 * rin) - dac
 
             h = (seg_end[segment] - seg_start[segment]) * period / seg_count[segment]
+            summed_end = np.interp(-2.0 * y, summer_input, summer_current)
             for _ in range(seg_count[segment]):
-                summed_start = min(max(-2.0 * gsum * y, -bound), bound)
+                summed_start = summed_end
                 g_next = phi[segment, 0, 0] * g + phi[segment, 0, 1] * y + gamma[segment, 0] * current
                 y = phi[segment, 1, 0] * g + phi[segment, 1, 1] * y + gamma[segment, 1] * current
                 g = g_next
                 y = min(max(y, -0.5 * swing), 0.5 * swing)
-                summed_end = min(max(-2.0 * gsum * y, -bound), bound)
+                summed_end = np.interp(-2.0 * y, summer_input, summer_current)
 
                 # lagged tune current and the phase it gives, simpson over the substep
                 level = summed_start + minor
@@ -225,8 +226,8 @@ def simulate(parameters, vin, seed=None, start_error=0.0):
     codes, toggles, errors, slips, peak = _run(
         noisy, phase_noise, period, parameters["rin_ohm"], np.array(parameters["iu_a"]),
         np.array(parameters["dac_rise_charge_c"]), np.array(parameters["dac_fall_charge_c"]),
-        parameters["im2_a"], parameters["im0_a"], parameters["gsum_a_per_v"],
-        parameters["summer_bound_a"], parameters["ota_swing_v"], parameters["tune_lag_s"],
+        parameters["im2_a"], parameters["im0_a"], np.array(parameters["summer_input_v"]),
+        np.array(parameters["summer_current_a"]), parameters["ota_swing_v"], parameters["tune_lag_s"],
         np.array(parameters["kv_current_a"]), np.array(parameters["kv_frequency_hz"]),
         np.array(parameters["thresholds_rise_steps"]), np.array(parameters["thresholds_fall_steps"]),
         starts, ends, counts, dac_new, rz, event, phi, gamma, kick, start_error)

@@ -6,6 +6,7 @@ import numpy as np
 
 UNITS = 8
 THRESHOLDS = 16
+MINIMUM_SUMMER_POINTS = 5
 
 
 class ParameterError(ValueError):
@@ -21,6 +22,22 @@ def _nominal_kv_table():
 
 
 _KV_CURRENT, _KV_FREQUENCY = _nominal_kv_table()
+_GSUM = 27.8e-6
+_SUMMER_BOUND = 3.95 * 2 * 4.375e-6
+
+
+def _nominal_summer_table():
+    # straight line at gsum, clipped at the bound, with points on the clip corners and at +-1.6 V
+    corner = _SUMMER_BOUND / _GSUM
+    inputs = np.linspace(-corner, corner, 15)
+    currents = _GSUM * inputs
+    currents[0], currents[-1] = -_SUMMER_BOUND, _SUMMER_BOUND
+    inputs = [-1.6] + [float(value) for value in inputs] + [1.6]
+    currents = [-_SUMMER_BOUND] + [float(value) for value in currents] + [_SUMMER_BOUND]
+    return inputs, currents
+
+
+_SUMMER_INPUT, _SUMMER_CURRENT = _nominal_summer_table()
 
 NOMINAL = {
     "fs_hz": 50e6,
@@ -30,8 +47,10 @@ NOMINAL = {
     "ota_gain_db": 66.0,
     "ota_gbw_hz": 100e6,
     "ota_swing_v": 1.5,
-    "gsum_a_per_v": 27.8e-6,
-    "summer_bound_a": 3.95 * 2 * 4.375e-6,
+    "gsum_a_per_v": _GSUM,
+    "summer_bound_a": _SUMMER_BOUND,
+    "summer_input_v": _SUMMER_INPUT,
+    "summer_current_a": _SUMMER_CURRENT,
     "iu_a": [12.5e-6] * UNITS,
     # dac_asymmetry at tt and 27 C without mismatch, taken about the mean edge, 0.521 T after the clock's rising edge
     "dac_rise_charge_c": [1.4e-17, 1.4e-17, 1.2e-17, 1.2e-17, 3.5e-17, 3.5e-17, 3.5e-17, 3.5e-17],
@@ -104,7 +123,7 @@ def validate(raw):
             checked[name] = value
         elif name in _LISTS:
             checked[name] = _numbers(name, value, _LISTS[name])
-        elif name in ("kv_current_a", "kv_frequency_hz"):
+        elif name in ("kv_current_a", "kv_frequency_hz", "summer_input_v", "summer_current_a"):
             checked[name] = _numbers(name, value)
         else:
             checked[name] = _number(name, value)
@@ -127,6 +146,14 @@ def validate(raw):
         raise ParameterError("kv_frequency_hz must be above zero")
     if not current[0] <= 0 <= current[-1]:
         raise ParameterError("the Kv table must span zero tune current")
+
+    inputs, currents = checked["summer_input_v"], checked["summer_current_a"]
+    if len(inputs) < MINIMUM_SUMMER_POINTS or len(inputs) != len(currents):
+        raise ParameterError(f"summer_input_v and summer_current_a must be of one length, {MINIMUM_SUMMER_POINTS} points or more")
+    if not all(b > a for a, b in zip(inputs, inputs[1:])):
+        raise ParameterError("summer_input_v must rise strictly")
+    if not inputs[0] < 0 < inputs[-1]:
+        raise ParameterError("the summer table must span zero input")
 
     if not 0 < checked["dac_delay"] < 1:
         raise ParameterError("dac_delay is a share of the clock period, between 0 and 1")

@@ -1,4 +1,4 @@
-summer_minor: summer transconductance and drive bound, nrz and rz minor-dac units, into the vco tune inputs
+summer_minor: summer transconductance, drive bound and transfer, nrz and rz minor-dac units, into the vco tune inputs
 
 * supply and reference
 vsupply supply_src 0 {vdd}
@@ -13,9 +13,11 @@ xd_ota ib_ota ib_ota 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.
 xd_dacn ib_dacn ib_dacn 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 xd_dacp ib_dacp ib_dacp vdd vdd sky130_fd_pr__pfet_01v8 w=8.5 l=1 ad=2.47 as=2.47 pd=17.6 ps=17.6
 
-* integrator outputs around 0.9 v, moved by alter
-vinput_p inp 0 0.9
-vinput_n inn 0 0.9
+* integrator outputs around 0.9 v, moved by alter for the operating points
+* the transfer is a slow transient ramp over the ota's whole swing, because a .dc sweep under
+* signoff's ngbehavior=hsa starts gmin stepping at every point and takes minutes at 100 c
+vinput_p inp 0 dc 0.9 pwl(0 {1.9 - vdd} 20u {vdd - 0.1})
+vinput_n inn 0 dc 0.9 pwl(0 {vdd - 0.1} 20u {1.9 - vdd})
 vloop loop_src 0 {vdd}
 rloop loop_src loop_en 1k
 
@@ -70,4 +72,8 @@ alter vinput_p dc = $&const.high
 alter vinput_n dc = $&const.low
 op
 echo "summer_point = $&const.swing $&i(vsum_p) $&i(vsum_n)"
+tran 20n 20u
+set wr_singlescale
+set wr_vecnames
+wrdata summer_minor.dat v(inp) v(inn) i(vsum_p) i(vsum_n)
 .endc
