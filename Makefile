@@ -2,7 +2,7 @@ PYTHON ?= python3
 CONFIGS := $(filter-out %.limits.toml,$(wildcard signoff/*.toml))
 RTL := rtl/cal_ctrl.sv rtl/cal_ctrl_cosim.sv
 
-.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending datasheet flow time-ss window-shift solver-shift model-sweep clean
+.PHONY: all tables rtl layout extracted coefficients sim check test signoff pending datasheet flow time-ss window-shift solver-shift tone model-sweep clean
 
 all: tables rtl layout extracted
 
@@ -81,6 +81,16 @@ window-shift: rtl extracted
 solver-shift: rtl extracted
 	mkdir -p runs
 	scripts/solver_shift.sh > runs/solver_shift.txt 2>&1; status=$$?; cat runs/solver_shift.txt; exit $$status
+
+# adc_tone at tt: sndr and harmonics of a -6 dBFS tone on the transistor converter
+TONE_LOG := build/signoff/nipringadc.sim.adc_tone/spec/adc_tone/tt/run.log
+tone: extracted
+	mkdir -p runs
+	( echo "adc_tone at tt, $$(date -u +%Y-%m-%dT%H:%MZ), commit $$(git rev-parse --short HEAD)"; start=$$(date +%s); \
+	  signoff sim signoff/nipringadc.toml adc_tone --corner tt; status=$$?; \
+	  echo "wall time of the signoff sim call: $$(( $$(date +%s) - start )) s"; \
+	  grep -h 'Transient analysis time' $(TONE_LOG); exit $$status ) > runs/adc_tone.txt 2>&1; \
+	status=$$?; cat runs/adc_tone.txt; exit $$status
 
 # the loop model over dc input, tone level and overload, at sample 1 of each corner of a model_sndr run
 MODEL_RUN ?= build/signoff/nipringadc/spec/model_sndr

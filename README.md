@@ -178,6 +178,8 @@ Other targets: `make extracted` (Magic's netlist of the drawn VCO with its paral
 `make window-shift` (adc_fixed windows moved by 0, 8 and 16 clocks, recorded in
 runs/window_shift.txt), `make solver-shift` (adc_fixed at tt with the project's
 solver settings and with ngspice's defaults, recorded in runs/solver_shift.txt),
+`make tone` (adc_tone at tt, the SNDR and harmonics of a -6 dBFS tone on the
+transistor converter, recorded in runs/adc_tone.txt),
 `make datasheet` (doc/datasheet.rst and its plots in doc/datasheet/ from the
 whole signoff run in build/signoff, with `COMMIT=` naming the run's commit),
 `make model-sweep` (the loop model over DC input, tone level and overload at sample 1 of each corner of the last model_sndr run, recorded in runs/model_sweep.txt), `make flow` (cal_ctrl through the kit's stock OpenROAD flow and its timing at the
