@@ -2,7 +2,7 @@
 
 * local mirror
 xmdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20 ; 10 ua from the bias sink, 0.5 ua a finger, vdsat near 0.1 v at ss -20 c
-xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37 ; 18.5 ua, so the drive stops at 2 tails less one sense current, 3.76 to 3.90 k2 over the corners
+xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37 ; 18.5 ua, so the drive stops at 2 tails less one sense current, 3.77 to 3.91 k2 over the corners
 xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37
 xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80 ; 40 ua, returns the fold current so the tune nodes keep the shunts' common mode
 xmsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80
@@ -25,7 +25,7 @@ xmcasn outn ncas foldn vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16
 
 * input dividers, 0.4 of the integrator output
 * they attenuate and shift the sense gates down, so the tails stay saturated over +-0.6 v of
-* input at ss -20 c; 50 kohm in all, 18 ua from each ota output
+* input at ss -20 c. 50 kohm in all draws 18 ua from each ota output
 xrtopp inp tapp vss sky130_fd_pr__res_high_po w=0.35 l=30
 xrbotp tapp vss vss sky130_fd_pr__res_high_po w=0.35 l=20
 xrtopn inn tapn vss sky130_fd_pr__res_high_po w=0.35 l=30
@@ -58,7 +58,7 @@ xmsholdn sgaten hold vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.29 
 
 * sense followers at a held current
 * each source follows its gate at a fixed vsg, so the degeneration sees the divided input
-* itself; the cascode's gate is the unshifted tap, which holds the sense drain 0.15 v plus
+* itself. the cascode's gate is the unshifted tap, which holds the sense drain 0.15 v plus
 * the two vsg's difference below the source
 xmsensefp kp sgatep sp sp sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; weak inversion at 2.5 ua, vdsat near 0.1 v at ff 100 c
 xmsensefn kn sgaten sn sn sky130_fd_pr__pfet_01v8_lvt w=8 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
@@ -66,19 +66,24 @@ xmsensecp dp gatep kp kp sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 p
 xmsensecn dn gaten kn kn sky130_fd_pr__pfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * sense current mirrored against its source onto the shunt gate
-xmdiodep dp dp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; small, so the mirror pole sits far above the loop's crossing
-xmdioden dn dn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-xmmirrorp up dp vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; not cascoded: a cascode here gains 3 db of hd3 but leaves gmin and source stepping without an operating point under ngbehavior=hsa
-xmmirrorn un dn vss vss sky130_fd_pr__nfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
-cup up vss 50f ; with the shunt gate, about 6 ns rise to 50% and 6% overshoot at every corner
+* the diode and its copy are degenerated for less current noise into the tune nodes
+xmdiodep dp dp dsp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; short, so the mirror pole sits far above the loop's crossing
+xmdioden dn dn dsn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xmmirrorp up dp msp vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 ; not cascoded: a cascode here gains 3 db of hd3 but leaves gmin and source stepping without an operating point under ngbehavior=hsa
+xmmirrorn un dn msn vss sky130_fd_pr__nfet_01v8_lvt w=8 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58
+xrdiodep dsp vss vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm, 25 mv, so the sense cascode keeps its headroom at ff 100 c
+xrdioden dsn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrmirrorp msp vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+xrmirrorn msn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
+cup up vss 50f ; with the shunt gate, 6.5 to 7.5 ns to half a step and 7 to 12% overshoot at tt, ss -20 c and ff 100 c
 cun un vss 50f
 
 * shunts, crossed so that inp above inn pushes current into outp
 * each carries its tail less the sense current less the degeneration current
 xmshuntp foldn up sp sp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 ; 0 to 34.5 ua
 xmshuntn foldp un sn sn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
-xrdeg1 sp sm vss sky130_fd_pr__res_high_po w=0.69 l=28.8 ; 28.8 kohm in all, gsum = 2 x 0.4 / 28.8 kohm = 27.8 ua/v
-xrdeg2 sm sn vss sky130_fd_pr__res_high_po w=0.69 l=28.8
+xrdeg1 sp sm vss sky130_fd_pr__res_high_po w=0.69 l=27.6 ; 27.6 kohm in all, gsum 2 x 0.4 / 27.6 kohm = 29 ua/v, 28.8 at tt
+xrdeg2 sm sn vss sky130_fd_pr__res_high_po w=0.69 l=27.6
 
 cw_sp sp vss 5f ; wire estimate
 cw_sn sn vss 5f ; wire estimate

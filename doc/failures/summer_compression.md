@@ -1,0 +1,19 @@
+# Summer compression limited the SNDR on transistors
+
+In band the summer must cancel the NRZ minor DAC's share of the signal, so at -6 dBFS its output carries 17.5 uA peak, half of its drive bound. The degenerated pair reached that with its devices' gm only about 3.2 times 2/Rs, so its output fell to 0.985 of the straight line at 0.63 V of integrator output (27.6 uA/V at zero, tt). For a 0.63 V sine that is HD3 of -48 dBc at the summer, which the first integrator cuts to about -64 dBc at the input. The transistor converter with a -6 dBFS tone near 100 kHz read 62.5 dB at tt, while the loop model, whose summer was a clipped straight line, read 68 to 70.6 dB. model_match compared DC means only, where the first integrator's gain hides the summer's curve.
+
+The ratio of signal to bound is fixed by the rows (the bound is 3.7 to 4.0 k2 and the signal needs 2 k2), and the tails' headroom at ss -20 C fixes the drop across the degeneration. A wider pair in weak inversion gains about a factor of 2 at most, so the pair has to be linearised rather than resized.
+
+## Attempts
+
+The attempts were design-time decks of the summer with the bias cell, the NRZ minor DAC and the extracted VCO's tune inputs, ramped as summer_dc ramps it, outside the project's benches. HD3 is that of the summer's current for a 0.63 V sine, worst of the nine corner points.
+
+- Tails of 70 uA, so the pair steers only an eighth of them at -6 dBFS, with the bound set by output sources of 35 uA and one-way PMOS cascodes at the outputs. HD3 was -90 dBc at tt but -46 dBc at ss -20 C, where the tails lost their saturation, and the bound fell to 3.4 k2 at 100 C because it rested on the difference of the fold sinks and the tails.
+- The pair at a constant current and an nfet shunt from its source to the fold node (a flipped voltage follower). At ss -20 C the pair's drain-source voltage fell to 46 mV, and the transfer was worse than before (HD3 -27 dBc).
+- A sense pfet at a held current, mirrored onto the gate of a pfet shunt that carries the rest of each tail. Without a cascode on the sense device its drain-source voltage moved with the input, and HD3 stayed between -45 and -74 dBc. A level shift of 0.15 to 0.3 V at 1 uA on the sense gate, with a cascode on the sense device, fixed that, but the gate's RC delay and a slow mirror pole gave a step response of 10 to 15 ns with 30% overshoot. A cascoded mirror gained 3 dB of HD3 but left gmin and source stepping without an operating point in front_noise at ss sample 8 under ngbehavior=hsa. The transient operating point that ngspice then used had the OTA at its rails, and the bench read -11 dB of OTA gain.
+
+## Fix
+
+Each side now has a sense pfet (w 8, l 1) that carries a held 2.5 uA. Its source follows the divided integrator output at a fixed Vsg, so the current in the 28.8 kohm degeneration is 0.4 of the integrator output over 28.8 kohm. A pfet shunt carries the rest of the tail into the fold node, and its gate is driven by the sense current, mirrored against its source. The sense device is cascoded by a pfet whose gate is the unshifted tap. The sense gate sits 0.15 V above it, through 20 kohm carrying 7.5 uA, so the sense drain-source voltage stays fixed. The drive stops at two tails of 18.5 uA less one sense current.
+
+In the same decks, HD3 at 0.63 V is -65.8 dBc at ff 100 C and -69.5 to -116 dBc at the other eight points, HD2 is below -79 dBc, Gsum is 23.5 to 32.2 uA/V and the bound is 3.77 to 3.90 k2. A small step settles to half in 6 to 7 ns with 3 to 6% overshoot, where the pair took 0.7 ns. The loop model with a first-order lag of up to 15 ns in the summer showed no change in SNDR or in acquisition (scripts/slip_recovery.py with the lag added, in a scratch copy).
