@@ -6,7 +6,7 @@ against the specification, with a small discrete-time model of the loop. A
 second reading of the plan added the cases S1 to S5, the plan's revision added
 R11 to R15, a review of the first converter runs added L1 to L9, and a
 review of the corners work added C1 to C5 and the slip after it C6, each confirmed on an operating point
-of the block concerned. Each row
+of the block concerned. C7 records the summer's compression, found by a transistor run with a tone. Each row
 gives the failing case, its severity, the fix and the test or run that covers
 it. A test marked pending is not built yet and stands in signoff/pending.
 
@@ -407,3 +407,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - vco_tune (row vco_tune_delay, at most 6 ns) at every corner and
        temperature; scripts/slip_recovery.py for the loop with the lag;
        adc_fixed and adc_cal in the CI run.
+   * - C7
+     - The pair's HD3 at half its bound, -48 dBc at -6 dBFS, left transistors at 62.5 dB, the model at 68 dB.
+     - blocks SNDR
+     - Sense followers and shunts linearise it. The model takes its measured transfer.
+     - adc_tone, model_sndr, summer_dc

@@ -34,10 +34,9 @@ currents now reach the master through one 1:1 mirror, with no share taken off,
 and in the whole signoff run of commit a7fd5b6 vco_tune reads Kvi = 0.0227 per
 uA at tt and 27 C, and 0.0199 to 0.0244 per uA over the nine points. The loop was
 retuned to it: the minor-DAC units come from seven and five 2.5 uA bias units
-instead of five and four, and the summer's tails carry 18 uA each. Gsum and
-the drive bound are read by summer_dc, a DC sweep of the summer cell into the
-VCO's tune inputs with the NRZ minor DAC attached (27.8 uA/V and 4.05 k2 at tt
-and 27 C on commit d05999b).
+instead of five and four. Gsum and the drive bound are read by summer_dc, a DC
+sweep of the summer cell into the VCO's tune inputs with the NRZ minor DAC
+attached (28.8 uA/V and 3.87 k2 at tt and 27 C).
 
 =========================  ==========  ===================
 Quantity                   Value       With Kvi 0.0227/uA
@@ -45,19 +44,20 @@ Quantity                   Value       With Kvi 0.0227/uA
 Iu (main DAC)              12.5 uA
 Im2 (NRZ minor DAC)        4.375 uA    k2 = 0.79
 Im0 (RZ minor DAC)         5 uA        k0 = 0.45
-Gsum                       27.8 uA/V
-Cint per side              4.5 pF      k1 = 0.28
-Summer tails (bound)       36 uA       4.05 k2
+Gsum                       28.8 uA/V
+Cint per side              4.5 pF      k1 = 0.29
+Summer tails (bound)       37 uA       3.87 k2
 =========================  ==========  ===================
 
 The model's values are 0.30, 0.80 and 0.30. The drive bound is 4.0 k2 because
 the input range ends where the bound does (doc/failures/top_dc_range.md), and
 the loop model recovers from a slip only with the bound between 3.75 and 4.2
 k2. It stays a ratio because both the tails and Im2 come from 2.5 uA units of
-the bias cell. The tails carry 1.8 times the summer's 10 uA reference rather
-than 1.75, because the pair steers about 98% of its tail current within the
-range the OTA outputs reach; summer_dc reads 3.89 to 4.08 k2 over the nine
-corner points. Over the corners the coefficients move with the VCO speed and with
+the bias cell. The summer's two tails of 18.5 uA feed a sense follower of 2.5
+uA each and a shunt that carries the rest, so the drive stops at two tails less
+one sense current (doc/failures/summer_compression.md). summer_dc reads 3.77
+to 3.91 k2 and Gsum 24.6 to 34.0 uA/V over the nine corner points in the
+design-time decks of that note. Over the corners the coefficients move with the VCO speed and with
 the resistor and MIM corners; doc/loop_coefficients.rst gives the model's
 worst SQNR and phase error over that box.
 

@@ -40,8 +40,10 @@ that instant. The main and NRZ DACs switch dac_delay T after the sample.
 Summer and tune nodes. The summer gives is = S(vo), the large-signal
 transfer that summer_minor measures with a slow ramp of the integrator outputs
 over +-2 (VDD - 1 V) differential (+-1.6 V at 1.8 V). S is interpolated
-linearly and held at its end points beyond that range. It compresses towards
-the tails' current Ib, and Gsum is its slope at zero. The differential tune
+linearly and held at its end points beyond that range. It bends towards the
+drive bound Ib near its ends, and Gsum is its slope at zero. The summer is
+static in the model, while the transistor summer takes 6.5 to 7.5 ns to half
+a small step (doc/failures/summer_compression.md). The differential tune
 current is
 
 .. math::
@@ -206,8 +208,8 @@ not used, because under signoff each of its points starts gmin stepping and
 the sweep takes minutes at 100 C. The ramp must rise at every point and reach
 both ends within 1 mV, its slope over +-50 mV must lie within 1% of Gsum, and
 its currents at the ends within 1% of Ib of those at the operating points, or
-the bench fails. At tt the transfer falls to about 0.985 of the straight line
-at 0.63 V and 0.98 at 0.70 V. The nominal table is the straight line Gsum vo
+the bench fails. At tt the transfer stays within 0.11% of the straight line
+to 0.7 V. The nominal table is the straight line Gsum vo
 clipped at +-Ib, with points on the two clip corners.
 
 bench_sndr prints summer_hd3_db, the third harmonic of the table's current in

@@ -90,6 +90,26 @@ reads -2.1% to +1.6% (sigma 0.62%), inside the 3% of the plan, with the unit
 diode at 1.00 V. It takes eight times the array's gate area and a series-stack
 array in layout/vco.py, which is not drawn yet.
 
+SNDR of the transistor converter with a tone
+--------------------------------------------
+
+adc_tone runs the converter at tt with code 15 held and a -6 dBFS tone at
+97.66 kHz, and reads 1024 clocks under a Hann window (row tone_sndr, 66 dB).
+
+==  ==========================================  ===============================
+#   Attempt                                     Result
+==  ==========================================  ===============================
+1   Degenerated pair (the summer before)        57.3 dB, HD3 -64.4 dBc
+2   Sense followers and shunts, cascoded sense  61.4 dB, HD3 -72.4 dBc, HD2
+    mirror left out (summer of b8bfecd)         -80.5 dBc
+==  ==========================================  ===============================
+
+doc/failures/summer_compression.md records the second. What is left is a
+fifth harmonic in bin 10 (488 kHz, -62.7 dB against the tone), present with
+both summers. The loop model at the same corner without mismatch, with the same
+record and window, puts that bin at -77 dB, so its source is outside what the
+model takes from the block decks.
+
 Met after several attempts
 --------------------------
 

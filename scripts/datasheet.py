@@ -113,6 +113,20 @@ def number(value):
 POINT = re.compile(r"^(?P<corner>[a-z]+)(?:_temp_(?P<temp>-?\d+(?:\.\d+)?))?(?:_sample_(?P<sample>\d+))?$")
 
 
+
+def tone_lines(spec, corner_temps, source):
+    """The transistor tone run beside the model's sndr row."""
+    found = points(spec, "adc_tone", corner_temps)
+    figures = printed(os.path.join(found[0][2], "post.log")) if found else {}
+    if "tone_sndr_db" not in figures:
+        return [f"Row sndr is the loop model's. adc_tone, the transistor converter with a -6 dBFS tone, did not",
+                f"give a figure in the {source}.", ""]
+    harmonics = ", ".join(f"HD{order} at {figures[f'tone_hd{order}_db']:.1f} dBc" for order in (2, 3)
+                          if f"tone_hd{order}_db" in figures)
+    return ["Row sndr is the loop model's, whose summer is the transfer that summer_minor measures.",
+            f"On transistors at tt (adc_tone, row tone_sndr), a -6 dBFS tone near 100 kHz reads",
+            f"{figures['tone_sndr_db']:.1f} dB SNDR in 500 kHz over 1024 clocks, with {harmonics}, {source}.", ""]
+
 def points(spec, bench, corner_temps):
     """(corner, temperature, folder) of every run of a bench, nominal points named by their temperature."""
     folder = os.path.join(spec, bench)
@@ -600,6 +614,7 @@ def write_sheet(args):
     if unmet:
         lines += ["These rows are not met or did not run:", ""]
         lines += [f"- {text}" for text in unmet] + [""]
+    lines += tone_lines(spec, corner_temps, source)
 
     # calibration
     parameters = logic_parameters(args.rtl)
@@ -717,12 +732,17 @@ def write_sheet(args):
              ("top_dc_range.md", "top_range_acquisition.md", "top_cal_close_slip.md")
              if os.path.exists(os.path.join(args.failures, name))]
     lines += ["Overload", "--------", "",
-              "The input range is -0.45 to +0.45 V differential, 90% of full scale. The summer's",
-              "tails bound the drive of the integrator into the tune nodes near the full output of",
-              "the NRZ minor DAC, so the loop can stop a slip after an overload, or when it first",
-              "closes, and still hold inputs to 90% of full scale. Beyond full scale the loop",
-              "slips and the code runs through its levels. After an overload, and after every",
-              "close of the loop, the output is specified from 120 clocks on:", ""]
+              "The input range is -0.45 to +0.45 V differential, 90% of full scale. The range holds",
+              "at the temperature at which the search ran. cb[4:0] is held until the next reset",
+              "while the VCO's frequency at a fixed code moves about 0.2% per kelvin, so after a",
+              "large temperature change the loop fails at one end of the range until rst_n starts",
+              "a new search. With sampler mismatch the model slips at -0.45 V (range_with_mismatch,",
+              "on the pending list). The summer's tails bound the drive of the integrator into the",
+              "tune nodes near the full output of the NRZ minor DAC, so the loop can stop a slip",
+              "after an overload, or when it first closes, and still hold inputs to 90% of full",
+              "scale. Beyond full scale the loop slips and the code runs through its levels. After",
+              "an overload, and after every close of the loop, the output is specified from 120",
+              "clocks on:", ""]
     lines += list_table(["Row", "Condition", "Limit", "tt"], [
         ["dc_range", "mean code at -0.45 and +0.45 V, from 120 clocks after the loop closes at that input",
          "at most 0.25 codes from 4 + 8 Vd", overload["dc_range"]],

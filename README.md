@@ -12,14 +12,17 @@ degree steps, and an XOR with a reference at fs/4 turns it into a nine-level
 thermometer word. A main DAC closes the loop around both integrators, and two
 minor DACs (NRZ and return-to-zero) act on the VCO tune nodes to set the noise
 transfer function and compensate the loop delay. The integrator drives the tune
-nodes through a degenerated PMOS pair (the summer), whose tail current bounds
-the drive just below the NRZ minor DAC's full output, so the loop can stop a slip after
-an overload or when it first closes and still holds inputs to 90% of full
-scale. The pair sees the integrator outputs through resistive dividers and
-folds its drains into cascoded sinks, which keeps its tails saturated at the
-slow corner. A 5-bit coarse current array, set by a successive-approximation
-search at start-up, centres the free-running VCO on 12.5 MHz. During the
-search the summer's gates are held, so the input cannot move the VCO.
+nodes through the summer, whose sense followers hold a degeneration resistor at
+the divided integrator outputs while shunts carry the signal current, so the
+resistor alone sets its transconductance. Its tail current bounds the drive
+just below the NRZ minor DAC's full output, so the loop can stop a slip after
+an overload or when it first closes and still holds inputs to 90% of full scale
+at the temperature of the search. The summer sees the integrator outputs
+through resistive dividers and folds its shunts' drains into cascoded sinks,
+which keeps its tails saturated at the slow corner. A 5-bit coarse current
+array, set by a successive-approximation search at start-up, centres the
+free-running VCO on 12.5 MHz. During the search the summer's gates are held,
+so the input cannot move the VCO.
 
 ```
  inp/inn -Rin-+- OTA, Cint -- summer -+-- tune --> ring VCO --ph[7:0]--> 8 samplers --q--+-- XOR ref (fs/4) --x-- retime (clk fall) --d--> code
@@ -32,6 +35,10 @@ The output code is the number of ones in d[7:0], 0 to 8, with 4 at zero input
 and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd. The input
 range is meant to be -0.45 to +0.45 V differential (90% of full scale), over
 which the mean code must stay within a quarter code of 4 + 8 Vd (row dc_range).
+It holds at the temperature of the search. cb[4:0] is held until the next
+reset, so after a large temperature change the loop fails at one end of the
+range until rst_n starts a new search. With sampler mismatch the model slips at
+-0.45 V (range_with_mismatch, on the pending list).
 
 A loop that slips after it closes (after the calibration, at the ends of the
 range, or after an overload) recovers within a few clocks, because the VCO
@@ -118,6 +125,12 @@ temperatures and samples of that corner; a row marked pending is on signoff/pend
 | search_leak | at most 0.3 % | 1.577e-08 to 5.305e-08 | 2.526e-08 to 0.04496 | 2.683e-08 to 4.743e-07 | search_leak | vco extracted, other blocks schematic |
 
 <!-- end of results table -->
+
+Row sndr is the loop model's, whose summer is the transfer that summer_minor
+measures. On transistors at tt, a -6 dBFS tone near 100 kHz reads 61.4 dB SNDR
+over 1024 clocks (adc_tone, row tone_sndr, on the pending list), with HD3 at
+-72.4 dBc and a fifth harmonic near -61 dBc that the model does not show
+(summer of commit b8bfecd).
 
 The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit 72a760c:
 

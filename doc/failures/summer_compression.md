@@ -14,6 +14,8 @@ The attempts were design-time decks of the summer with the bias cell, the NRZ mi
 
 ## Fix
 
-Each side now has a sense pfet (w 8, l 1) that carries a held 2.5 uA. Its source follows the divided integrator output at a fixed Vsg, so the current in the 28.8 kohm degeneration is 0.4 of the integrator output over 28.8 kohm. A pfet shunt carries the rest of the tail into the fold node, and its gate is driven by the sense current, mirrored against its source. The sense device is cascoded by a pfet whose gate is the unshifted tap. The sense gate sits 0.15 V above it, through 20 kohm carrying 7.5 uA, so the sense drain-source voltage stays fixed. The drive stops at two tails of 18.5 uA less one sense current.
+Each side now has a sense pfet (w 8, l 1) that carries a held 2.5 uA. Its source follows the divided integrator output at a fixed Vsg, so the current in the 27.6 kohm degeneration is 0.4 of the integrator output over 27.6 kohm. A pfet shunt carries the rest of the tail into the fold node, and its gate is driven by the sense current, mirrored against its source. The sense device is cascoded by a pfet whose gate is the unshifted tap. The sense gate sits 0.15 V above it, through 20 kohm carrying 7.5 uA, so the sense drain-source voltage stays fixed. The drive stops at two tails of 18.5 uA less one sense current.
 
-In the same decks, HD3 at 0.63 V is -65.8 dBc at ff 100 C and -69.5 to -116 dBc at the other eight points, HD2 is below -79 dBc, Gsum is 23.5 to 32.2 uA/V and the bound is 3.77 to 3.90 k2. A small step settles to half in 6 to 7 ns with 3 to 6% overshoot, where the pair took 0.7 ns. The loop model with a first-order lag of up to 15 ns in the summer showed no change in SNDR or in acquisition (scripts/slip_recovery.py with the lag added, in a scratch copy).
+The new devices raised the VCO phase-noise estimate of model_sndr at ss sample 4, the row's worst seed, from -107.19 to -106.77 dBc/Hz, and that seed read 65.73 dB. The sense mirror's diode and copy carried most of the new current noise. Degenerating them with 40 kohm brought the estimate back to -107.16 dBc/Hz but raised the diode's voltage, so HD3 at ff 100 C fell to -57 dBc, and front_noise at ss sample 8 again lost its operating point. Wider mirror devices (w 8) with 10 kohm give -107.07 dBc/Hz and keep both, and 27.6 kohm of degeneration instead of 28.8 restores the slow corner's Gsum (26.4 against the pair's 26.4 uA/V at ss -20 C). model_sndr at ss then reads 66.55 to 68.16 dB over its ten samples.
+
+In the design-time decks, HD3 at 0.63 V is -66.7 dBc at ff 100 C and -70.1 to -91.7 dBc at the other eight points, HD2 is below -77 dBc, Gsum is 24.6 to 34.0 uA/V and the bound is 3.77 to 3.91 k2. A small step settles to half in 6.5 to 7.5 ns with 7 to 12% overshoot, where the pair took 0.7 ns. The loop model with a first-order lag of up to 15 ns in the summer showed no change in SNDR or in acquisition (scripts/slip_recovery.py with the lag added, in a scratch copy).
