@@ -17,9 +17,9 @@ FULL_SCALE = 1.0
 LEVELS = 9
 
 
-def load(path):
+def load(path, extra=("v(inp)", "v(inn)")):
     names, data = read_table(path)
-    wanted = ["time"] + [f"v(d{k})" for k in range(8)] + ["v(inp)", "v(inn)"]
+    wanted = ["time"] + [f"v(d{k})" for k in range(8)] + list(extra)
     columns = {}
     for name in wanted:
         if name not in names:

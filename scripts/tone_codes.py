@@ -6,8 +6,8 @@ import os
 import sys
 
 import numpy as np
-from adc_codes import sample_codes
-from wrdata import DataError, read_table
+from adc_codes import load as load_codes, sample_codes
+from wrdata import DataError
 
 CLOCK = 20e-9
 FS = 1 / CLOCK
@@ -34,14 +34,7 @@ GATE_LINE_V = 2.5e-3
 
 
 def load(path):
-    names, data = read_table(path)
-    wanted = ["time"] + [f"v(d{k})" for k in range(8)] + [GATE_LINE]
-    columns = {}
-    for name in wanted:
-        if name not in names:
-            raise DataError(f"{path}: column {name} not in header {names}")
-        columns[name] = data[:, names.index(name)]
-    return columns
+    return load_codes(path, extra=(GATE_LINE,))
 
 
 def read_codes(columns, vdd):
