@@ -36,7 +36,7 @@ uA at tt and 27 C, and 0.0199 to 0.0244 per uA over the nine points. The loop wa
 retuned to it: the minor-DAC units come from seven and five 2.5 uA bias units
 instead of five and four. Gsum and the drive bound are read by summer_dc, a DC
 sweep of the summer cell into the VCO's tune inputs with the NRZ minor DAC
-attached (28.8 uA/V and 3.87 k2 at tt and 27 C).
+attached (32.2 uA/V and 3.89 k2 at tt and 27 C).
 
 =========================  ==========  ===================
 Quantity                   Value       With Kvi 0.0227/uA
@@ -44,9 +44,9 @@ Quantity                   Value       With Kvi 0.0227/uA
 Iu (main DAC)              12.5 uA
 Im2 (NRZ minor DAC)        4.375 uA    k2 = 0.79
 Im0 (RZ minor DAC)         5 uA        k0 = 0.45
-Gsum                       28.8 uA/V
-Cint per side              4.5 pF      k1 = 0.29
-Summer tails (bound)       37 uA       3.87 k2
+Gsum                       32.2 uA/V
+Cint per side              4.5 pF      k1 = 0.32
+Summer tails (bound)       37 uA       3.89 k2
 =========================  ==========  ===================
 
 The model's values are 0.30, 0.80 and 0.30. The drive bound is 4.0 k2 because
@@ -55,16 +55,20 @@ the loop model recovers from a slip only with the bound between 3.75 and 4.2
 k2. It stays a ratio because both the tails and Im2 come from 2.5 uA units of
 the bias cell. The summer's two tails of 18.5 uA feed a sense follower of 2.5
 uA each and a shunt that carries the rest, so the drive stops at two tails less
-one sense current (doc/failures/summer_compression.md). summer_dc reads 3.77
-to 3.91 k2 and Gsum 24.6 to 34.0 uA/V over the nine corner points in the
-design-time decks of that note. Over the corners the coefficients move with the VCO speed and with
-the resistor and MIM corners; doc/loop_coefficients.rst gives the model's
+one sense current (doc/failures/summer_compression.md). summer_dc reads 3.84
+to 3.92 k2 and Gsum 27.5 to 37.9 uA/V over the nine corner points
+(`signoff sim signoff/nipringadc.toml summer_dc` on the summer of this table).
+Over the corners the coefficients move with the VCO speed and with the
+resistor and MIM corners; doc/loop_coefficients.rst gives the model's
 worst SQNR and phase error over that box.
 
 On the drawn VCO, vco_tune reads Kvi = 0.0202 per uA at tt and 27 C and 0.018
 to 0.0216 per uA over the nine points (extracted netlist of commit 6497887,
-doc/vco_layout.rst), about 11% under the value in the table, so k1, k2 and k0
-sit about 11% under it too, inside the 30% box of the coefficient search.
+doc/vco_layout.rst), about 11% under the value in the table, so k2 and k0
+sit about 11% under it too, inside the 30% box of the coefficient search. Gsum
+is set for the drawn VCO: with it k1 is 0.29 at tt and 27 C, and model_sndr
+reads 0.21 to 0.24 at ss and 0.34 to 0.37 at ff over its ten mismatch samples
+(`signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 10`).
 
 The RZ unit was later raised from 3.125 to 5 uA (eight bias units), so k0 is
 0.40 at the drawn VCO's Kvi of 0.0202 per uA. The VCO answers a tune step with

@@ -42,7 +42,7 @@ transfer that summer_minor measures with a slow ramp of the integrator outputs
 over +-2 (VDD - 1 V) differential (+-1.6 V at 1.8 V). S is interpolated
 linearly and held at its end points beyond that range. It bends towards the
 drive bound Ib near its ends, and Gsum is its slope at zero. The summer is
-static in the model, while the transistor summer takes 6.5 to 7.5 ns to half
+static in the model, while the transistor summer takes 6.6 to 7.5 ns to half
 a small step (doc/failures/summer_compression.md). The differential tune
 current is
 
@@ -208,7 +208,7 @@ not used, because under signoff each of its points starts gmin stepping and
 the sweep takes minutes at 100 C. The ramp must rise at every point and reach
 both ends within 1 mV, its slope over +-50 mV must lie within 1% of Gsum, and
 its currents at the ends within 1% of Ib of those at the operating points, or
-the bench fails. At tt the transfer stays within 0.11% of the straight line
+the bench fails. At tt the transfer stays within 0.16% of the straight line
 to 0.7 V. The nominal table is the straight line Gsum vo
 clipped at +-Ib, with points on the two clip corners.
 
@@ -216,7 +216,7 @@ bench_sndr prints summer_hd3_db, the third harmonic of the table's current in
 dB against its fundamental for a sine of 16 Im2 Vt / Gsum at the table's
 input, where Vt is the test tone's amplitude (0.25 V at -6 dBFS). In band the
 summer's current cancels that of the NRZ minor DAC, 16 Im2 a volt of input,
-so this sine is the integrator output that carries the tone, about 0.63 V at
+so this sine is the integrator output that carries the tone, about 0.54 V at
 tt.
 
 Main DAC

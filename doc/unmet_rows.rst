@@ -102,11 +102,15 @@ adc_tone runs the converter at tt with code 15 held and a -6 dBFS tone at
 1   Degenerated pair (the summer before)        57.3 dB, HD3 -64.4 dBc
 2   Sense followers and shunts, cascoded sense  61.4 dB, HD3 -72.4 dBc, HD2
     mirror left out (summer of b8bfecd)         -80.5 dBc
+3   Degeneration 24.6 kohm, Gsum 32.2 uA/V,     65.35 dB, HD3 -74.1 dBc, HD2
+    k1 0.29 on the drawn VCO                    -83.2 dBc
 ==  ==========================================  ===============================
 
-doc/failures/summer_compression.md records the second. What is left is a
-fifth harmonic in bin 10 (488 kHz, -62.7 dB against the tone), present with
-both summers. The loop model at the same corner without mismatch, with the same
+doc/failures/summer_compression.md records the second and third; the third
+was read by `signoff sim signoff/nipringadc.toml adc_tone --corner tt` on the
+working tree of that change. What is left is a fifth harmonic in bin 10 (488
+kHz, -67.7 dB against the tone, -62.7 dB in the second attempt), present with
+every summer. The loop model at the same corner without mismatch, with the same
 record and window, puts that bin at -77 dB, so its source is outside what the
 model takes from the block decks.
 

@@ -22,7 +22,7 @@ def _nominal_kv_table():
 
 
 _KV_CURRENT, _KV_FREQUENCY = _nominal_kv_table()
-_GSUM = 27.8e-6
+_GSUM = 32.2e-6
 _SUMMER_BOUND = 3.95 * 2 * 4.375e-6
 
 

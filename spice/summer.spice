@@ -2,7 +2,7 @@
 
 * local mirror
 xmdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20 ; 10 ua from the bias sink, 0.5 ua a finger, vdsat near 0.1 v at ss -20 c
-xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37 ; 18.5 ua, so the drive stops at 2 tails less one sense current, 3.77 to 3.91 k2 over the corners
+xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37 ; 18.5 ua, so the drive stops at 2 tails less one sense current, 3.84 to 3.92 k2 over the corners
 xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37
 xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80 ; 40 ua, returns the fold current so the tune nodes keep the shunts' common mode
 xmsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80
@@ -75,15 +75,15 @@ xrdiodep dsp vss vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm, 25 mv, so 
 xrdioden dsn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrmirrorp msp vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrmirrorn msn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
-cup up vss 50f ; with the shunt gate, 6.5 to 7.5 ns to half a step and 7 to 12% overshoot at tt, ss -20 c and ff 100 c
+cup up vss 50f ; with the shunt gate, 6.6 to 7.5 ns to half a step and 5 to 10% overshoot at tt, ss -20 c and ff 100 c
 cun un vss 50f
 
 * shunts, crossed so that inp above inn pushes current into outp
 * each carries its tail less the sense current less the degeneration current
 xmshuntp foldn up sp sp sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16 ; 0 to 34.5 ua
 xmshuntn foldp un sn sn sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=16 mult=16
-xrdeg1 sp sm vss sky130_fd_pr__res_high_po w=0.69 l=27.6 ; 27.6 kohm in all, gsum 2 x 0.4 / 27.6 kohm = 29 ua/v, 28.8 at tt
-xrdeg2 sm sn vss sky130_fd_pr__res_high_po w=0.69 l=27.6
+xrdeg1 sp sm vss sky130_fd_pr__res_high_po w=0.69 l=24.6 ; 24.6 kohm in all, gsum 2 x 0.4 / 24.6 kohm = 32.5 ua/v, 32.2 at tt, for k1 of 0.29 on the drawn vco
+xrdeg2 sm sn vss sky130_fd_pr__res_high_po w=0.69 l=24.6
 
 cw_sp sp vss 5f ; wire estimate
 cw_sn sn vss 5f ; wire estimate

@@ -127,10 +127,11 @@ temperatures and samples of that corner; a row marked pending is on signoff/pend
 <!-- end of results table -->
 
 Row sndr is the loop model's, whose summer is the transfer that summer_minor
-measures. On transistors at tt, a -6 dBFS tone near 100 kHz reads 61.4 dB SNDR
-over 1024 clocks (adc_tone, row tone_sndr, on the pending list), with HD3 at
--72.4 dBc and a fifth harmonic near -61 dBc that the model does not show
-(summer of commit b8bfecd).
+measures. On transistors at tt, a -6 dBFS tone near 100 kHz reads 65.35 dB
+SNDR over 1024 clocks (adc_tone, row tone_sndr, on the pending list), with HD3
+at -74.1 dBc and a fifth harmonic near -66 dBc that the model does not show
+(`signoff sim signoff/nipringadc.toml adc_tone --corner tt`, summer degenerated
+by 24.6 kohm).
 
 The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit 72a760c:
 

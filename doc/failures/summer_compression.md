@@ -16,6 +16,12 @@ The attempts were design-time decks of the summer with the bias cell, the NRZ mi
 
 Each side now has a sense pfet (w 8, l 1) that carries a held 2.5 uA. Its source follows the divided integrator output at a fixed Vsg, so the current in the 27.6 kohm degeneration is 0.4 of the integrator output over 27.6 kohm. A pfet shunt carries the rest of the tail into the fold node, and its gate is driven by the sense current, mirrored against its source. The sense device is cascoded by a pfet whose gate is the unshifted tap. The sense gate sits 0.15 V above it, through 20 kohm carrying 7.5 uA, so the sense drain-source voltage stays fixed. The drive stops at two tails of 18.5 uA less one sense current.
 
-The new devices raised the VCO phase-noise estimate of model_sndr at ss sample 4, the row's worst seed, from -107.19 to -106.77 dBc/Hz, and that seed read 65.73 dB. The sense mirror's diode and copy carried most of the new current noise. Degenerating them with 40 kohm brought the estimate back to -107.16 dBc/Hz but raised the diode's voltage, so HD3 at ff 100 C fell to -57 dBc, and front_noise at ss sample 8 again lost its operating point. Wider mirror devices (w 8) with 10 kohm give -107.07 dBc/Hz and keep both, and 27.6 kohm of degeneration instead of 28.8 restores the slow corner's Gsum (26.4 against the pair's 26.4 uA/V at ss -20 C). model_sndr at ss then reads 66.55 to 68.16 dB over its ten samples.
+The new devices raised the VCO phase-noise estimate of model_sndr at ss sample 4, the row's worst seed, from -107.19 to -106.77 dBc/Hz, and that seed read 65.73 dB. The sense mirror's diode and copy carried most of the new current noise. Degenerating them with 40 kohm brought the estimate back to -107.16 dBc/Hz but raised the diode's voltage, so HD3 at ff 100 C fell to -57 dBc, and front_noise at ss sample 8 again lost its operating point. Wider mirror devices (w 8) with 10 kohm give -107.07 dBc/Hz and keep both, and 27.6 kohm of degeneration instead of 28.8 restores the slow corner's Gsum (26.4 against the pair's 26.4 uA/V at ss -20 C). A working-tree run of model_sndr at ss then read 66.55 to 68.16 dB over its ten samples.
 
 In the design-time decks, HD3 at 0.63 V is -66.7 dBc at ff 100 C and -70.1 to -91.7 dBc at the other eight points, HD2 is below -77 dBc, Gsum is 24.6 to 34.0 uA/V and the bound is 3.77 to 3.91 k2. A small step settles to half in 6.5 to 7.5 ns with 7 to 12% overshoot, where the pair took 0.7 ns. The loop model with a first-order lag of up to 15 ns in the summer showed no change in SNDR or in acquisition (scripts/slip_recovery.py with the lag added, in a scratch copy).
+
+## Gsum for the drawn VCO
+
+The whole sign-off run of commit 8120689 read 65.97 dB for row sndr at ss sample 4 (SQNR 67.09 dB, HD2 -72.2 dBc, k1 0.21), which the working-tree run above had not shown, and so dac_unit_short could catch nothing. The cause is k1. Gsum of 28.8 uA/V was chosen for the schematic VCO's Kvi of 0.0227 per uA, and the drawn VCO's 0.0202 per uA left k1 at 0.26 at tt and 0.21 to 0.24 at ss, under the loop design's 0.29. The same sample's parameters with Gsum and the summer table scaled by 1.15 read 66.68 dB.
+
+The degeneration went from 27.6 to 24.6 kohm. summer_dc reads Gsum 27.5 to 37.9 uA/V (32.2 at tt), the bound 3.84 to 3.92 k2 and the tail margin at least 173 mV, and search_leak at most 0.045% (`signoff sim signoff/nipringadc.toml summer_dc search_leak`). A small step settles to half in 6.6 to 7.5 ns with 5 to 10% overshoot at tt, ss -20 C and ff 100 C. The integrator output that carries a -6 dBFS tone falls to 0.54 V, where HD3 of the summer's current is -68.0 dBc at ff 100 C and -71.0 to -85.4 dBc at the other points (the design-time decks above). model_sndr (`signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 10`) reads k1 0.27 to 0.30 at tt, and SNDR 68.71 to 71.54 dB at tt, 66.72 to 69.73 dB at ss (sample 4 the lowest) and 68.45 to 70.77 dB at ff. adc_tone at tt (`signoff sim signoff/nipringadc.toml adc_tone --corner tt`) reads 65.35 dB with HD3 -74.1 dBc and HD2 -83.2 dBc, against 61.4 dB at 27.6 kohm; a fifth harmonic at -67.7 dB against the tone is most of the rest. adc_fixed, adc_cal and model_match hold their rows (the same command with those benches).
