@@ -26,18 +26,18 @@ _GSUM = 32.2e-6
 _SUMMER_BOUND = 3.95 * 2 * 4.375e-6
 
 
-def _nominal_summer_table():
+def clipped_summer_table(gsum):
     # straight line at gsum, clipped at the bound, with points on the clip corners and at +-1.6 V
-    corner = _SUMMER_BOUND / _GSUM
+    corner = _SUMMER_BOUND / gsum
     inputs = np.linspace(-corner, corner, 15)
-    currents = _GSUM * inputs
+    currents = gsum * inputs
     currents[0], currents[-1] = -_SUMMER_BOUND, _SUMMER_BOUND
     inputs = [-1.6] + [float(value) for value in inputs] + [1.6]
     currents = [-_SUMMER_BOUND] + [float(value) for value in currents] + [_SUMMER_BOUND]
     return inputs, currents
 
 
-_SUMMER_INPUT, _SUMMER_CURRENT = _nominal_summer_table()
+_SUMMER_INPUT, _SUMMER_CURRENT = clipped_summer_table(_GSUM)
 
 NOMINAL = {
     "fs_hz": 50e6,

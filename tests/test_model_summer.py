@@ -146,11 +146,8 @@ def test_clipped_line_gives_the_codes_of_the_clipped_summer():
     # codes of the model whose summer was gsum times the output clipped at the bound, written by
     # the loop model of commit 21df98a at its nominal parameters, where gsum was 27.8 ua/v
     chosen = parameters.nominal()
-    gsum, bound = 27.8e-6, chosen["summer_bound_a"]
-    corner = bound / gsum
-    line = np.linspace(-corner, corner, 15)
-    chosen.update(gsum_a_per_v=gsum, summer_input_v=[-1.6] + list(line) + [1.6],
-                  summer_current_a=[-bound] + list(np.clip(gsum * line, -bound, bound)) + [bound])
+    inputs, currents = parameters.clipped_summer_table(27.8e-6)
+    chosen.update(gsum_a_per_v=27.8e-6, summer_input_v=inputs, summer_current_a=currents)
     expected = reference_codes()
     assert sorted(expected) == ["overload", "tone"]
     drive, _ = measure.tone(chosen, 4096, -6.0)
