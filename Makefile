@@ -82,14 +82,15 @@ solver-shift: rtl extracted
 	mkdir -p runs
 	scripts/solver_shift.sh > runs/solver_shift.txt 2>&1; status=$$?; cat runs/solver_shift.txt; exit $$status
 
-# adc_tone at tt: sndr and harmonics of a -6 dBFS tone on the transistor converter
-TONE_LOG := build/signoff/nipringadc.sim.adc_tone/spec/adc_tone/tt/run.log
+# adc_tone at tt: sndr and harmonics of a -6 dBFS tone on the transistor converter, four tone phases side by side
+TONE_RUN := build/signoff/nipringadc.sim.adc_tone/spec/adc_tone/tt
 tone: extracted
 	mkdir -p runs
 	( echo "adc_tone at tt, $$(date -u +%Y-%m-%dT%H:%MZ), commit $$(git rev-parse --short HEAD)"; start=$$(date +%s); \
 	  signoff sim signoff/nipringadc.toml adc_tone --corner tt; status=$$?; \
 	  echo "wall time of the signoff sim call: $$(( $$(date +%s) - start )) s"; \
-	  grep -h 'Transient analysis time' $(TONE_LOG); exit $$status ) > runs/adc_tone.txt 2>&1; \
+	  for phase in 0 90 180 270; do echo "phase $$phase: $$(grep -h 'Transient analysis time' $(TONE_RUN)/phase_$$phase/adc_tone.log)"; done; \
+	  exit $$status ) > runs/adc_tone.txt 2>&1; \
 	status=$$?; cat runs/adc_tone.txt; exit $$status
 
 # the loop model over dc input, tone level and overload, at sample 1 of each corner of a model_sndr run

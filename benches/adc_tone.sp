@@ -1,4 +1,6 @@
 adc_tone: converter with the coarse bits held at code 15, a -6 dBFS tone near 100 kHz, 1024 clocks read
+
+* scripts/tone_bench.py runs this deck at four tone phases and sets tone_phase, in degrees
 .include spice/integrator.spice
 .include spice/nipringadc.spice
 
@@ -22,8 +24,8 @@ vclk clk_src 0 pulse(0 {vdd} 1n 100p 100p 9.9n {tclk})
 xbclk clk_src 0 0 vddb vddb clk sky130_fd_sc_hd__clkbuf_2
 
 * input: 0.25 V peak differential around 0.9 V from the start, through 50 ohm
-vinp inp_src 0 sin(0.9 {atone} {ftone})
-vinn inn_src 0 sin(0.9 {-atone} {ftone})
+vinp inp_src 0 sin(0.9 {atone} {ftone} 0 0 {tone_phase})
+vinn inn_src 0 sin(0.9 {-atone} {ftone} 0 0 {tone_phase})
 rinp inp_src inp 50
 rinn inn_src inn 50
 

@@ -117,7 +117,7 @@ POINT = re.compile(r"^(?P<corner>[a-z]+)(?:_temp_(?P<temp>-?\d+(?:\.\d+)?))?(?:_
 def tone_lines(spec, corner_temps, source):
     """The transistor tone run beside the model's sndr row."""
     found = points(spec, "adc_tone", corner_temps)
-    figures = printed(os.path.join(found[0][2], "post.log")) if found else {}
+    figures = printed(os.path.join(found[0][2], "command.log")) if found else {}
     if "tone_sndr_db" not in figures:
         return [f"Row sndr is the loop model's. adc_tone, the transistor converter with a -6 dBFS tone, did not",
                 f"give a figure in the {source}.", ""]
@@ -125,7 +125,9 @@ def tone_lines(spec, corner_temps, source):
                           if f"tone_hd{order}_db" in figures)
     return ["Row sndr is the loop model's, whose summer is the transfer that summer_minor measures.",
             f"On transistors at tt (adc_tone, row tone_sndr), a -6 dBFS tone near 100 kHz reads",
-            f"{figures['tone_sndr_db']:.1f} dB SNDR in 500 kHz over 1024 clocks, with {harmonics}, {source}.", ""]
+            f"{figures['tone_sndr_db']:.1f} dB SNDR in 500 kHz, the power mean of four records of 1024 clocks at tone",
+            f"phases 0, 90, 180 and 270 degrees, with {harmonics}, {source}; most of the noise and",
+            "distortion lies in the bins at the band edge.", ""]
 
 def points(spec, bench, corner_temps):
     """(corner, temperature, folder) of every run of a bench, nominal points named by their temperature."""

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""SNDR and harmonics of the adc_tone transient, from the output word of 1024 clocks."""
+"""SNDR and harmonics of one adc_tone record of 1024 clocks; scripts/tone_bench.py reads four."""
 import argparse
 import math
 import os
@@ -25,6 +25,8 @@ LAST_BIN = int(BAND / FS * POINTS)
 TONE_BINS = (1, 2, 3)
 HARMONIC_BINS = {2: (3, 4, 5), 3: (5, 6, 7)}
 LOBE_POWER = 1.5
+# the three highest in-band bins, 391 to 488 kHz
+EDGE_BINS = (LAST_BIN - 2, LAST_BIN - 1, LAST_BIN)
 
 # the deck starts from the operating point, which stands in for the 2 us that the main-dac gate
 # line takes to charge after a supply ramp, so the line must hold its value (2% of the unit
@@ -58,20 +60,29 @@ def spectrum(codes):
     return np.abs(np.fft.rfft((codes - codes.mean()) * window)) ** 2
 
 
-def figures(codes):
+def powers(codes):
+    """The tone's power, in-band noise and distortion, each harmonic and the band-edge bins."""
     power = spectrum(codes)
     band = power[1:LAST_BIN + 1]
     if int(np.argmax(band)) + 1 != TONE_BIN:
         raise DataError(f"the largest in-band bin is {int(np.argmax(band)) + 1}, not the tone's bin {TONE_BIN}")
 
     # signal is the tone's lobe, noise and distortion every other in-band bin but dc
-    signal = power[list(TONE_BINS)].sum()
-    noise_and_distortion = power[TONE_BINS[-1] + 1:LAST_BIN + 1].sum()
-    result = {"tone_sndr_db": 10 * math.log10(signal / noise_and_distortion)}
-
+    result = {"signal": float(power[list(TONE_BINS)].sum()),
+              "noise_and_distortion": float(power[TONE_BINS[-1] + 1:LAST_BIN + 1].sum()),
+              "band_edge": float(power[list(EDGE_BINS)].sum())}
     # neighbouring lobes share their edge bins, so each harmonic is read from its centre alone
     for order, bins in HARMONIC_BINS.items():
-        harmonic = LOBE_POWER * power[bins[1]]
+        result[f"hd{order}"] = float(LOBE_POWER * power[bins[1]])
+    return result
+
+
+def figures(codes):
+    parts = powers(codes)
+    signal = parts["signal"]
+    result = {"tone_sndr_db": 10 * math.log10(signal / parts["noise_and_distortion"])}
+    for order in HARMONIC_BINS:
+        harmonic = parts[f"hd{order}"]
         result[f"tone_hd{order}_db"] = 10 * math.log10(harmonic / signal) if harmonic > 0 else -math.inf
 
     full_scale = LOBE_POWER * (FULL_SCALE_CODES * POINTS / 4) ** 2
