@@ -412,3 +412,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - blocks SNDR
      - Sense followers and shunts linearise it. The model takes its measured transfer.
      - adc_tone, model_sndr, summer_dc
+   * - C8
+     - One 1024-clock record read 65.35 dB at one tone phase; four phases average 62.86 dB, band-edge noise.
+     - blocks row tone_sndr
+     - adc_tone judges four phases' power mean. Cause partly found (VCO about 2.6 dB); not mended.
+     - adc_tone; doc/failures/tone_band_edge.md

@@ -57,6 +57,10 @@ exactly for an input that is linear over the substep.
 VCO. The frequency is the Kv table F(i), interpolated linearly and held at its
 end points, and dtheta/dt = 16 F(i). The phase is integrated with Simpson's
 rule on the lagged current over each substep.
+The transistor VCO answers a step of its tune current with a phase that also
+depends on where in the ring's 45 degree edge interval the step falls (0.018
+steps peak to peak for one NRZ code at tt, doc/failures/tone_band_edge.md);
+the model leaves this out.
 
 Quantizer. Sampler k (0 to 7) has a rising threshold a_k and a falling
 threshold b_k, the sixteen thresholds that quant_sweep measures, nominally k

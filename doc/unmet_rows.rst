@@ -94,10 +94,13 @@ SNDR of the transistor converter with a tone
 --------------------------------------------
 
 adc_tone runs the converter at tt with code 15 held and a -6 dBFS tone at
-97.66 kHz, and reads 1024 clocks under a Hann window (row tone_sndr, 66 dB).
+97.66 kHz, at tone phases of 0, 90, 180 and 270 degrees, and reads the power
+mean of the four records of 1024 clocks under a Hann window (row tone_sndr, 66
+dB). The three attempts on the summer below were read on one record at phase 0
+alone, whose figure lies near the best of the four.
 
 ==  ==========================================  ===============================
-#   Attempt                                     Result
+#   Attempt                                     Result at phase 0
 ==  ==========================================  ===============================
 1   Degenerated pair (the summer before)        57.3 dB, HD3 -64.4 dBc
 2   Sense followers and shunts, cascoded sense  61.4 dB, HD3 -72.4 dBc, HD2
@@ -106,13 +109,13 @@ adc_tone runs the converter at tt with code 15 held and a -6 dBFS tone at
     k1 0.29 on the drawn VCO                    -83.2 dBc
 ==  ==========================================  ===============================
 
-doc/failures/summer_compression.md records the second and third; the third
-was read by `signoff sim signoff/nipringadc.toml adc_tone --corner tt` on the
-working tree of that change. What is left is a fifth harmonic in bin 10 (488
-kHz, -67.7 dB against the tone, -62.7 dB in the second attempt), present with
-every summer. The loop model at the same corner without mismatch, with the same
-record and window, puts that bin at -77 dB, so its source is outside what the
-model takes from the block decks.
+doc/failures/summer_compression.md records the second and third. On the
+summer of the third the four phases read 65.35, 61.60, 62.71 and 62.58 dB, a
+power mean of 62.86 dB (`make tone`, runs/adc_tone.txt). What is left is
+noise in the bins at the band edge, 391 to 488 kHz, rising beyond the band;
+runs that replace one block at a time with a behavioural one, and what they
+found, are in doc/failures/tone_band_edge.md. No attempt at that cause is
+recorded yet.
 
 Met after several attempts
 --------------------------

@@ -127,11 +127,13 @@ temperatures and samples of that corner; a row marked pending is on signoff/pend
 <!-- end of results table -->
 
 Row sndr is the loop model's, whose summer is the transfer that summer_minor
-measures. On transistors at tt, a -6 dBFS tone near 100 kHz reads 65.35 dB
-SNDR over 1024 clocks (adc_tone, row tone_sndr, on the pending list), with HD3
-at -74.1 dBc and a fifth harmonic near -66 dBc that the model does not show
-(`signoff sim signoff/nipringadc.toml adc_tone --corner tt`, summer degenerated
-by 24.6 kohm).
+measures. On transistors at tt, a -6 dBFS tone near 100 kHz reads 62.86 dB
+SNDR in 500 kHz (adc_tone, row tone_sndr, on the pending list): the power mean
+of four records of 1024 clocks at tone phases of 0, 90, 180 and 270 degrees,
+which read 65.35, 61.60, 62.71 and 62.58 dB (`make tone`, recorded in
+runs/adc_tone.txt). Most of the noise and distortion lies in the bins at the
+band edge, 391 to 488 kHz, which the loop model does not show
+(doc/failures/tone_band_edge.md).
 
 The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit 72a760c:
 
@@ -192,11 +194,11 @@ Other targets: `make extracted` (Magic's netlist of the drawn VCO with its paral
 `make window-shift` (adc_fixed windows moved by 0, 8 and 16 clocks, recorded in
 runs/window_shift.txt), `make solver-shift` (adc_fixed at tt with the project's
 solver settings and with ngspice's defaults, recorded in runs/solver_shift.txt),
-`make tone` (adc_tone at tt, the SNDR and harmonics of a -6 dBFS tone on the
+`make tone` (adc_tone at tt, the SNDR and harmonics of a -6 dBFS tone at four phases on the
 transistor converter, recorded in runs/adc_tone.txt),
 `make datasheet` (doc/datasheet.rst and its plots in doc/datasheet/ from the
 whole signoff run in build/signoff, with `COMMIT=` naming the run's commit),
-`make model-sweep` (the loop model over DC input, tone level and overload at sample 1 of each corner of the last model_sndr run, recorded in runs/model_sweep.txt), `make flow` (cal_ctrl through the kit's stock OpenROAD flow and its timing at the
+`make model-sweep` (the loop model over DC input, tone level and overload at sample 1 of each corner of the last model_sndr run, recorded in runs/model_sweep.txt), `python3 -m model.tone_records` (the loop model with adc_tone's stimulus and four records, nominal parameters or a model_parameters.json), `make flow` (cal_ctrl through the kit's stock OpenROAD flow and its timing at the
 slow and fast corners, as the bench logic_flow runs it; see Calibration logic
 flow) and `scripts/crossings.sh` (each block's shortest bench at the crossings of the
 supply, temperature, MOS and passive ranges, outside the locked corners).

@@ -24,4 +24,4 @@ In the design-time decks, HD3 at 0.63 V is -66.7 dBc at ff 100 C and -70.1 to -9
 
 The whole sign-off run of commit 8120689 read 65.97 dB for row sndr at ss sample 4 (SQNR 67.09 dB, HD2 -72.2 dBc, k1 0.21), which the working-tree run above had not shown, and so dac_unit_short could catch nothing. The cause is k1. Gsum of 28.8 uA/V was chosen for the schematic VCO's Kvi of 0.0227 per uA, and the drawn VCO's 0.0202 per uA left k1 at 0.26 at tt and 0.21 to 0.24 at ss, under the loop design's 0.29. The same sample's parameters with Gsum and the summer table scaled by 1.15 read 66.68 dB.
 
-The degeneration went from 27.6 to 24.6 kohm. summer_dc reads Gsum 27.5 to 37.9 uA/V (32.2 at tt), the bound 3.84 to 3.92 k2 and the tail margin at least 173 mV, and search_leak at most 0.045% (`signoff sim signoff/nipringadc.toml summer_dc search_leak`). A small step settles to half in 6.6 to 7.5 ns with 5 to 10% overshoot at tt, ss -20 C and ff 100 C. The integrator output that carries a -6 dBFS tone falls to 0.54 V, where HD3 of the summer's current is -68.0 dBc at ff 100 C and -71.0 to -85.4 dBc at the other points (the design-time decks above). model_sndr (`signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 10`) reads k1 0.27 to 0.30 at tt, and SNDR 68.71 to 71.54 dB at tt, 66.72 to 69.73 dB at ss (sample 4 the lowest) and 68.45 to 70.77 dB at ff. adc_tone at tt (`signoff sim signoff/nipringadc.toml adc_tone --corner tt`) reads 65.35 dB with HD3 -74.1 dBc and HD2 -83.2 dBc, against 61.4 dB at 27.6 kohm; a fifth harmonic at -67.7 dB against the tone is most of the rest. adc_fixed, adc_cal and model_match hold their rows (the same command with those benches).
+The degeneration went from 27.6 to 24.6 kohm. summer_dc reads Gsum 27.5 to 37.9 uA/V (32.2 at tt), the bound 3.84 to 3.92 k2 and the tail margin at least 173 mV, and search_leak at most 0.045% (`signoff sim signoff/nipringadc.toml summer_dc search_leak`). A small step settles to half in 6.6 to 7.5 ns with 5 to 10% overshoot at tt, ss -20 C and ff 100 C. The integrator output that carries a -6 dBFS tone falls to 0.54 V, where HD3 of the summer's current is -68.0 dBc at ff 100 C and -71.0 to -85.4 dBc at the other points (the design-time decks above). model_sndr (`signoff sim signoff/nipringadc.toml model_sndr --corner C --samples 10`) reads k1 0.27 to 0.30 at tt, and SNDR 68.71 to 71.54 dB at tt, 66.72 to 69.73 dB at ss (sample 4 the lowest) and 68.45 to 70.77 dB at ff. adc_tone at tt (`signoff sim signoff/nipringadc.toml adc_tone --corner tt`), then one record at tone phase 0, read 65.35 dB with HD3 -74.1 dBc and HD2 -83.2 dBc, against 61.4 dB at 27.6 kohm. Over four tone phases the same summer reads 62.86 dB, and the rest lies in the bins at the band edge (doc/failures/tone_band_edge.md). adc_fixed, adc_cal and model_match hold their rows (the same command with those benches).
