@@ -57,12 +57,17 @@ class Blocks:
         with open(log, "w") as handle:
             done = subprocess.run(["ngspice", "-b", deck.name], cwd=self.folder, stdout=handle,
                                   stderr=subprocess.STDOUT, env=dict(os.environ, OPENBLAS_NUM_THREADS="1"))
-        output = log.read_text(errors="replace")
-        found = _ERROR.search(output)
-        if done.returncode != 0 or found:
-            reason = found.group(0).strip() if found else f"exit code {done.returncode}"
-            raise BlockError(f"{name}: ngspice failed ({reason}); see {log}")
-        return output
+        return checked_log(name, done.returncode, log)
+
+
+def checked_log(name, returncode, log):
+    """The text of an ngspice log; BlockError if the run exited non-zero or the log shows an error."""
+    output = Path(log).read_text(errors="replace")
+    found = _ERROR.search(output)
+    if returncode != 0 or found:
+        reason = found.group(0).strip() if found else f"exit code {returncode}"
+        raise BlockError(f"{name}: ngspice failed ({reason}); see {log}")
+    return output
 
 
 def values(output, name):

@@ -57,11 +57,10 @@ def run_phases(folder, header, netlist):
     for phase, (process, log, where) in runs.items():
         code = process.wait()
         log.close()
-        output = (where / "adc_tone.log").read_text(errors="replace")
-        found = blocks._ERROR.search(output)
-        if code != 0 or found:
-            failed.append(f"phase {phase}: ngspice failed ({found.group(0).strip() if found else f'exit code {code}'}),"
-                          f" see {where / 'adc_tone.log'}")
+        try:
+            blocks.checked_log(f"phase {phase}", code, where / "adc_tone.log")
+        except blocks.BlockError as error:
+            failed.append(str(error))
     if failed:
         raise blocks.BlockError("; ".join(failed))
     return {phase: where for phase, (_, _, where) in runs.items()}
@@ -70,12 +69,9 @@ def run_phases(folder, header, netlist):
 def power_mean(records):
     """Figures of the four records: SNDR and harmonics from their summed powers."""
     parts = [tone_codes.powers(codes) for codes in records]
-    signal = sum(part["signal"] for part in parts)
-    result = {"tone_sndr_db": 10 * math.log10(signal / sum(part["noise_and_distortion"] for part in parts))}
-    for order in tone_codes.HARMONIC_BINS:
-        harmonic = sum(part[f"hd{order}"] for part in parts)
-        result[f"tone_hd{order}_db"] = 10 * math.log10(harmonic / signal) if harmonic > 0 else -math.inf
-    edge = sum(part["band_edge"] for part in parts)
+    summed = {name: sum(part[name] for part in parts) for name in parts[0]}
+    result = tone_codes.ratios(summed)
+    edge, signal = summed["band_edge"], summed["signal"]
     result["tone_band_edge_db"] = 10 * math.log10(edge / signal) if edge > 0 else -math.inf
     return result
 
@@ -93,12 +89,10 @@ def main():
         folders = run_phases(folder, header, netlist)
         records, single, shifts = [], {}, []
         for phase, where in folders.items():
-            columns = tone_codes.load(str(where / "tone_codes.dat"))
-            shift = tone_codes.gate_line_shift(columns)
-            if abs(shift) > tone_codes.GATE_LINE_V:
-                raise DataError(f"phase {phase}: the main-dac gate line moved {shift * 1e3:.2f} mV from the "
-                                f"operating point, more than {tone_codes.GATE_LINE_V * 1e3:g} mV")
-            codes = tone_codes.read_codes(columns, vdd)
+            try:
+                codes, shift = tone_codes.read_record(str(where / "tone_codes.dat"), vdd)
+            except DataError as error:
+                raise DataError(f"phase {phase}: {error}") from error
             single[phase] = tone_codes.figures(codes)
             records.append(codes)
             shifts.append(shift)

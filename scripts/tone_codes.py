@@ -77,17 +77,32 @@ def powers(codes):
     return result
 
 
-def figures(codes):
-    parts = powers(codes)
+def ratios(parts):
+    """SNDR and harmonics in dB from the powers of one record, or of several summed."""
     signal = parts["signal"]
     result = {"tone_sndr_db": 10 * math.log10(signal / parts["noise_and_distortion"])}
     for order in HARMONIC_BINS:
         harmonic = parts[f"hd{order}"]
         result[f"tone_hd{order}_db"] = 10 * math.log10(harmonic / signal) if harmonic > 0 else -math.inf
-
-    full_scale = LOBE_POWER * (FULL_SCALE_CODES * POINTS / 4) ** 2
-    result["tone_dbfs"] = 10 * math.log10(signal / full_scale)
     return result
+
+
+def figures(codes):
+    parts = powers(codes)
+    result = ratios(parts)
+    full_scale = LOBE_POWER * (FULL_SCALE_CODES * POINTS / 4) ** 2
+    result["tone_dbfs"] = 10 * math.log10(parts["signal"] / full_scale)
+    return result
+
+
+def read_record(path, vdd):
+    """Codes of one run's table and its gate-line shift; DataError if the line moved too far."""
+    columns = load(path)
+    shift = gate_line_shift(columns)
+    if abs(shift) > GATE_LINE_V:
+        raise DataError(f"the main-dac gate line moved {shift * 1e3:.2f} mV from the operating point, "
+                        f"more than {GATE_LINE_V * 1e3:g} mV")
+    return read_codes(columns, vdd), shift
 
 
 def main(argv=None):
@@ -96,12 +111,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     args = parser.parse_args(argv)
     try:
-        columns = load(args.data)
-        shift = gate_line_shift(columns)
-        if abs(shift) > GATE_LINE_V:
-            raise DataError(f"the main-dac gate line moved {shift * 1e3:.2f} mV from the operating point, "
-                            f"more than {GATE_LINE_V * 1e3:g} mV")
-        codes = read_codes(columns, args.vdd)
+        codes, shift = read_record(args.data, args.vdd)
         result = figures(codes)
     except DataError as error:
         print(f"tone_codes: {error}", file=sys.stderr)
