@@ -19,7 +19,7 @@ Each run below is the adc_tone deck at the four phases with one block replaced b
 
 With the summer's degeneration at 22.0 kohm instead of 24.6 (Gsum about 36 uA/V, k1 about 0.32) the four phases read 63.01, 62.41, 61.71 and 62.42 dB, 62.36 dB, so more gain ahead of the VCO does not help. A run with ideal samplers (XSPICE flip-flops on the sign of each sampler's inputs) did not finish in the time given to these runs, so the quantizer is not taken out yet, nor the main DAC or the integrator.
 
-Block decks: the samplers' kickback moves the ring period by 28 ps rms (0.12 ps with the clock held), a tenth of the error the model needs to lose 4 dB. A step of one NRZ code on the VCO's tune pins leaves a phase error that depends on where in the ring's edge interval it falls, 0.018 steps peak to peak; in the loop model a tune sensitivity that moves by 18% with the ring's phase costs 0 to 2.5 dB, depending on where the NRZ switching falls in the edge interval. A probe of the running converter found the tune-pin currents within 0.3 uA a clock of what the summer's input and the DAC bits give.
+Block decks: the samplers' kickback moves the ring period by 28 ps rms (0.12 ps with the clock held, VCO and quantizer alone at code 15 with the tune held), which as a phase kick that follows the sampled phase is about a twentieth of the gain that costs the loop model 4 dB. A step of one NRZ code on the VCO's tune pins leaves a phase error that depends on where in the ring's edge interval it falls, 0.018 steps peak to peak; in the loop model a tune sensitivity that moves by 18% with the ring's phase costs 0 to 2.5 dB, depending on where the NRZ switching falls in the edge interval. A probe of the running converter found the tune-pin currents within 0.3 uA a clock of what the summer's input and the DAC bits give.
 
 ## Cause
 
