@@ -36,8 +36,9 @@ and a design gain of 8 codes per volt: the mean code is 4 + 8 Vd. The input
 range is meant to be -0.45 to +0.45 V differential (90% of full scale), over
 which the mean code must stay within a quarter code of 4 + 8 Vd (row dc_range).
 It holds at the temperature of the search. cb[4:0] is held until the next
-reset, so after a large temperature change the loop fails at one end of the
-range until rst_n starts a new search. With sampler mismatch the model slips at
+reset, so after a large temperature change the loop slips at one end of the
+range and falls short of 4 + 8 Vd at the other, until rst_n starts a new
+search. With sampler mismatch the model slips at
 -0.45 V (range_with_mismatch, on the pending list).
 
 A loop that slips after it closes (after the calibration, at the ends of the
