@@ -97,6 +97,12 @@ def build(folder):
                                                         "sampler_hysteresis_mv", "sampler_strays", "offset_shift_deg")})
     notes.append("sampler thresholds from the flip levels of eight samplers after forced decisions and the vco through the "
                  "quantizer's input network, another mismatch draw of the vco than vco_kv's; kickback and aperture are left out")
+    isf = blocks.vco_isf(runs, vco["vco_code"], vco["tune_lag_s"], float(environment("SIGNOFF_VDD")))
+    chosen.update(vco_isf=isf["vco_isf"], vco_isf_phase_steps=isf["vco_isf_phase_steps"])
+    figures.update({name: isf[name] for name in ("vco_isf", "vco_isf_phase_steps", "isf_pp_steps", "isf_others_steps")})
+    notes.append(f"ring's answer to a step of one nrz code: {isf['isf_pp_steps']:.4f} steps peak to peak once an edge interval, "
+                 f"the other harmonics of the ring's frequency {isf['isf_others_steps']:.4f} steps together, fit residual "
+                 f"{isf['isf_residual_steps']:.4f} steps rms; the model takes the one of the edge interval alone")
     noise = blocks.tune_noise(runs, vco["vco_code"], vco["kv_current_a"], vco["kv_frequency_hz"], temperature)
     chosen["vco_phase_noise_dbc"] = noise["vco_phase_noise_dbc"]
     figures.update({name: noise[name] for name in ("vco_phase_noise_dbc", "tune_phase_noise_dbc", "ring_phase_noise_dbc")})

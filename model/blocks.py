@@ -595,6 +595,160 @@ def samplers(blocks, code, vdd):
     }
 
 
+# the ring's phase answer to tune steps: model/decks/vco_isf.sp
+ISF_FROM = 140e-9
+ISF_START = 200e-9
+ISF_STEP = 4.375e-6
+# 81 steps, the time between them drawn from 103 to 183 ns (one ring period of spread) with a
+# fixed seed, so that they fall at phases spread over the ring's cycle whatever its frequency at
+# the two levels: of the seeds 0 to 159, seed 48 keeps the harmonics' condition lowest (24.6 at
+# worst) for ring frequencies of 9 to 16 MHz
+ISF_STEPS = ISF_START + np.concatenate([[0.0], np.cumsum(np.random.default_rng(48).uniform(103e-9, 183e-9, 80))])
+ISF_END = ISF_STEPS[-1] + 100e-9
+ISF_MAX_CONDITION = 50.0
+ISF_SETTLE = 20e-9
+ISF_GROUPS = 16
+ISF_MAX_RESIDUAL_STEPS = 0.01
+# harmonics of the ring's frequency in the fit: with mismatch the stages differ, so the answer
+# repeats once a cycle; the 8th, once an edge interval, is the one the model takes
+ISF_HARMONICS = tuple(range(1, 17))
+ISF_MODEL_HARMONIC = 8
+
+
+def _isf_columns(times, groups, steps, theta):
+    """Least-squares columns of the ring's phase, in cycles, at each edge.
+
+    The tune current alternates between two levels at the steps, so the phase is the time
+    spent at each level times its frequency, plus for every step behind the edge a shift
+    of one sign (the tune lag's) and, with the phases theta of the ring at the steps in
+    steps, the first two harmonics of a shift that depends on that phase. Each edge group
+    (a tap's rising or falling edge) has its own offset at each level, which takes up the
+    ripple that the tune level gives within a cycle.
+    """
+    behind = np.searchsorted(steps, times)
+    bounds = np.concatenate([[ISF_FROM], steps])
+    spans = np.diff(bounds)
+    level = np.arange(spans.size) % 2
+    spent = [np.concatenate([[0.0], np.cumsum(np.where(level == side, spans, 0.0))]) for side in (0, 1)]
+    since = times - bounds[behind]
+    state = behind % 2
+    columns = [spent[side][behind] + np.where(state == side, since, 0.0) for side in (0, 1)]
+    columns.append(state.astype(float))
+    sign = np.where(np.arange(steps.size) % 2 == 0, 1.0, -1.0)
+    if theta is not None:
+        for harmonic in ISF_HARMONICS:
+            for wave in (np.cos, np.sin):
+                columns.append(np.concatenate([[0.0], np.cumsum(sign * wave(harmonic * math.pi * theta / 8))])[behind])
+    for group in range(1, ISF_GROUPS):
+        member = (groups == group).astype(float)
+        columns += [member, member * state]
+    columns.append(np.ones(times.size))
+    return np.column_stack(columns)
+
+
+def isf_fit(edges, groups, references, steps, lag):
+    """The ring's phase-dependent answer to tune steps, as the loop model takes it.
+
+    edges and groups: the times of the taps' edges from ISF_FROM and each one's group,
+    0 to 15, group 0 being ph0's rising edge; references: the times at which sampler 0's
+    input difference rises through zero, the origin of the model's phase; steps: the
+    times of the tune steps, the first one from level 0 to level 1; lag: the model's tune
+    lag in seconds.
+
+    The model scales the tune part of the ring's frequency by 1 + a cos(pi (theta - phi)),
+    theta the ring's phase in steps, after the lag. A step of df at phase theta_k then shifts
+    the phase for good by 16 a df / (w sqrt(1 + (w lag)^2)) cos(pi (theta_k - phi) + pi / 2
+    + atan(w lag)) steps, w = 16 pi f, which the fit of the first harmonic is turned into.
+    """
+    edges, groups = np.asarray(edges, dtype=float), np.asarray(groups)
+    order = np.argsort(edges, kind="stable")
+    edges, groups = edges[order], groups[order]
+    cycles = np.zeros(edges.size)
+    for group in range(ISF_GROUPS):
+        member = groups == group
+        if member.sum() < 8:
+            raise BlockError(f"vco_isf: {member.sum()} edges in group {group}")
+        cycles[member] = np.arange(member.sum())
+    keep = np.ones(edges.size, dtype=bool)
+    for step in steps:
+        keep &= ~((edges >= step) & (edges < step + ISF_SETTLE))
+    edges, groups, cycles = edges[keep], groups[keep], cycles[keep]
+
+    theta = None
+    for _ in range(3):
+        matrix = _isf_columns(edges, groups, steps, theta)
+        solution = np.linalg.lstsq(matrix, cycles, rcond=None)[0]
+
+        def phase(times):
+            return _isf_columns(np.asarray(times, dtype=float), np.zeros(len(times), dtype=int), steps, theta) @ solution
+        origin = phase(references)
+        origin = float(np.mean(_wrap(360.0 * (origin - origin[0])) / 360.0) + origin[0])
+        theta = 16.0 * ((phase(steps) - origin) % 1.0)
+    residual = 16.0 * float(np.std(cycles - matrix @ solution))
+    if residual > ISF_MAX_RESIDUAL_STEPS:
+        raise BlockError(f"vco_isf: the fit leaves {residual:.4f} steps rms")
+    waves = np.column_stack([wave(harmonic * math.pi * theta / 8) for harmonic in ISF_HARMONICS for wave in (np.cos, np.sin)])
+    spread = np.linalg.svd(waves, compute_uv=False)
+    if spread[-1] * ISF_MAX_CONDITION < spread[0]:
+        raise BlockError(f"vco_isf: the steps fall at phases that leave the harmonics of the ring apart "
+                         f"(condition {spread[0] / max(spread[-1], 1e-300):.3g})")
+
+    low, high = solution[0], solution[1]
+    shift = 16.0 * (high - low)
+    waves = 16.0 * solution[3:3 + 2 * len(ISF_HARMONICS)].reshape(-1, 2)
+    first = waves[ISF_HARMONICS.index(ISF_MODEL_HARMONIC)]
+    others = [float(np.hypot(*wave)) for harmonic, wave in zip(ISF_HARMONICS, waves) if harmonic != ISF_MODEL_HARMONIC]
+    amplitude = float(np.hypot(*first))
+    angle = math.atan2(first[1], first[0])
+    if shift < 0:
+        angle += math.pi
+    rate = 16.0 * math.pi * 0.5 * (low + high)
+    return {
+        "vco_isf": float(amplitude * rate * math.sqrt(1.0 + (rate * lag) ** 2) / abs(shift)),
+        "vco_isf_phase_steps": float(((angle + 0.5 * math.pi + math.atan(rate * lag)) / math.pi) % 2.0),
+        "isf_pp_steps": 2.0 * amplitude,
+        "isf_others_steps": float(np.sqrt(np.sum(np.square(others)))),
+        "isf_residual_steps": residual,
+        "isf_step_hz": float(high - low),
+    }
+
+
+def vco_isf(blocks, code, lag, vdd):
+    """The ring's phase-dependent answer to a step of one NRZ code, at the code of vco_kv."""
+    blocks.run("vco_isf", includes=[_code_parameters(blocks.folder, code), _quantizer_network(blocks.netlist, blocks.folder),
+                                    _isf_steps(blocks.folder)])
+    names, data = _finite_table(blocks.folder / "vco_isf.dat")
+    time = data[:, 0]
+    if time[-1] < ISF_END - 1e-9:
+        raise BlockError(f"vco_isf: the run ends at {time[-1] * 1e9:.0f} ns")
+    edges, groups = [], []
+    for tap in range(ISF_GROUPS // 2):
+        times, senses = _level_crossings(time, _column(names, data, f"ph{tap}"), 0.5 * vdd)
+        inside = times >= ISF_FROM
+        edges.append(times[inside])
+        groups.append(2 * tap + (senses[inside] < 0))
+    difference = _column(names, data, "direct0") - _column(names, data, "direct0b")
+    times, senses = _level_crossings(time, difference, 0.0)
+    references = times[(senses > 0) & (times >= ISF_FROM)]
+    return isf_fit(np.concatenate(edges), np.concatenate(groups), references, ISF_STEPS, lag)
+
+
+def _isf_steps(folder):
+    """An include with the deck's tune steps: one nrz unit steered between the tune nodes at ISF_STEPS, 0.3 ns edges."""
+    levels = {"p": (0.0, ISF_STEP), "n": (ISF_STEP, 0.0)}
+    lines = []
+    for side, (low, high) in levels.items():
+        points = [(0.0, low)]
+        for index, step in enumerate(ISF_STEPS):
+            before, after = (low, high) if index % 2 == 0 else (high, low)
+            points += [(step, before), (step + 0.3e-9, after)]
+        text = " ".join(f"{time:.6g} {level:.6g}" for time, level in points)
+        lines.append(f"istep_{side} tune_{side} 0 pwl({text})")
+    path = Path(folder) / "vco_isf_steps.sp"
+    path.write_text("\n".join(lines) + "\n")
+    return path
+
+
 # vco phase noise: model/decks/tune_noise.sp
 PHASE_NOISE_OFFSET_HZ = 1e6
 

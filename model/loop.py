@@ -79,6 +79,12 @@ def _frequency(current, table_current, table_frequency):
 
 
 @njit(cache=True)
+def _modulated(rate, centre, isf, theta, isf_phase):
+    """Frequency with the tune part of it scaled by the ring's phase-dependent sensitivity."""
+    return centre + (rate - centre) * (1.0 + isf * math.cos(math.pi * (theta - isf_phase)))
+
+
+@njit(cache=True)
 def _lag(start, level, slope, lag, time):
     """Lagged tune current after `time` for an input level + slope t."""
     if lag <= 0.0:
@@ -91,7 +97,7 @@ def _lag(start, level, slope, lag, time):
 def _run(vin, phase_noise, period, rin, iu, rise_charge, fall_charge, im2, im0,
          summer_input, summer_current, swing, lag, table_current, table_frequency, rise, fall,
          seg_start, seg_end, seg_count, seg_dac_new, seg_rz, dac_event_seg,
-         phi, gamma, kick, start_error):
+         phi, gamma, kick, start_error, isf, isf_phase):
     clocks = vin.shape[0]
     units = iu.shape[0]
     codes = np.empty(clocks, dtype=np.int64)
@@ -112,6 +118,7 @@ def _run(vin, phase_noise, period, rin, iu, rise_charge, fall_charge, im2, im0,
     lock = 0
     slips = 0
     peak = 0.0
+    centre = _frequency(0.0, table_current, table_frequency)
 
     for clock in range(clocks):
         theta += phase_noise[clock]
@@ -180,9 +187,15 @@ def _run(vin, phase_noise, period, rin, iu, rise_charge, fall_charge, im2, im0,
                     tune = level
                 middle = _lag(tune, level, slope, lag, 0.5 * h)
                 end = _lag(tune, level, slope, lag, h)
-                rate = (_frequency(tune, table_current, table_frequency)
-                        + 4.0 * _frequency(middle, table_current, table_frequency)
-                        + _frequency(end, table_current, table_frequency)) / 6.0
+                start_rate = _frequency(tune, table_current, table_frequency)
+                middle_rate = _frequency(middle, table_current, table_frequency)
+                end_rate = _frequency(end, table_current, table_frequency)
+                if isf != 0.0:
+                    advance = STEPS * centre * h
+                    start_rate = _modulated(start_rate, centre, isf, theta, isf_phase)
+                    middle_rate = _modulated(middle_rate, centre, isf, theta + 0.5 * advance, isf_phase)
+                    end_rate = _modulated(end_rate, centre, isf, theta + advance, isf_phase)
+                rate = (start_rate + 4.0 * middle_rate + end_rate) / 6.0
                 theta += STEPS * rate * h
                 tune = end
 
@@ -230,7 +243,8 @@ def simulate(parameters, vin, seed=None, start_error=0.0):
         np.array(parameters["summer_current_a"]), parameters["ota_swing_v"], parameters["tune_lag_s"],
         np.array(parameters["kv_current_a"]), np.array(parameters["kv_frequency_hz"]),
         np.array(parameters["thresholds_rise_steps"]), np.array(parameters["thresholds_fall_steps"]),
-        starts, ends, counts, dac_new, rz, event, phi, gamma, kick, start_error)
+        starts, ends, counts, dac_new, rz, event, phi, gamma, kick, start_error,
+        parameters["vco_isf"], parameters["vco_isf_phase_steps"])
     return {"codes": codes, "toggles": toggles, "errors": errors, "slips": int(slips), "peak_error": float(peak)}
 
 

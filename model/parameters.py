@@ -63,6 +63,10 @@ NOMINAL = {
     "kv_current_a": _KV_CURRENT,
     "kv_frequency_hz": _KV_FREQUENCY,
     "tune_lag_s": 4e-9,
+    # model/decks/vco_isf.sp at tt, 27 C and code 15 without mismatch: the tune part of the
+    # ring's frequency scaled by 1 + a cos(pi (theta - phi)), theta its phase in steps
+    "vco_isf": 0.466,
+    "vco_isf_phase_steps": 1.079,
     "thresholds_rise_steps": [float(k) for k in range(UNITS)],
     "thresholds_fall_steps": [float(k + 8) for k in range(UNITS)],
     "input_noise_v2_per_hz": 3.3e-16,
@@ -159,6 +163,9 @@ def validate(raw):
         raise ParameterError("dac_delay is a share of the clock period, between 0 and 1")
     if not 0 <= checked["rz_start"] < checked["rz_end"] <= 1:
         raise ParameterError("rz_start and rz_end must lie in order within one clock")
+    if not 0 <= checked["vco_isf"] < 1:
+        raise ParameterError(f"vco_isf scales the tune sensitivity by 1 plus or minus itself, so it lies from 0 to 1, not {checked['vco_isf']}")
+    checked["vco_isf_phase_steps"] %= 2.0
     if checked["vco_phase_noise_dbc"] > -40:
         raise ParameterError("vco_phase_noise_dbc above -40 dBc/Hz is no ring oscillator in lock")
     return checked

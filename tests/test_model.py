@@ -28,7 +28,7 @@ def ideal(k1=K1, k2=K2, k0=K0):
     line = [-100.0, -50.0, 0.0, 50.0, 100.0]
     chosen.update(
         ota_gain_db=math.inf, ota_gbw_hz=math.inf, ota_swing_v=math.inf, summer_bound_a=math.inf,
-        kv_current_a=[-end, end], kv_frequency_hz=[0.3 * 12.5e6, 1.7 * 12.5e6], tune_lag_s=0.0,
+        kv_current_a=[-end, end], kv_frequency_hz=[0.3 * 12.5e6, 1.7 * 12.5e6], tune_lag_s=0.0, vco_isf=0.0,
         dac_delay=0.55, iu_a=[iu] * 8, dac_rise_charge_c=[0.0] * 8, dac_fall_charge_c=[0.0] * 8, im2_a=k2 / (8 * KVI), im0_a=k0 / (4 * KVI),
         gsum_a_per_v=gsum, summer_input_v=line, summer_current_a=[gsum * value for value in line])
     return parameters.validate(chosen)

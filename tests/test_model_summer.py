@@ -144,10 +144,11 @@ def reference_codes():
 
 def test_clipped_line_gives_the_codes_of_the_clipped_summer():
     # codes of the model whose summer was gsum times the output clipped at the bound, written by
-    # the loop model of commit 21df98a at its nominal parameters, where gsum was 27.8 ua/v
+    # the loop model of commit 21df98a at its nominal parameters, where gsum was 27.8 ua/v and
+    # the ring's tune sensitivity did not depend on its phase (vco_isf 0)
     chosen = parameters.nominal()
     inputs, currents = parameters.clipped_summer_table(27.8e-6)
-    chosen.update(gsum_a_per_v=27.8e-6, summer_input_v=inputs, summer_current_a=currents)
+    chosen.update(gsum_a_per_v=27.8e-6, summer_input_v=inputs, summer_current_a=currents, vco_isf=0.0)
     expected = reference_codes()
     assert sorted(expected) == ["overload", "tone"]
     drive, _ = measure.tone(chosen, 4096, -6.0)
@@ -167,7 +168,8 @@ def test_overload_reaches_the_bound():
 
 
 def test_compressive_summer_lowers_the_sndr():
-    chosen = parameters.nominal()
+    # the ring's phase-dependent tune sensitivity left out, so the harmonics are the summer's
+    chosen = dict(parameters.nominal(), vco_isf=0.0)
     inputs = np.linspace(-SWING, SWING, blocks.SUMMER_POINTS)
     bent = dict(chosen, summer_input_v=list(inputs),
                 summer_current_a=list(chosen["gsum_a_per_v"] * inputs * (1 - CUBIC * inputs ** 2)))
