@@ -58,9 +58,20 @@ VCO. The frequency is the Kv table F(i), interpolated linearly and held at its
 end points, and dtheta/dt = 16 F(i). The phase is integrated with Simpson's
 rule on the lagged current over each substep.
 The transistor VCO answers a step of its tune current with a phase that also
-depends on where in the ring's 45 degree edge interval the step falls (0.018
-steps peak to peak for one NRZ code at tt, doc/failures/tone_band_edge.md);
-the model leaves this out.
+depends on where in the ring's cycle the step falls, most of it once a 45
+degree edge interval (failure note "Band-edge noise of the transistor
+converter with a tone"). The model takes that part: the tune part of the
+frequency is scaled by the ring's phase,
+
+    dtheta/dt = 16 (F(0) + (F(i) - F(0)) (1 + a cos(pi (theta - phi)))),
+
+with a (vco_isf) and phi (vco_isf_phase_steps, in steps on the samplers'
+grid) from the deck vco_isf. A step of df at phase theta_k then moves the
+phase for good by 16 a df cos(pi (theta_k - phi) + pi/2 + atan(w tau)) /
+(w sqrt(1 + (w tau)^2)) steps, w = 16 pi F(0) and tau the tune lag, which is
+how the deck's fit is turned into a and phi. With mismatch the stages differ
+and the answer also repeats once a cycle and at the other harmonics of the
+ring's frequency; the fit takes them out, and the model leaves them out.
 
 Quantizer. Sampler k (0 to 7) has a rising threshold a_k and a falling
 threshold b_k, the sixteen thresholds that quant_sweep measures, nominally k
@@ -123,6 +134,8 @@ rz_start, rz_end           0.5, 1.0         T         clock duty
 kv_current_a               15 points        A         vco_kv, seven tune levels
 kv_frequency_hz            15 points        Hz        vco_kv, seven tune levels
 tune_lag_s                 4e-9             s         vco_kv, two tune steps
+vco_isf                    0.380                      vco_isf, 81 steps of one NRZ code
+vco_isf_phase_steps        1.061            steps     vco_isf, 81 steps of one NRZ code
 thresholds_rise_steps      0 to 7           steps     samplers and ring_phases
 thresholds_fall_steps      8 to 15          steps     samplers and ring_phases
 input_noise_v2_per_hz      3.3e-16          V2/Hz     front_noise, .noise (estimate)
@@ -148,7 +161,7 @@ Block simulations of model_sndr
 -------------------------------
 
 model/bench_sndr.py is the command of bench model_sndr. At its corner and seed
-it runs seven decks of model/decks/ through $SIGNOFF_HEADER and
+it runs eight decks of model/decks/ through $SIGNOFF_HEADER and
 $SIGNOFF_NETLIST, builds the parameters, writes them to model_parameters.json
 in its run folder, and runs the model. Any ngspice error, missing figure or
 implausible value ends the bench with exit code 1 and no figure.
@@ -173,6 +186,8 @@ samplers      eight samplers, each behind the quantizer's resistor   9 s
               forced decision (32 clocks, 640 ns)
 ring_phases   extracted VCO at vco_kv's code with the quantizer's    5 s
               edge capacitors and resistor pairs (250 ns)
+vco_isf       the same, with one NRZ unit steered between the tune   57 s
+              nodes at 81 steps 103 to 183 ns apart (11.6 us)
 tune_noise    bias, summer, both minor DACs and the VCO at vco_kv's  6 s
               code, ring held: .noise of the tune current over
               1 kHz to 1 MHz, and one res_high_po alone in .noise
@@ -185,7 +200,11 @@ samplers, ring_phases and tune_noise, each deck run again alone from that
 run's folder while other simulations used five to six of the eight cores. The
 decks of commit 474f5c0 took 28 s (dac_units) and 57 s (vco_kv) on the same
 netlist and machine. summer_minor was timed again alone in the same way after
-its ramp was added. Without the ramp it took 3 s.
+its ramp was added. Without the ramp it took 3 s. vco_isf was timed at tt
+sample 1 of commit a20d32b (the VCO before its four pbias units) with the
+0.25 ns step it has now, run again alone from that run's folder while other
+simulations used all eight cores; with a 0.1 ns step it took 136 s and gave
+a and phi within 0.5% of the 0.25 ns figures, and with 0.5 ns a read 6% low.
 
 The main DAC's latches have no static state that an operating point can
 find (one stage of each unit floats while the clock is held), so the unit
@@ -753,7 +772,8 @@ Not built yet
 The following parameters are nominal because their block run is not part of
 the bench yet: the virtual-ground capacitance and the OTA's output swing. The
 noise of the samplers and of the switching minor DACs, sampler kickback and
-aperture are not in the model.
+aperture, the summer's settling and the harmonics of the ring's phase answer
+other than the edge interval's are not in the model.
 
 Listed test miss
 ----------------

@@ -63,7 +63,7 @@ xgate7 mid3 mid3b sampler_gate
 set num_threads=1
 option klu
 save v(direct0) v(direct0b) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
-tran 0.1n 11620n
+tran 0.25n 11620n
 set wr_singlescale
 set wr_vecnames
 wrdata vco_isf.dat v(direct0) v(direct0b) v(ph0) v(ph1) v(ph2) v(ph3) v(ph4) v(ph5) v(ph6) v(ph7)
