@@ -134,8 +134,8 @@ rz_start, rz_end           0.5, 1.0         T         clock duty
 kv_current_a               15 points        A         vco_kv, seven tune levels
 kv_frequency_hz            15 points        Hz        vco_kv, seven tune levels
 tune_lag_s                 4e-9             s         vco_kv, two tune steps
-vco_isf                    0.380                      vco_isf, 81 steps of one NRZ code
-vco_isf_phase_steps        1.061            steps     vco_isf, 81 steps of one NRZ code
+vco_isf                    0.494                      vco_isf, 81 steps of one NRZ code
+vco_isf_phase_steps        1.058            steps     vco_isf, 81 steps of one NRZ code
 thresholds_rise_steps      0 to 7           steps     samplers and ring_phases
 thresholds_fall_steps      8 to 15          steps     samplers and ring_phases
 input_noise_v2_per_hz      3.3e-16          V2/Hz     front_noise, .noise (estimate)
@@ -201,7 +201,7 @@ run's folder while other simulations used five to six of the eight cores. The
 decks of commit 474f5c0 took 28 s (dac_units) and 57 s (vco_kv) on the same
 netlist and machine. summer_minor was timed again alone in the same way after
 its ramp was added. Without the ramp it took 3 s. vco_isf was timed at tt
-sample 1 of commit a20d32b (the VCO before its four pbias units) with the
+sample 1 of commit a20d32b with the
 0.25 ns step it has now, run again alone from that run's folder while other
 simulations used all eight cores; with a 0.1 ns step it took 136 s and gave
 a and phi within 0.5% of the 0.25 ns figures, and with 0.5 ns a read 6% low.

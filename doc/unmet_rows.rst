@@ -114,8 +114,24 @@ summer of the third the four phases read 65.35, 61.60, 62.71 and 62.58 dB, a
 power mean of 62.86 dB (`make tone`, runs/adc_tone.txt). What is left is
 noise in the bins at the band edge, 391 to 488 kHz, rising beyond the band;
 runs that replace one block at a time with a behavioural one, and what they
-found, are in doc/failures/tone_band_edge.md. No attempt at that cause is
-recorded yet.
+found, are in doc/failures/tone_band_edge.md. Part of the cause is the VCO's
+answer to a tune step, which depends on the ring's phase once an edge interval
+(0.020 steps peak to peak for one NRZ code at tt) because the step reaches the
+ring's sources before its sinks. Two attempts at it are recorded:
+
+==  ==========================================  ===============================
+#   Attempt                                     Result
+==  ==========================================  ===============================
+1   Seven decoupling units on pbias, none on    65.69 dB over four phases; tune
+    nbias (0.013 steps)                         delay 8.43 ns at ss 100 C, past
+                                                row vco_tune_delay
+2   Four units on pbias, none on nbias (0.014   63.62 dB; tune delay 8.27 ns at
+    steps, commit c980e22)                      ff 100 C; model_sndr 58.76 dB
+                                                at ss
+==  ==========================================  ===============================
+
+Neither is kept. A third would make the sinks follow a tune step as fast as the
+sources, a change of the VCO's tune input and layout not made yet.
 
 Met after several attempts
 --------------------------

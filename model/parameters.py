@@ -65,8 +65,8 @@ NOMINAL = {
     "tune_lag_s": 4e-9,
     # model/decks/vco_isf.sp at tt, 27 C and vco_kv's code 16 without mismatch: the tune part
     # of the ring's frequency scaled by 1 + a cos(pi (theta - phi)), theta its phase in steps
-    "vco_isf": 0.380,
-    "vco_isf_phase_steps": 1.061,
+    "vco_isf": 0.494,
+    "vco_isf_phase_steps": 1.058,
     "thresholds_rise_steps": [float(k) for k in range(UNITS)],
     "thresholds_fall_steps": [float(k + 8) for k in range(UNITS)],
     "input_noise_v2_per_hz": 3.3e-16,

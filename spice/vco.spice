@@ -59,15 +59,8 @@ xscoarse4 pbias cb4 coarse4 vss sky130_fd_pr__nfet_01v8 w=1 l=0.15 ad=0.29 as=0.
 xmmaster pbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=4 l=0.5 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=4 mult=4 ; eight ring sources wide in four drawn fingers, 35 ua at code 16
 xmnfeed nbias pbias vdd vdd sky130_fd_pr__pfet_01v8_lvt w=2 l=0.5 ad=0.58 as=0.58 pd=4.58 ps=4.58 m=8 mult=8 ; eight ring sources wide, so nbias follows a tune step within a few ns
 xmndiode nbias nbias vss vss sky130_fd_pr__nfet_01v8 w=1 l=0.5 ad=0.29 as=0.29 pd=2.58 ps=2.58 m=8 mult=8 ; eight ring sinks wide, at the ring current density
-* four units on pbias and none on nbias: nbias follows pbias through nfeed, so a tune step
-* reaches the ring's sources before its sinks, and the rising and falling edges under way answer
-* it differently, once an edge interval. slowing pbias towards nbias takes the ring's phase answer
-* to one nrz code from 0.020 to 0.014 steps peak to peak at tt (model/decks/vco_isf.sp); more
-* units take the tune delay at ss and 100 c past its 8 ns
 xdecap_p pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdecap_p2 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdecap_p3 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
-xdecap_p4 pbias vdd sky130_fd_pr__cap_mim_m3_1 w=5 l=5
+xdecap_n nbias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 
 * tune inputs
 * both common-gate paths meet at pbias through one 1:1 mirror, so their

@@ -19,12 +19,34 @@ Each run below is the adc_tone deck at the four phases with one block replaced b
 
 With the summer's degeneration at 22.0 kohm instead of 24.6 (Gsum about 36 uA/V, k1 about 0.32) the four phases read 63.01, 62.41, 61.71 and 62.42 dB, 62.36 dB, so more gain ahead of the VCO does not help. A run with ideal samplers (XSPICE flip-flops on the sign of each sampler's inputs) did not finish in the time given to these runs, so the quantizer is not taken out yet, nor the main DAC or the integrator.
 
-Block decks: the samplers' kickback moves the ring period by 28 ps rms (0.12 ps with the clock held, VCO and quantizer alone at code 15 with the tune held), which as a phase kick that follows the sampled phase is about a twentieth of the gain that costs the loop model 4 dB. A step of one NRZ code on the VCO's tune pins leaves a phase error that depends on where in the ring's edge interval it falls, 0.018 steps peak to peak; in the loop model a tune sensitivity that moves by 18% with the ring's phase costs 0 to 2.5 dB, depending on where the NRZ switching falls in the edge interval. A probe of the running converter found the tune-pin currents within 0.3 uA a clock of what the summer's input and the DAC bits give.
+Block decks: the samplers' kickback moves the ring period by 28 ps rms (0.12 ps with the clock held, VCO and quantizer alone at code 15 with the tune held), which as a phase kick that follows the sampled phase is about a twentieth of the gain that costs the loop model 4 dB. A step of one NRZ code on the VCO's tune pins leaves a phase error that depends on where in the ring's edge interval it falls, 0.018 steps peak to peak in a first deck of 21 steps; the Cause below measures it with 81 steps and puts it into the loop model. A first reading of it as a tune sensitivity that moves by 18% left out the tune lag, which the model applies first; with the lag the same answer is a sensitivity that moves by about 49%. A probe of the running converter found the tune-pin currents within 0.3 uA a clock of what the summer's input and the DAC bits give.
+
+Two more runs of the same kind, at commit 2f5f308: ideal samplers (each a track-and-hold on the rising clock, no kickback, the input gates kept as capacitance) read 58.09 dB (61.68, 58.91, 57.47 and 56.09), and an ideal main DAC with an ideal OTA (current sources that follow d, a voltage-controlled output of gain 1e4) read 53.44 dB with HD2 at -53.3 dBc. Both read lower than the transistors, so each stand-in changed more than the block it replaced (the samplers' decision delay, the OTA's output common mode), and neither was looked into further: no block is cleared or blamed by them.
 
 ## Cause
 
-Not found in full. The VCO's answer to its tune currents, which the model takes as a Kv table and one lag, accounts for about 2.6 dB of the 6.3 dB between the transistors and the model's four-phase mean. The minor DACs, the summer and the first integrator's gain ahead of the VCO do not account for the rest; the samplers, the main DAC and the integrator have not been taken out yet.
+The ring's answer to its tune current depends on the ring's phase. The deck vco_isf (model/decks/vco_isf.sp) steers one NRZ unit (4.375 uA) between the tune nodes 81 times, 103 to 183 ns apart, on the extracted VCO under the quantizer's input network, and fits the ring's phase at every edge of every tap: the two frequencies, the lag's shift, and for each step a shift that depends on the ring's phase at the step, in sixteen harmonics of the ring's frequency. At tt without mismatch (code 16) the shift reads 0.0199 steps peak to peak once an edge interval (45 degrees) and 0.002 steps in the other harmonics together, the fit leaving 0.0005 steps rms. With mismatch the stages differ: over ten samples at tt the edge interval's part reads 0.014 to 0.019 steps and the others 0.012 to 0.027.
+
+The edge interval's part comes from the order in which the tune step reaches the ring: it moves pbias, the sources' gate, and nbias, the sinks' gate, follows through nfeed, so the rising and falling edges under way answer it at different times. Decoupling moved it as that says, at tt without mismatch:
+
+| Decoupling | Peak to peak | Tune lag (vco_kv) |
+|---|---|---|
+| one unit on pbias, one on nbias (the design) | 0.0199 steps | 3.72 ns |
+| one on pbias, none on nbias | 0.0167 | 3.66 |
+| four on pbias, none on nbias | 0.0149 | 4.09 |
+| seven on pbias, none on nbias | 0.0133 | 4.52 |
+| fifteen on pbias, none on nbias | 0.0105 | 5.66 |
+| seven on pbias, seven on nbias | 0.0209 | 5.00 |
+
+The loop model now takes this part: the tune part of the frequency is scaled by 1 + a cos(pi (theta - phi)), with a and phi from the fit (doc/model.rst). With a = 0.494 and phi = 1.058 steps (the design at tt) the model's four-phase figure with adc_tone's stimulus falls from 69.21 to 65.85 dB. model_sndr on the design of commit 2f5f308 with the model of commit c980e22 (`signoff sim` at each corner) reads 64.85 to 67.92 dB at tt, 61.53 to 65.73 dB at ss and 68.36 to 70.82 dB at ff, where the clean-clone CI run of commit 72a760c read 68.06 to 70.64, 66.13 to 68.69 and 67.31 to 69.67 dB, so row sndr shows the miss; the answer's part once an edge interval reads 0.015 to 0.020 steps peak to peak at tt, 0.013 to 0.024 at ss and 0.006 to 0.010 at ff. The model still reads about 3 dB above the transistors over the four phases; the other harmonics, the samplers' kickback and aperture and the summer's settling are not in it.
+
+## Attempts
+
+1. Seven decoupling units on pbias and none on nbias (0.0133 steps): adc_tone read 65.69 dB (64.89, 67.10, 66.69 and 64.61) and the band edge -66.4 dBc, but vco_tune's tune delay rose to 8.43 ns at ss and 100 C, past the 8 ns of row vco_tune_delay. Not kept.
+2. Four units on pbias and none on nbias (0.0142 steps, 4.07 ns, commit c980e22): adc_tone read 63.62 dB (64.33, 64.25, 64.30 and 62.08); in the whole signoff run of that commit the tune delay read 8.27 ns at ff and 100 C (5.68 ns before), and model_sndr fell to 58.76 dB at ss sample 7. Not kept; the design is back to one unit on each.
+
+A delay that a slower pbias adds cannot be had inside row vco_tune_delay, so a third attempt would have to make the sinks follow a tune step as fast as the sources (tune current into nbias as well as pbias), a change of the VCO's tune input and its layout that is not made yet.
 
 ## Fix
 
-None yet; row tone_sndr stays on the pending list with the four-phase figure, and the model does not take the effect yet.
+None kept; row tone_sndr stays on the pending list with its four-phase figure of 62.86 dB, and row sndr joins it with the model's figures.
