@@ -123,11 +123,14 @@ def tone_lines(spec, corner_temps, source):
                 f"give a figure in the {source}.", ""]
     harmonics = ", ".join(f"HD{order} at {figures[f'tone_hd{order}_db']:.1f} dBc" for order in (2, 3)
                           if f"tone_hd{order}_db" in figures)
-    return ["Row sndr is the loop model's, whose summer is the transfer that summer_minor measures.",
+    return ["Row sndr is the loop model's, whose summer is the transfer that summer_minor measures",
+            "and whose VCO answers a tune step with a phase shift that depends on the ring's phase, as",
+            "the deck vco_isf measures it.",
             f"On transistors at tt (adc_tone, row tone_sndr), a -6 dBFS tone near 100 kHz reads",
             f"{figures['tone_sndr_db']:.1f} dB SNDR in 500 kHz, the power mean of four records of 1024 clocks at tone",
             f"phases 0, 90, 180 and 270 degrees, with {harmonics}, {source}; most of the noise and",
-            "distortion lies in the bins at the band edge.", ""]
+            "distortion lies in the bins at the band edge, and about 3 dB of it is still outside the",
+            "model (doc/failures/tone_band_edge.md).", ""]
 
 def points(spec, bench, corner_temps):
     """(corner, temperature, folder) of every run of a bench, nominal points named by their temperature."""
@@ -555,10 +558,13 @@ def write_sheet(args):
         "22.5 degree steps, and an XOR with a reference at fs/4 turns it into a thermometer",
         "word. A main DAC closes the loop around both integrators, and two minor DACs (NRZ",
         "and return-to-zero) act on the VCO tune nodes to shape the noise transfer function",
-        "and compensate the loop delay. The integrator drives the tune nodes through a",
-        "degenerated PMOS pair (the summer), whose tail current bounds the drive. A five-bit",
-        "coarse current array, set by a successive-approximation search in cal_ctrl at",
-        "start-up, centres the free-running VCO on 12.5 MHz.",
+        "and compensate the loop delay. The integrator drives the tune nodes through the",
+        "summer, whose sense followers hold a degeneration resistor at the divided",
+        "integrator outputs while shunts carry the signal current, so the resistor alone",
+        "sets its transconductance; its tail current bounds the drive just below the NRZ",
+        "minor DAC's full output. A five-bit coarse current array, set by a",
+        "successive-approximation search in cal_ctrl at start-up, centres the free-running",
+        "VCO on 12.5 MHz.",
         "",
         "::",
         "",
