@@ -201,10 +201,10 @@ run's folder while other simulations used five to six of the eight cores. The
 decks of commit 474f5c0 took 28 s (dac_units) and 57 s (vco_kv) on the same
 netlist and machine. summer_minor was timed again alone in the same way after
 its ramp was added. Without the ramp it took 3 s. vco_isf was timed at tt
-sample 1 of commit a20d32b with the
-0.25 ns step it has now, run again alone from that run's folder while other
-simulations used all eight cores; with a 0.1 ns step it took 136 s and gave
-a and phi within 0.5% of the 0.25 ns figures, and with 0.5 ns a read 6% low.
+sample 1 of commit a20d32b with the 0.25 ns step it has now, run again alone
+from that run's folder while other simulations used all eight cores; with a
+0.1 ns step it took 136 s and gave a and phi within 0.5% of the 0.25 ns
+figures, and with 0.5 ns a read 6% low.
 
 The main DAC's latches have no static state that an operating point can
 find (one stage of each unit floats while the clock is held), so the unit

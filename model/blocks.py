@@ -615,13 +615,18 @@ ISF_HARMONICS = tuple(range(1, 17))
 ISF_MODEL_HARMONIC = 8
 
 
+def _isf_waves(theta):
+    """Cosine and sine of each of ISF_HARMONICS of the ring's frequency at the phases theta, in steps."""
+    return np.column_stack([wave(harmonic * math.pi * theta / 8) for harmonic in ISF_HARMONICS for wave in (np.cos, np.sin)])
+
+
 def _isf_columns(times, groups, steps, theta):
     """Least-squares columns of the ring's phase, in cycles, at each edge.
 
     The tune current alternates between two levels at the steps, so the phase is the time
     spent at each level times its frequency, plus for every step behind the edge a shift
     of one sign (the tune lag's) and, with the phases theta of the ring at the steps in
-    steps, the first two harmonics of a shift that depends on that phase. Each edge group
+    steps, a shift that depends on that phase in each of ISF_HARMONICS. Each edge group
     (a tap's rising or falling edge) has its own offset at each level, which takes up the
     ripple that the tune level gives within a cycle.
     """
@@ -636,9 +641,8 @@ def _isf_columns(times, groups, steps, theta):
     columns.append(state.astype(float))
     sign = np.where(np.arange(steps.size) % 2 == 0, 1.0, -1.0)
     if theta is not None:
-        for harmonic in ISF_HARMONICS:
-            for wave in (np.cos, np.sin):
-                columns.append(np.concatenate([[0.0], np.cumsum(sign * wave(harmonic * math.pi * theta / 8))])[behind])
+        shifts = np.vstack([np.zeros(2 * len(ISF_HARMONICS)), np.cumsum(sign[:, None] * _isf_waves(theta), axis=0)])
+        columns += list(shifts[behind].T)
     for group in range(1, ISF_GROUPS):
         member = (groups == group).astype(float)
         columns += [member, member * state]
@@ -687,17 +691,16 @@ def isf_fit(edges, groups, references, steps, lag):
     residual = 16.0 * float(np.std(cycles - matrix @ solution))
     if residual > ISF_MAX_RESIDUAL_STEPS:
         raise BlockError(f"vco_isf: the fit leaves {residual:.4f} steps rms")
-    waves = np.column_stack([wave(harmonic * math.pi * theta / 8) for harmonic in ISF_HARMONICS for wave in (np.cos, np.sin)])
-    spread = np.linalg.svd(waves, compute_uv=False)
+    spread = np.linalg.svd(_isf_waves(theta), compute_uv=False)
     if spread[-1] * ISF_MAX_CONDITION < spread[0]:
         raise BlockError(f"vco_isf: the steps fall at phases that leave the harmonics of the ring apart "
                          f"(condition {spread[0] / max(spread[-1], 1e-300):.3g})")
 
     low, high = solution[0], solution[1]
     shift = 16.0 * (high - low)
-    waves = 16.0 * solution[3:3 + 2 * len(ISF_HARMONICS)].reshape(-1, 2)
-    first = waves[ISF_HARMONICS.index(ISF_MODEL_HARMONIC)]
-    others = [float(np.hypot(*wave)) for harmonic, wave in zip(ISF_HARMONICS, waves) if harmonic != ISF_MODEL_HARMONIC]
+    fitted = 16.0 * solution[3:3 + 2 * len(ISF_HARMONICS)].reshape(-1, 2)
+    first = fitted[ISF_HARMONICS.index(ISF_MODEL_HARMONIC)]
+    others = [float(np.hypot(*pair)) for harmonic, pair in zip(ISF_HARMONICS, fitted) if harmonic != ISF_MODEL_HARMONIC]
     amplitude = float(np.hypot(*first))
     angle = math.atan2(first[1], first[0])
     if shift < 0:
