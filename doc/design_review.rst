@@ -415,5 +415,5 @@ it. A test marked pending is not built yet and stands in signoff/pending.
    * - C8
      - One 1024-clock record read 65.35 dB at one tone phase; four phases average 62.86 dB, band-edge noise.
      - blocks row tone_sndr
-     - adc_tone judges four phases' power mean. VCO's phase-dependent tune answer found, measured (vco_isf) and modelled; two decoupling attempts broke vco_tune_delay.
+     - adc_tone judges four phases' power mean. VCO's phase-dependent tune answer found, measured (vco_isf) and modelled; three attempts failed (vco_tune_delay twice, vco_step); halving it gained 0.8 dB.
      - adc_tone; doc/failures/tone_band_edge.md

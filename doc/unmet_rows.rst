@@ -117,7 +117,7 @@ runs that replace one block at a time with a behavioural one, and what they
 found, are in doc/failures/tone_band_edge.md. Part of the cause is the VCO's
 answer to a tune step, which depends on the ring's phase once an edge interval
 (0.020 steps peak to peak for one NRZ code at tt) because the step reaches the
-ring's sources before its sinks. Two attempts at it are recorded:
+ring's sources before its sinks. Three attempts at it are recorded:
 
 ==  ==========================================  ===============================
 #   Attempt                                     Result
@@ -128,10 +128,15 @@ ring's sources before its sinks. Two attempts at it are recorded:
 2   Four units on pbias, none on nbias (0.014   63.62 dB; tune delay 8.27 ns at
     steps, commit c980e22)                      ff 100 C; model_sndr 58.76 dB
                                                 at ss
+3   nbias's diode and feed twice as wide at     63.68 dB over four phases; vco
+    the same density, no unit on nbias (0.009   step 2.007% at ff -20 C, past
+    steps, lag 3.57 ns)                         row vco_step
 ==  ==========================================  ===============================
 
-Neither is kept. A third would make the sinks follow a tune step as fast as the
-sources, a change of the VCO's tune input and layout not made yet.
+None is kept, and row tone_sndr stays on the pending list with its four-phase
+figure. The third attempt halved the answer's part once an edge interval and
+moved the tone's figure by 0.8 dB only, so that part is not the main cause of
+the miss.
 
 Met after several attempts
 --------------------------

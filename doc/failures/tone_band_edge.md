@@ -45,8 +45,10 @@ The loop model now takes this part: the tune part of the frequency is scaled by 
 1. Seven decoupling units on pbias and none on nbias (0.0133 steps): adc_tone read 65.69 dB (64.89, 67.10, 66.69 and 64.61) and the band edge -66.4 dBc, but vco_tune's tune delay rose to 8.43 ns at ss and 100 C, past the 8 ns of row vco_tune_delay. Not kept.
 2. Four units on pbias and none on nbias (0.0142 steps, 4.07 ns, commit c980e22): adc_tone read 63.62 dB (64.33, 64.25, 64.30 and 62.08); in the whole signoff run of that commit the tune delay read 8.27 ns at ff and 100 C (5.68 ns before), and model_sndr fell to 58.76 dB at ss sample 7. Not kept; the design is back to one unit on each.
 
-A delay that a slower pbias adds cannot be had inside row vco_tune_delay, so a third attempt would have to make the sinks follow a tune step as fast as the sources (tune current into nbias as well as pbias), a change of the VCO's tune input and its layout that is not made yet.
+3. nbias made to follow pbias sooner without slowing pbias: nbias's diode (xmndiode) and its feed (xmnfeed) twice as wide at the same current density (m 16 instead of 8, 35 uA more at code 16), and no decoupling unit on nbias. On the extracted VCO at tt without mismatch (the vco_kv and vco_isf decks driven from model/blocks.py outside the benches), the answer's part once an edge interval fell from 0.0183 to 0.0090 steps peak to peak and the tune lag from 3.72 to 3.57 ns. adc_tone read 63.68 dB (62.00, 66.08, 62.58 and 65.45; band edge -64.2 dBc), 0.8 dB above the design. vco_tune's tune delay held (6.70 ns at ss 100 C, 6.59 ns at ff 100 C), but vco_step read 2.007% at ff -20 C (1.871% on the design), past its 2% limit. The same change with nbias's decoupling unit kept read 0.0106 steps and vco_step 2.002% at ff -20 C. The step is read between codes 11 and 12, and code 11 lands within 0.07% of 12.5 MHz, a quarter of the clock, where the samplers' kickback pulls the ring: it read 0.17% below the design's code 11 while codes 10 and 12 moved by 0.04 to 0.07%. Not kept.
+
+The third attempt halved the answer's part once an edge interval and moved the tone's figure by 0.8 dB only, where the first, which smoothed the tune step with a slower pbias, moved it by 2.8 dB. So that part is not the main cause of the miss; a slower tune step helps through something the fit does not separate, and the cause of the rest is still open.
 
 ## Fix
 
-None kept; row tone_sndr stays on the pending list with its four-phase figure of 62.86 dB, and row sndr joins it with the model's figures.
+None kept after three attempts; row tone_sndr stays on the pending list with its four-phase figure of 62.86 dB, and row sndr with the model's figures.
