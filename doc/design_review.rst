@@ -417,3 +417,8 @@ it. A test marked pending is not built yet and stands in signoff/pending.
      - blocks row tone_sndr
      - adc_tone judges four phases' power mean. VCO's phase-dependent tune answer found, measured (vco_isf) and modelled; three attempts failed (vco_tune_delay twice, vco_step); halving it gained 0.8 dB.
      - adc_tone; doc/failures/tone_band_edge.md
+   * - C9
+     - In the search's loads code 0 ran at 9.388 MHz: the tune gates carried 58 uA, off the tune mirror's density. The summer's shunt-gate capacitors were ideal.
+     - blocks row vco_span_low
+     - Summer sources 56 uA a side; kit MIM capacitors.
+     - vco_span_loaded; doc/failures/summer_tune_common_mode.md

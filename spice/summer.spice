@@ -4,8 +4,8 @@
 xmdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20 ; 10 ua from the bias sink, 0.5 ua a finger, vdsat near 0.1 v at ss -20 c
 xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37 ; 18.5 ua, so the drive stops at 2 tails less one sense current, 3.84 to 3.92 k2 over the corners
 xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37
-xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80 ; 40 ua, returns the fold current so the tune nodes keep the shunts' common mode
-xmsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=80 mult=80
+xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=112 mult=112 ; 56 ua, the fold current and 16 ua more for the minor dacs' sinks, so the vco's tune gates carry about 42 ua as in vco_tune, near its tune diode's density
+xmsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=112 mult=112
 xmcopy nref ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20
 xmcopycas ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=4 mult=4
 xmsensep up ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=5 mult=5 ; 2.5 ua, the sense current the loop holds
@@ -75,8 +75,8 @@ xrdiodep dsp vss vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm, 25 mv, so 
 xrdioden dsn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrmirrorp msp vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrmirrorn msn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
-cup up vss 50f ; with the shunt gate, 6.6 to 7.5 ns to half a step and 5 to 10% overshoot at tt, ss -20 c and ff 100 c
-cun un vss 50f
+xcup up vss sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84 ; 50 ff, with the shunt gate 6.5 to 7.8 ns to half a step into the vco's tune inputs and 5 to 10% overshoot at tt, ss -20 c and ff 100 c
+xcun un vss sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84
 
 * shunts, crossed so that inp above inn pushes current into outp
 * each carries its tail less the sense current less the degeneration current

@@ -65,7 +65,7 @@ xdecap_n nbias vss sky130_fd_pr__cap_mim_m3_1 w=5 l=5
 * tune inputs
 * both common-gate paths meet at pbias through one 1:1 mirror, so their
 * common-mode currents cancel and only the difference moves the master.
-xmsink_p tune_p ib vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.09 as=1.09 pd=8.08 ps=8.08 m=4 mult=4 ; 37.5 ua, above the summer's 18 ua common mode and its 18 ua swing
+xmsink_p tune_p ib vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.09 as=1.09 pd=8.08 ps=8.08 m=4 mult=4 ; 37.5 ua, above the 5 ua that the summer and both minor dacs draw from the node at rest and the summer's 18 ua swing
 xmsink_n tune_n ib vss vss sky130_fd_pr__nfet_01v8 w=3.75 l=4 ad=1.09 as=1.09 pd=8.08 ps=8.08 m=4 mult=4
 xmgate_p tune_mirror tune_bias tune_p vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2 ; two fingers as drawn, 8 um in all
 xmgate_n pbias tune_bias tune_n vss sky130_fd_pr__nfet_01v8_lvt w=4 l=1 ad=1.16 as=1.16 pd=8.58 ps=8.58 m=2 mult=2
