@@ -4,7 +4,7 @@
 xmdiode ib ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20 ; 10 ua from the bias sink, 0.5 ua a finger, vdsat near 0.1 v at ss -20 c
 xmtailp sp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37 ; 18.5 ua, so the drive stops at 2 tails less one sense current, 3.84 to 3.92 k2 over the corners
 xmtailn sn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=37 mult=37
-xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=112 mult=112 ; 56 ua, the fold current and 16 ua more for the minor dacs' sinks, so the vco's tune gates carry about 42 ua as in vco_tune, near its tune diode's density
+xmsourcep outp ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=112 mult=112 ; 56 ua, the fold current and 16 ua more for the minor dacs' sinks, so the vco's tune gates carry about 42 ua at rest, near the 44 ua of its tune diode's density
 xmsourcen outn ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=112 mult=112
 xmcopy nref ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=20 mult=20
 xmcopycas ncas ib vdd vdd sky130_fd_pr__pfet_01v8 w=2.2 l=2 ad=0.638 as=0.638 pd=4.98 ps=4.98 m=4 mult=4

@@ -1,10 +1,10 @@
 # The ring's lowest code runs fast in the converter's own loads
 
-Row vco_span_low holds code 0 at most 9.375 MHz at tt, and vco_tune reads 9.227 MHz there. vco_tune drives each tune node from 0.9 V through a resistor, which puts about 2 uA into it. In the converter during the coarse search the tune nodes carry the summer with its gates held and both minor DACs, and the new bench vco_span_loaded (extracted VCO, quantizer, summer, both minor DACs, bias, clock and enable buffers as the top level joins them, loop_en low, d held at 00001111) read code 0 at 9.388 MHz on the design with the summer's two capacitors already of the kit (`signoff sim signoff/nipringadc.toml vco_span_loaded --corner tt`), above the limit, and code 31 at 15.775 MHz.
+Row vco_span_low holds code 0 at most 9.375 MHz at tt, and vco_tune reads 9.227 MHz there. vco_tune drives each tune node from 0.9 V through a resistor, which by its value puts about 2 uA into it (an estimate from the resistor and the tune node's 0.7 V, not read from a run). In the converter during the coarse search the tune nodes carry the summer with its gates held and both minor DACs, and the new bench vco_span_loaded (extracted VCO, quantizer, summer, both minor DACs, bias, clock and enable buffers as the top level joins them, loop_en low, d held at 00001111) read code 0 at 9.388 MHz on the design with the summer's two capacitors already of the kit (`signoff sim signoff/nipringadc.toml vco_span_loaded --corner tt`), above the limit, and code 31 at 15.775 MHz.
 
 ## Cause
 
-The summer returned the fold current only (40 uA a side), so each tune node carried the shunt's 16 uA from the summer and lost the minor DACs' sinks: at the operating point at code 0 the network drew 20.9 uA from each tune pin. Each tune input of the VCO is a common-gate device over a 37.5 uA sink, so its gate path then carried 58.4 uA instead of the 35 uA of vco_tune. The two paths meet at pbias through the 1:1 tune mirror, whose diode is sized for the master's density near 44 uA: at 58.4 uA its drain sat 44 mV below pbias (1.176 against 1.220 V), the copy gave less current than the diode took, and the difference pulled the master up. At code 0 the master carries least current, so the error is largest there.
+The summer returned the fold current only (40 uA a side), so each tune node carried the shunt's 16 uA from the summer and lost the minor DACs' sinks: at the operating point at code 0 the network drew 20.9 uA from each tune pin. Each tune input of the VCO is a common-gate device over a 37.5 uA sink, so its gate path then carried 58.4 uA, where vco_tune's estimated 2 uA leaves about 35 uA. The two paths meet at pbias through the 1:1 tune mirror, whose diode is sized for the master's density near 44 uA: at 58.4 uA its drain sat 44 mV below pbias (1.176 against 1.220 V), the copy gave less current than the diode took, and the difference pulled the master up. At code 0 the master carries least current, so the error is largest there.
 
 ## Fix
 
