@@ -102,7 +102,6 @@ let low_late = 0
 let high_all = 0
 let high_early = 0
 let high_late = 0
-let code = 0
 let pass = 0
 while pass < 2
   let level = supply*pass

@@ -75,7 +75,7 @@ xrdiodep dsp vss vss sky130_fd_pr__res_high_po w=0.35 l=10 ; 10 kohm, 25 mv, so 
 xrdioden dsn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrmirrorp msp vss vss sky130_fd_pr__res_high_po w=0.35 l=10
 xrmirrorn msn vss vss sky130_fd_pr__res_high_po w=0.35 l=10
-xcup up vss sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84 ; 50 ff, with the shunt gate 6.5 to 7.8 ns to half a step into the vco's tune inputs and 5 to 10% overshoot at tt, ss -20 c and ff 100 c
+xcup up vss sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84 ; 49.8 ff at tt, with the shunt gate 6.5 to 7.8 ns to half a step into the vco's tune inputs and 5 to 10% overshoot at tt, ss -20 c and ff 100 c
 xcun un vss sky130_fd_pr__cap_mim_m3_1 w=4.84 l=4.84
 
 * shunts, crossed so that inp above inn pushes current into outp

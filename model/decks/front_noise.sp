@@ -16,16 +16,19 @@ xd_m2 ib_m2 ib_m2 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 
 xd_m0 ib_m0 ib_m0 0 0 sky130_fd_pr__nfet_01v8 w=3.4 l=1 ad=0.99 as=0.99 pd=7.38 ps=7.38
 
 * inputs at the common mode plus a dc servo that holds the outputs balanced
-* the servo's 0.16 hz pole leaves the loop open from 1 hz up, so the ac and noise
-* figures are those of the open integrator, while the offsets of this sample cannot rail it
+* the inputs must carry the current of the dac's steered units, up to 0.5 v between them,
+* and the servo's dc gain of 30 leaves 1/30 of that between the outputs (up to 17 mv).
+* its 53 uhz pole puts the loop's unity gain near 2.5 hz, with the ota's 64 db, so the
+* noise figures from 1 khz up are those of the open integrator; the ac gain is read with
+* the loop broken at the ota's inputs. a gain of 100 gave a false operating point
 vinput_p inp_src servo_p dc 0 ac 0
 vinput_n inn_src servo_n dc 0 ac 0
 einp servo_p common servo_filter 0 -0.5
 einn servo_n common servo_filter 0 0.5
 vcommon common 0 0.9
-eservo servo_sense 0 outp outn 1
+eservo servo_sense 0 outp outn 30
 rservo servo_sense servo_filter 1meg
-cservo servo_filter 0 1u
+cservo servo_filter 0 3m
 rinput_p inp_src inp 1m
 rinput_n inn_src inn 1m
 
