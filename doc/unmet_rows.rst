@@ -111,7 +111,11 @@ alone, whose figure lies near the best of the four.
 
 doc/failures/summer_compression.md records the second and third. On the
 summer of the third the four phases read 65.35, 61.60, 62.71 and 62.58 dB, a
-power mean of 62.86 dB (`make tone`, runs/adc_tone.txt). What is left is
+power mean of 62.86 dB (`make tone`, runs/adc_tone.txt). With the summer's
+kit capacitors and 56 uA sources the clean-clone CI run of commit 312ee0b
+reads 61.22 dB, and runs that change that circuit by almost nothing read up
+to 63.67 dB, so one run's mean moves by more than 2 dB
+(doc/failures/tone_band_edge.md). What is left is
 noise in the bins at the band edge, 391 to 488 kHz, rising beyond the band;
 runs that replace one block at a time with a behavioural one, and what they
 found, are in doc/failures/tone_band_edge.md. Part of the cause is the VCO's

@@ -132,13 +132,15 @@ Row sndr is the loop model's, whose summer is the transfer that summer_minor
 measures and whose VCO answers a tune step with a phase shift that depends on
 the ring's phase, as the deck vco_isf measures it; with that answer row sndr
 is missed and on the pending list. On transistors at tt, a -6 dBFS tone near
-100 kHz reads 62.86 dB SNDR in 500 kHz (adc_tone, row tone_sndr, on the
+100 kHz reads 61.22 dB SNDR in 500 kHz (adc_tone, row tone_sndr, on the
 pending list): the power mean of four records of 1024 clocks at tone phases of
-0, 90, 180 and 270 degrees, which read 65.35, 61.60, 62.71 and 62.58 dB
-(`make tone`, recorded in runs/adc_tone.txt). Most of the noise and distortion
-lies in the bins at the band edge, 391 to 488 kHz; the loop model with the
-same stimulus reads 65.85 dB (`python3 -m model.tone_records`), so about 3 dB
-of it is still outside the model (doc/failures/tone_band_edge.md).
+0, 90, 180 and 270 degrees, which read 61.20, 64.19, 59.48 and 61.24 dB
+(clean-clone CI run of commit 312ee0b). That mean moves by more than 2 dB for
+changes that leave the circuit nearly the same, such as one capacitor split
+into two halves. Most of the noise and distortion lies in the bins at the band
+edge, 391 to 488 kHz; the loop model with the same stimulus reads 65.85 dB
+(`python3 -m model.tone_records`), so several dB of it are still outside the
+model (doc/failures/tone_band_edge.md).
 
 The drawn VCO (signoff/vco.toml) in the clean-clone CI run of commit 72a760c:
 

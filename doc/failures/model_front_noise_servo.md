@@ -8,4 +8,4 @@ The deck holds the main DAC's clock low, so the units steer to one side, and a D
 
 ## Fix
 
-The servo's DC gain is 30, and its capacitor is 3 mF instead of 1 uF, so the loop's unity gain falls from about 256 Hz to about 2.5 Hz and the loop is open over the noise band from 1 kHz. Run on the headers and cells of all 30 samples of that CI run, with ngbehavior=hsa, the deck found its operating point at each, with the outputs within 17 mV of each other. The OTA gain rose by 0.05 to 0.33 dB at tt and ss and did not move at ff, and the noise density moved by less than 0.1% except at ss sample 8, which now reads 8.28e-15 V2/Hz with 64.16 dB of gain. A gain of 100, run once at ss sample 8 without ngbehavior=hsa, gave a false operating point with the outputs at 2.56 and 0.10 V, outside the supply. With the fix, `signoff sim` of model_sndr at ss ran all ten samples, 61.65 to 65.92 dB.
+The servo's DC gain is 30, and its capacitor is 3 mF instead of 1 uF, so the loop's unity gain falls from about 256 Hz to about 2.5 Hz and the loop is open over the noise band from 1 kHz. Run on the headers and cells of all 30 samples of that CI run, with ngbehavior=hsa, the deck found its operating point at each, with the outputs within 17 mV of each other. The OTA gain rose by 0.05 to 0.33 dB at tt and ss and did not move at ff, and the noise density moved by less than 0.1% except at ss sample 8, which now reads 8.28e-15 V2/Hz with 64.16 dB of gain. A gain of 100, run once at ss sample 8 without ngbehavior=hsa, gave a false operating point with the outputs at 2.56 and 0.10 V, outside the supply. With the fix, `signoff sim` of model_sndr ran all ten samples at each corner: 64.47 to 68.22 dB at tt, 61.65 to 65.92 dB at ss and 68.36 to 70.65 dB at ff (commit 4bfd672).

@@ -11,3 +11,7 @@ The summer returned the fold current only (40 uA a side), so each tune node carr
 The summer's output sources went from 80 to 112 fingers (40 to 56 uA a side), so the tune nodes take the minor DACs' sinks from the summer and the network draws 4.9 uA from each tune pin at rest. The gate paths carry 42.4 uA and the tune mirror's drain sits 9 mV from pbias at code 0. In design-time runs of the bench's deck over 0.5 to 1.5 us, code 0 read 9.212 MHz and code 31 15.673 MHz against 9.395 and 15.775 MHz before. summer_dc's rows and search_leak hold at every corner (summer_tail_margin 172.7 mV at ss -20 C, summer_drive_bound 3.84 to 3.91 k2, search_leak below 1e-6%; `signoff sim signoff/nipringadc.toml summer_dc` and `search_leak`). The bench itself, still counting from 0.5 us, read code 0 at 9.213 MHz and code 31 at 15.673 MHz, its two windows 0.012% apart (`signoff sim signoff/nipringadc.toml vco_span_loaded --corner tt`).
 
 The bench counted from 0.5 us first, where the two windows of code 0 read 0.065% apart: the bias and the tune nodes were still settling. It now counts from 1.5 us.
+
+## adc_tone with the change
+
+adc_tone at tt read 62.86 dB before the change. With the kit capacitors alone it read 61.74 dB, with the 56 uA sources alone 61.80 dB (scratch copies), and with both 61.22 dB (clean-clone CI run of commit 312ee0b). At tt the MIM capacitor is a plain 49.8 fF, 0.4% below the ideal 50 fF it replaced. Runs of the design with both capacitors split into halves and with them 0.4% larger read 62.46 and 63.67 dB, so the shift lies inside the scatter of one run's figure (doc/failures/tone_band_edge.md) and no effect of the change on the tone is resolved.

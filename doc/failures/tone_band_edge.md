@@ -49,6 +49,18 @@ The loop model now takes this part: the tune part of the frequency is scaled by 
 
 The third attempt halved the answer's part once an edge interval and moved the tone's figure by 0.8 dB only, where the first, which smoothed the tune step with a slower pbias, moved it by 2.8 dB. So that part is not the main cause of the miss; a slower tune step helps through something the fit does not separate, and the cause of the rest is still open.
 
+## Scatter of the four-phase mean
+
+The summer's kit capacitors and 56 uA output sources (doc/failures/summer_tune_common_mode.md) took the power mean from 62.86 to 61.22 dB (61.20, 64.19, 59.48 and 61.24; clean-clone CI run of commit 312ee0b). Three more runs of adc_tone at tt (`signoff sim` on scratch copies) changed the circuit by almost nothing:
+
+| Change | Power mean | Phases 0, 90, 180, 270 |
+|---|---|---|
+| design before the summer change, each ideal capacitor split into two halves | 62.93 dB | one phase 0.9 dB off, mean 0.07 dB off |
+| design with the change, each MIM capacitor split into two halves of the same total, 49.8 fF | 62.46 dB | 62.02, 61.62, 67.34, 61.13 |
+| design with the change, MIM capacitors 4.85 um square, 50.0 fF (0.4% more) | 63.67 dB | 62.66, 62.93, 63.20, 67.26 |
+
+So one run's mean moves over at least 2.4 dB (61.22 to 63.67) for circuits that differ by a split element or a 0.4% capacitor: the code sequences part within the first clocks, as above, and four records do not average that away. A single run cannot show a change of about a dB, which includes the 0.8 dB of the third attempt above and the 1.6 dB between the designs before and after the summer change.
+
 ## Fix
 
-None kept after three attempts; row tone_sndr stays on the pending list with its four-phase figure of 62.86 dB, and row sndr with the model's figures.
+None kept after three attempts; row tone_sndr stays on the pending list with its four-phase figure, 61.22 dB on the design with the summer's kit capacitors, and row sndr with the model's figures.
