@@ -129,8 +129,9 @@ def tone_lines(spec, corner_temps, source):
             f"On transistors at tt (adc_tone, row tone_sndr), a -6 dBFS tone near 100 kHz reads",
             f"{figures['tone_sndr_db']:.1f} dB SNDR in 500 kHz, the power mean of four records of 1024 clocks at tone",
             f"phases 0, 90, 180 and 270 degrees, with {harmonics}, {source}; most of the noise and",
-            "distortion lies in the bins at the band edge, and about 3 dB of it is still outside the",
-            "model (doc/failures/tone_band_edge.md).", ""]
+            "distortion lies in the bins at the band edge, and several dB of it are still outside the",
+            "model. That mean moves by more than 2 dB for changes that leave the circuit nearly the",
+            "same, such as one capacitor split into two halves (doc/failures/tone_band_edge.md).", ""]
 
 def points(spec, bench, corner_temps):
     """(corner, temperature, folder) of every run of a bench, nominal points named by their temperature."""
