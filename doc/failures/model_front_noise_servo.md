@@ -1,6 +1,6 @@
 # front_noise: a servo of gain 1 left the integrator's outputs 0.5 V apart
 
-In the clean-clone CI run of commit 312ee0b, model_sndr gave no figure at ss sample 8: front_noise's operating point failed under gmin and source stepping (ngbehavior=hsa), the transient operating point that ngspice used then had the OTA at its rails, and the deck read -11.2 dB of OTA gain and no gain crossing.
+In the clean-clone CI run of commit 312ee0b, model_sndr gave no figure at ss sample 8: front_noise's operating point failed under gmin and source stepping (ngbehavior=hsa), the transient operating point that ngspice then used left the OTA out of its linear range, and the deck read -11.2 dB of OTA gain and no gain crossing.
 
 ## Cause
 
